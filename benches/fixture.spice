@@ -17,15 +17,15 @@ CWB CKB VSS 20f
 .ends sampler_load
 
 * supply through its package and grid resistance
-VDD vdd_src 0 {vdd}
+VDD vdd_src 0 {vdd+vshift}
 RDD vdd_src vdd 0.5
 
 * reference current, 1 Mohm output resistance
 IREF vdd iref {iref}
 RIREF vdd iref 1meg
 
-* enable edge at 5 ns, 100 ps, through 1 kohm
-VEN en_src 0 PWL(0 0 5n 0 5.1n {vdd})
+* enable edge at 5 ns, 100 ps, through 1 kohm; en0=1 holds it high from the start
+VEN en_src 0 PWL(0 {en0*vdd} 5n {en0*vdd} 5.1n {vdd})
 REN en_src en 1k
 
 * static pins through 1 kohm

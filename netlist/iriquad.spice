@@ -11,16 +11,17 @@
 * oscillator core
 XCORE IP IN QP QN VTUNE VB VBC TRIM1 TRIM0 VSS qvco_core
 
-* tank coils
-XLI IP IN CTI coil
-XLQ QP QN CTQ coil
+* tank coils, centre taps joined
+XLI IP IN CT coil
+XLQ QP QN CT coil
 
-* centre-tap feeds drop about 0.2 V, so the varactor gates stay inside
-* the model's range cold at high supply
-XRI VDD CTI sky130_fd_pr__res_generic_po W=10 L=13.5
-XRQ VDD CTQ sky130_fd_pr__res_generic_po W=10 L=13.5
-XCI CTI VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
-XCQ CTQ VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+* Both centre taps are fed through one resistor dropping about 0.4 V, so the
+* varactor gates stay inside the model's range at high supply. One shared
+* feed keeps the two tanks at the same common mode: separate resistors would
+* mismatch it and detune the tanks by the varactors' slope.
+XRCT VDD CT sky130_fd_pr__res_generic_po W=20 L=19.5
+XCCT1 CT VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+XCCT2 CT VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 * bias
 XBIAS IREF EN CPL_EN VB VBC VDD VSS bias

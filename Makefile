@@ -1,0 +1,37 @@
+# ----------------------------------------------------------------------
+# Makefile   Benches, tests and sign-off of iriquad
+# ----------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/iriquad.toml
+BENCH   ?= qvco
+CORNER  ?= tt
+JOBS    ?= $(shell nproc)
+
+.PHONY: qvco test bench signoff noise plots clean
+
+# main job: one whole-IP run at tt, mid tuning, and a plot of the outputs
+qvco:
+	signoff sim $(CONFIG) qvco --corner tt --samples 0 --at vtune=0.9 -j 1 --out build/qvco
+	$(PYTHON) -m iriquad.plots qvco build/qvco/spec/qvco/tt_vtune_0.9/waves.txt build/qvco/qvco_outputs.png
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# one bench at one corner, e.g. make bench BENCH=tank CORNER=ss_hot
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 -j $(JOBS) --out build/bench/$(BENCH)
+
+signoff:
+	signoff run $(CONFIG) -j $(JOBS)
+
+# start-up noise sources, after a change of the tank's noise density
+noise:
+	$(PYTHON) -m iriquad.noise
+
+# committed datasheet plots, from the main job's record
+plots: qvco
+	cp build/qvco/qvco_outputs.png doc/plots/qvco_outputs.png
+
+clean:
+	rm -rf build

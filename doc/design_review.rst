@@ -1,0 +1,148 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst   Findings against the plan and their coverage
+.. ----------------------------------------------------------------------
+
+=======================
+iriquad design review
+=======================
+
+1 Scope
+=======
+
+The plan was checked by hand calculation for faults that could be shown with a
+concrete failing case. Each finding below gives that case, its severity, the
+fix taken into the plan and the test or run that covers it. Runs named
+``signoff run`` are the whole sign-off of ``signoff/iriquad.toml`` on the
+schematic. No limit of the specification was eased by any fix.
+
+2 First review of the plan
+==========================
+
+The findings of the first review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - high
+     - A coupling strength Gc/G of 0.5 to 1 at 600 mV needs 0.64 to 1.3 mA of peak current per
+       shifter side against 0.45 mA of bias. The main pair cuts off, the shifter phase falls
+       towards 64 degrees and the swing grows to 0.7 to 0.9 V.
+     - Swing budgeted as (2/pi) I_tail Rp / (1 - Gc/G) with Gc/G near 0.33, and each shifter
+       side's peak current held to 0.7 of its bias.
+     - Shifter bench (``shifter``) prints the channel phase, Gc/G and both peak ratios. At tt
+       and mid code: 87.4 degrees, Gc/G 0.31, peak ratios 0.49 and 0.53 (row ``shifter_phase``).
+       Then ``tank_swing`` and ``resonator_phase`` in ``signoff run``.
+   * - R2
+     - high
+     - A resonator phase taken from the coupled frequency against a free-running one reads the
+       varactor's swing-dependent capacitance as phase, 5 to 23 degrees at VTUNE 0.9 V.
+     - The ``psi`` bench runs two free-running runs whose reference current brackets the coupled
+       swing and interpolates the free-running frequency to it, takes Q from the tank impedance
+       with every tail off, and fails below 200 mV of free-running swing.
+     - Rows ``resonator_phase`` (VTUNE 0.9 V) and ``resonator_phase_low_tuning`` (VTUNE 0.2 V)
+       at every corner, with the swing ratios printed. The two tuning points differ by 3 to
+       8 degrees in the first ``signoff run``, more than the 2 degrees the fix aimed at. Part
+       of that difference is real, since the shifter lag changes with frequency, and it is
+       listed as open in the design notes.
+   * - R3
+     - high
+     - A tt tuning target of 2.35 to 2.65 GHz needs 60 to 82% of the tank as MIM, which moves
+       +11.5% at the high cap corner and pushes f(VTUNE 1.6 V) below 2.55 GHz at ss.
+     - Tuning range at tt widened, each fixed part's spread budgeted.
+     - ``tuning_low`` and ``tuning_high`` at every corner in ``signoff run``. The MIM padding
+       ended near 50% of the tank, over the 45% budget, with the range at tt of 2.26 to
+       2.84 GHz (see the design notes). The crossing of ff transistors with high cap is not
+       run yet (listed under ``crossings``).
+   * - R4
+     - high
+     - A planted fault that disconnects the degeneration cap's second plate leaves the direct
+       path coupling, so no row fails and the fault check cannot pass.
+     - The first circuit fault wires the Q-to-I shifter straight, so the ring loses its
+       inversion.
+     - ``tests/faults/qi_shifter_straight.patch``, aimed at ``quadrature_typical`` in
+       ``signoff run`` (check ``faults``).
+   * - R5
+     - high
+     - Imbalance from the reference's equations diverges at a loop gain of 2, and a
+       small-signal Gc from .ac misses the large-signal one by 1.4 to 3.8 degrees.
+     - The model takes Gc and its phase from the first harmonic at the operating swing, and
+       the imbalance from the two node equations with unequal tanks.
+     - Not built yet: the model and its unit tests (2.87 +- 0.05 degrees at kappa 0.5%, Q 10,
+       Gc/G 0.5) come with the model, listed in ``signoff/pending``.
+   * - R6
+     - medium
+     - Leeson with Qeff = 2Q and one tank's power puts two stages 6 dB below one, where both
+       references give 3 dB.
+     - Qc = sqrt(2) Q cos(psi) with one stage's power and noise factor.
+     - Not built yet: the unit test (two stages 3.01 +- 0.05 dB below one) comes with the model.
+   * - R7
+     - medium
+     - The varactor's peak gate-to-channel voltage reaches 1.99 V at ff_hot, VTUNE 0.2 V and
+       600 mV of swing, over the 1.95 V range of the kit's model.
+     - Own row on the peak varactor voltage, and the coil centre taps fed through a resistor
+       that drops about 0.4 V (see S2).
+     - Row ``var_vgs_max`` at every corner in ``signoff run``: 1.70 V worst, at ff_hot.
+   * - R8
+     - medium
+     - VTUNE through 10 kohm into the varactors' junctions lets the frequency drift for about
+       500 ns after start-up.
+     - VTUNE through 1 kohm with 20 pF at the pin, figures from 150 ns.
+     - Row ``frequency_drift`` (second half of the window against the first, within 0.05%) at
+       every corner in ``signoff run``.
+   * - R9
+     - medium
+     - A noise source that runs for the whole record sets a breakpoint every step and makes a
+       qvco run cost 30 to 75 s.
+     - A seeded PWL noise current that ends 20 ns after EN (``iriquad/noise.py``).
+     - The step count and time of one qvco run and the whole CI time are recorded with the
+       CI run.
+   * - R10
+     - medium
+     - About 85 mirror gates charged by 100 uA take 24 to 128 ns to settle, which alone breaks
+       ``startup_time``.
+     - Mirror units of W 3 um, L 0.5 um, settling checked with every tail gate as load.
+     - Row ``bias_settling`` (VB within 1% by 30 ns) at every corner and ``startup_time`` in
+       ``signoff run``.
+
+3 Second review of the plan
+===========================
+
+Two further cases were raised by reading the plan. They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - high
+     - Capacitance-only extraction leaves out the tank route's resistance. A 100 by 5 um route
+       on met3 or met4 adds about 0.9 ohm against the coil's 2.36 ohm a side, so an extracted
+       run would overstate swing and start-up margin.
+     - The route from the coil pins to the capacitor bank is a kit met4 resistor in each stage
+       (``RWP`` and ``RWN``, 10 um wide, about 0.2 ohm a side), so it stays in the schematic,
+       in the tank bench and in every extracted run. The drawn route must match it.
+     - Row ``tank_q`` (tank bench, VTUNE 0.2 V) at every corner, and ``tank_swing``. The drawn
+       route is not checked yet, because the core is not drawn (``qvco_core_layout`` in
+       ``signoff/pending``).
+   * - S2
+     - high
+     - With a fixed tail current, the coil's Q of about 13 at -40 C raises the swing so far at
+       ff, 1.89 V and VTUNE 0.2 V that the varactor's gate-to-channel voltage passes 1.95 V,
+       and the sign-off corners never pair -40 C with 1.89 V.
+     - Both coil centre taps are fed through one shared kit poly resistor that drops about
+       0.4 V, and the tails are sized for 300 mV at ss_hot. A row at the crossing was added.
+     - Row ``var_vgs_max_cold`` (ff_hot corner at -40 C, VTUNE 0.2 V) in ``signoff run``. It
+       still misses at 2.05 V and stands in ``signoff/pending``, with three attempts in the
+       design notes.
