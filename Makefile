@@ -10,9 +10,9 @@ JOBS    ?= $(shell nproc)
 
 .PHONY: qvco test bench signoff noise plots clean
 
-# main job: one whole-IP run at tt, mid tuning, and a plot of the outputs
+# main job: the whole IP at tt over its tuning points, and a plot of the outputs
 qvco:
-	signoff sim $(CONFIG) qvco --corner tt --samples 0 --at vtune=0.9 -j 1 --out build/qvco
+	signoff sim $(CONFIG) qvco --corner tt --samples 0 -j $(JOBS) --out build/qvco
 	$(PYTHON) -m iriquad.plots qvco build/qvco/spec/qvco/tt_vtune_0.9/waves.txt build/qvco/qvco_outputs.png
 
 test:

@@ -47,10 +47,10 @@ The findings of the first review are listed in the table below.
        swing and interpolates the free-running frequency to it, takes Q from the tank impedance
        with every tail off, and fails below 200 mV of free-running swing.
      - Rows ``resonator_phase`` (VTUNE 0.9 V) and ``resonator_phase_low_tuning`` (VTUNE 0.2 V)
-       at every corner, with the swing ratios printed. The two tuning points differ by 3 to
-       8 degrees in the first ``signoff run``, more than the 2 degrees the fix aimed at. Part
+       at every corner, with the swing ratios printed. The two tuning points differ by 2 to
+       9 degrees in ``signoff run``, more than the 2 degrees the fix aimed at. Part
        of that difference is real, since the shifter lag changes with frequency, and it is
-       listed as open in the design notes.
+       kept open in the design notes.
    * - R3
      - high
      - A tt tuning target of 2.35 to 2.65 GHz needs 60 to 82% of the tank as MIM, which moves
@@ -88,7 +88,7 @@ The findings of the first review are listed in the table below.
        600 mV of swing, over the 1.95 V range of the kit's model.
      - Own row on the peak varactor voltage, and the coil centre taps fed through a resistor
        that drops about 0.4 V (see S2).
-     - Row ``var_vgs_max`` at every corner in ``signoff run``: 1.70 V worst, at ff_hot.
+     - Row ``var_vgs_max`` at every corner in ``signoff run``: 1.69 V worst, at ff_hot.
    * - R8
      - medium
      - VTUNE through 10 kohm into the varactors' junctions lets the frequency drift for about
@@ -101,8 +101,9 @@ The findings of the first review are listed in the table below.
      - A noise source that runs for the whole record sets a breakpoint every step and makes a
        qvco run cost 30 to 75 s.
      - A seeded PWL noise current that ends 20 ns after EN (``iriquad/noise.py``).
-     - The step count and time of one qvco run and the whole CI time are recorded with the
-       CI run.
+     - One qvco run at tt and VTUNE 0.9 V takes 53012 time points and 20.5 s of transient
+       analysis on one thread (``signoff sim``, printed by ``rusage`` in its log). The whole
+       ``signoff run`` took 5 min 7 s on 8 cores.
    * - R10
      - medium
      - About 85 mirror gates charged by 100 uA take 24 to 128 ns to settle, which alone breaks
@@ -133,7 +134,10 @@ Two further cases were raised by reading the plan. They are listed in the table 
      - The route from the coil pins to the capacitor bank is a kit met4 resistor in each stage
        (``RWP`` and ``RWN``, 10 um wide, about 0.2 ohm a side), so it stays in the schematic,
        in the tank bench and in every extracted run. The drawn route must match it.
-     - Row ``tank_q`` (tank bench, VTUNE 0.2 V) at every corner, and ``tank_swing``. The drawn
+     - Row ``tank_q`` (tank bench, VTUNE 0.2 V) at every corner, and ``tank_swing``. On the
+       tank bench (``signoff sim``, VTUNE 0.2 V) the route takes Q from 8.57 to 8.01 at tt and
+       from 5.52 to 5.19 at ss_hot, against a run with the route shorted on a scratch copy.
+       The drawn
        route is not checked yet, because the core is not drawn (``qvco_core_layout`` in
        ``signoff/pending``).
    * - S2
@@ -144,5 +148,5 @@ Two further cases were raised by reading the plan. They are listed in the table 
      - Both coil centre taps are fed through one shared kit poly resistor that drops about
        0.4 V, and the tails are sized for 300 mV at ss_hot. A row at the crossing was added.
      - Row ``var_vgs_max_cold`` (ff_hot corner at -40 C, VTUNE 0.2 V) in ``signoff run``. It
-       still misses at 2.05 V and stands in ``signoff/pending``, with three attempts in the
+       still misses at 2.03 V and stands in ``signoff/pending``, with three attempts in the
        design notes.

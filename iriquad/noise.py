@@ -15,7 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-# tank noise current density, pA/sqrt(Hz): tank bench at tt (in_tank_pa)
+# tank noise current density, pA/sqrt(Hz), tank bench at tt (in_tank_pa):
+# 6.84 at VTUNE 0.2 V and 6.08 at 0.9 V, so the mean of the two is used
 TANK_NOISE_PA = 6.5
 
 STEP_S = 20e-12

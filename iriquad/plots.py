@@ -36,9 +36,10 @@ def qvco_plot(record, path):
     last = time >= WINDOW_STOP - 1.2e-9
     steady.plot((time[last] - time[last][0]) * 1e12, out_i[last] * 1e3, label="OUT_I")
     steady.plot((time[last] - time[last][0]) * 1e12, out_q[last] * 1e3, label="OUT_Q")
-    steady.set_xlabel("time (ps)")
+    steady.set_xlabel(f"time after {time[last][0] * 1e9:.1f} ns (ps)")
     steady.set_ylabel("output, differential (mV)")
-    steady.legend(loc="lower right")
+    steady.set_ylim(top=1.4 * max(out_i[last].max(), out_q[last].max()) * 1e3)
+    steady.legend(loc="upper right", ncol=2)
     steady.grid(alpha=0.3)
 
     figure.tight_layout()

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from iriquad.waves import WaveformError, amplitude, frequency, load_record
+from iriquad.waves import WaveformError, amplitude, frequency, load_record, print_figures
 
 WINDOW_START   = 150e-9
 WINDOW_STOP    = 200e-9
@@ -128,8 +128,7 @@ def main(argv=None):
     except WaveformError as error:
         print(f"psi: error: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6f}")
+    print_figures(results)
     return 0
 
 

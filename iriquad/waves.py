@@ -324,6 +324,11 @@ BENCHES = {"qvco": (QVCO_COLUMNS, qvco_figures)}
 # Command line
 # ----------------------------------------------------------------------
 
+def print_figures(results):
+    for name, value in results.items():
+        print(f"{name} = {value:.6f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m iriquad.waves",
@@ -340,8 +345,7 @@ def main(argv=None):
         print(f"waves: error: {args.bench}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in results.items():
-        print(f"{name} = {value:.6f}")
+    print_figures(results)
     return 0
 
 

@@ -1,0 +1,156 @@
+.. ----------------------------------------------------------------------
+.. design_notes.rst   Design failures met, with cause and fix
+.. ----------------------------------------------------------------------
+
+=====================
+iriquad design notes
+=====================
+
+Each failure met while the oscillator was sized is recorded here with its
+cause and fix. Figures are from the schematic (transistors). A figure named
+after ``signoff sim`` comes from one bench at the corner given, and one named
+after ``signoff run`` comes from the whole sign-off of
+``signoff/iriquad.toml``, whose log lands in ``build/signoff/iriquad``.
+The block notes ``pshift_design.md`` and ``bias_buffer_design.md`` carry the
+sizing runs of the shifter, the bias and the buffer.
+
+1 Tank swing at ss_hot and low tuning
+=====================================
+
+The first cut used the budget's 1.3 mA per stage tail with a 30 um
+cross-coupled pair. At ss_hot (high resistance, 85 C) with VTUNE 0.2 V the
+tank swing came out at 256 mV, under the 300 mV of ``tank_swing``. Three
+intermediate sizings gave 157, 205 and 281 mV at the same point.
+
+Cause: the coil's series loss scales with the resistor corner and with
+temperature. With the met4 route included, the loaded tank Q at ss_hot and
+VTUNE 0.2 V is about 5.2 (tank bench, row ``tank_q``), against about 8 at
+tt. The varactor is at its largest capacitance there, so Rp is lowest.
+A narrow pair also failed to switch the full tail at the low common mode that
+the centre-tap resistor leaves.
+
+Fix: the pair was widened to 60 um (12 fingers) and the tail raised to 22
+mirror units (2.2 mA). The swing at ss_hot and VTUNE 0.2 V is then 305.9 mV
+in ``signoff run``. At tt the same run gives 636, 897 and 1102 mV at VTUNE
+0.2, 0.9 and 1.6 V, far above the 400 to 480 mV of the budget, and the power
+at tt is 18.8 mW against the budget's smaller tails. This is the price of a
+fixed tail current over a spread of about 2.7 in tank loss, and it is what
+drives the varactor stress of section 2.
+
+2 Varactor gate voltage at the cold crossing
+============================================
+
+Row ``var_vgs_max_cold`` holds the peak gate-to-channel voltage of the
+varactors to 1.95 V at ff, 1.89 V, -40 C, low resistance and VTUNE 0.2 V.
+It is still missed after three attempts, and it stands in ``signoff/pending``
+with 2.032 V in ``signoff run``, after the centre-tap change of section 3.
+
+.. list-table:: Attempts on the cold crossing row
+   :header-rows: 1
+   :widths: 8 40 17 35
+
+   * - Attempt
+     - Change
+     - var_vgs_max_v
+     - Result
+   * - 1
+     - First cut, centre taps fed through about 0.21 V of drop, tail 1.3 mA
+     - 2.128 V
+     - Fails by 0.18 V
+   * - 2
+     - Pair at 60 um, drop about 0.3 V, tail 1.3 mA and then 1.6 mA
+     - 1.983 V, 2.010 V
+     - Fails, and 1.3 mA misses 300 mV of swing at ss_hot
+   * - 3
+     - Tail 2.2 mA for ss_hot, drop about 0.41 V
+     - 2.046 V
+     - Fails by 0.1 V, swing at ss_hot 307 mV
+
+Cause: with a fixed tail current the swing follows Rp, and Rp spreads by about
+2.7 between ss_hot and the cold crossing (resistor corner times coil
+temperature coefficient), and the coupling adds its own boost of about
+1/(1 - Gc/G). More drop in the centre-tap feed lowers the varactor gate
+common mode, but every 0.1 V of it is taken from the headroom of the tail at
+ss_cold, and the tail at ss_hot needs the current it has. The gap cannot be
+closed by sizing alone.
+
+Fix still open: the cure is amplitude regulation (a swing detector trimming
+the tail current), or a varactor type with a larger voltage range. Either
+is an architecture change and will be reviewed before it is built.
+
+3 I/Q phase error from separate centre-tap feeds
+================================================
+
+The first mismatch run of 30 samples (``signoff run``, row
+``iq_phase_error``) gave an I/Q phase error of up to 5.7 degrees against the
+5 degree limit.
+
+Cause: each coil's centre tap had its own res_generic_po feed. Their
+mismatch (about 0.86% sigma at that size) shifted the two tanks' common mode
+apart by several millivolts. The varactor gate voltage moves with the common
+mode, so the two tanks were detuned by the varactor slope, and the coupled
+pair turns a tank detuning into phase error.
+
+Fix: both centre taps are joined and fed through one resistor (``XRCT`` in
+the top level). Eight samples at tt on ``signoff sim`` then gave errors
+within 0.5 degree. The mismatch run of ``signoff run`` holds the row over
+30 samples.
+
+4 Resonator phase measurement artefact
+======================================
+
+The first ``psi`` runs read -26 degrees at tt, mid tuning.
+
+Cause: the free-running runs switch the shifters off. Their tails then stop
+loading the tanks, and the centre-tap resistor's drop falls with the total
+current, so the tank common mode and thus the varactor capacitance move
+between the coupled and free-running runs. The frequency shift was read as
+phase.
+
+Fix: each free-running and AC run shifts the supply so that the centre tap
+sits at the voltage of the coupled run, and the tank resonance is taken with
+the coupling tails on and off to correct for the shifter's own loading. The
+free-running frequency is still interpolated to the coupled swing.
+
+5 Tuning range and padding
+==========================
+
+The budget asked for 2.33 to 2.70 GHz at tt with at most 45% of the tank as
+MIM padding. The padding ended near 50% of the tank and the range at tt is
+2.26 to 2.84 GHz, with 2.62 GHz at VTUNE 0.9 V. Less padding raises the
+spread of the frequency with the capacitor corner, and more tuning range is
+needed to hold 2.45 to 2.55 GHz at every corner with a varactor that moves
+with temperature and supply. Centring the range closer to the budget is left
+for the drawn core, when the extracted wiring capacitance is known.
+
+6 Shifter phase at the pins
+===========================
+
+The shifter's pin current lags its channel current by about 11 degrees at tt,
+because the drain capacitance is driven by the receiving tank. That current
+is tank capacitance, present with the coupling off, so the sizing aims the
+channel phase at 90 degrees (87.4 degrees at tt, mid code). The trim steps
+are uneven and code 11 cannot recover the extra lag of about 10 degrees at
+ss_hot. The shifter note gives the runs.
+
+7 Bias pass gate and enable leakage
+===================================
+
+The first bias cut passed VB to VBC through an NMOS alone, which left VBC
+86 mV below VB at ss_cold, and let 38 to 57 mV stay on VB with EN low. A
+transmission gate with its PMOS body on VB, and a shunt of IREF at the
+diode, fixed both. The bias note gives the runs.
+
+8 Resonator phase at the two tuning points
+==========================================
+
+The ``psi`` bench reads the resonator phase at VTUNE 0.9 V (row
+``resonator_phase``) and at 0.2 V (row ``resonator_phase_low_tuning``). In
+``signoff run`` the two differ by 2.0 degrees at ff_hot and by 4.4 to 8.9
+degrees at the other corners (tt -6.4 and 0.9, ss_cold 6.4 and -2.5, ss_hot
+-7.4 and -5.5 degrees). Both rows are met with a margin of more than 12
+degrees. Part of the difference is real, because the shifter lag grows with
+frequency and the two points are 0.4 GHz apart. The rest may be left over from
+the common-mode correction of section 4, and it is not yet separated. The
+Python model's resonator phase, built from the block benches at the same
+corner, will be the cross-check.
