@@ -131,7 +131,13 @@ because the drain capacitance is driven by the receiving tank. That current
 is tank capacitance, present with the coupling off, so the sizing aims the
 channel phase at 90 degrees (87.4 degrees at tt, mid code). The trim steps
 are uneven and code 11 cannot recover the extra lag of about 10 degrees at
-ss_hot. The shifter note gives the runs.
+ss_hot. The shifter note gives the sizing runs. In ``signoff run`` the channel
+phase at mid code is 87.4 degrees at tt, 86.8 at ss_cold, 79.4 at ss_hot and
+88.8 at ff_hot, so row ``shifter_phase`` is missed at both slow corners and
+stands in ``signoff/pending``. The resonator phase that this lag feeds stays
+within 7.5 degrees of zero at every corner. The fix is a direct path with more
+headroom under its trim tails, so that code 11 can add the missing 10
+degrees.
 
 7 Bias pass gate and enable leakage
 ===================================

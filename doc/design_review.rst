@@ -37,7 +37,8 @@ The findings of the first review are listed in the table below.
      - Swing budgeted as (2/pi) I_tail Rp / (1 - Gc/G) with Gc/G near 0.33, and each shifter
        side's peak current held to 0.7 of its bias.
      - Shifter bench (``shifter``) prints the channel phase, Gc/G and both peak ratios. At tt
-       and mid code: 87.4 degrees, Gc/G 0.31, peak ratios 0.49 and 0.53 (row ``shifter_phase``).
+       and mid code: 87.4 degrees, Gc/G 0.31, peak ratios 0.49 and 0.53 (row ``shifter_phase``). The row misses at
+       ss_hot (79.4 degrees) and ss_cold (86.8) and is listed in ``signoff/pending``.
        Then ``tank_swing`` and ``resonator_phase`` in ``signoff run``.
    * - R2
      - high

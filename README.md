@@ -48,8 +48,8 @@ The ports of the top level are listed below.
 
 ## 2 Results
 
-The results below come from one whole sign-off run, `signoff run signoff/iriquad.toml`, of
-2026-12-23 on the schematic (transistors, no layout drawn yet). Each figure is the worst
+The results below come from the CI run of 2026-12-23 on a clean clone (`.ci/run`, whose
+whole sign-off is `signoff run signoff/iriquad.toml`), on the schematic (transistors, no layout drawn yet). Each figure is the worst
 over the corners tt, ss_cold, ss_hot and ff_hot at the tuning points of its row, with 30
 fixed-seed mismatch samples for the two mismatch rows.
 
@@ -76,7 +76,7 @@ The project's own rows, from the same run, are listed below.
 | var_vgs_max_cold            | at most 1.95 V  | 2.032 V        | ff_hot at -40 C, VTUNE 0.2 V | missed, pending |
 | frequency_drift             | -0.05 to 0.05 % | 0.0017 %       | ss_hot, VTUNE 0.9 V          | met     |
 | resonator_phase_low_tuning  | -20 to 20 deg   | -5.5 deg       | ss_hot, VTUNE 0.2 V          | met     |
-| shifter_phase               | 87 to 93 deg    | 87.4 deg       | tt                           | met     |
+| shifter_phase               | 87 to 93 deg    | 79.4 deg       | ss_hot                       | missed, pending |
 | bias_settling               | at most 30 ns   | 20.3 ns        | ss_cold                      | met     |
 | buffer_swing                | at least 400 mV | 422.9 mV       | ff_hot                       | met     |
 | tank_q                      | at least 5      | 5.19           | ss_hot, VTUNE 0.2 V          | met     |
@@ -91,7 +91,8 @@ main job's record.
 
 ![qvco outputs at tt](doc/plots/qvco_outputs.png)
 
-What is not done yet stands in `signoff/pending`, which CI prints: the Python model and its
+What is not met or not done yet stands in `signoff/pending`, which CI prints: the varactor
+gate voltage at the cold crossing, the shifter phase at the slow corners, the Python model and its
 bench (phase noise, model agreement), the drawn core with its extracted runs, the second and
 third planted faults, the block benches at the crossings, and the datasheet.
 
