@@ -13,6 +13,6 @@ qvco: whole iriquad from the enable edge to steady state
 set wr_singlescale
 set wr_vecnames
 run
-rusage tranpoints traniter trantime totaltime
+rusage tranpoints traniter trantime
 wrdata waves.txt v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) v(vdd_src) i(vdd) v(en)
 .endc

@@ -9,10 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from iriquad.waves import WaveformError, amplitude, frequency, load_record, print_figures
+from iriquad.waves import (WINDOW_START, WINDOW_STOP, WaveformError, amplitude, frequency, load_record,
+                           print_figures)
 
-WINDOW_START   = 150e-9
-WINDOW_STOP    = 200e-9
 MIN_FREE_SWING = 0.2
 TANK_COLUMNS   = ("time", "v(xdut.ip)", "v(xdut.in)", "v(xdut.qp)", "v(xdut.qn)")
 AC_COLUMNS     = ("frequency", "real(v(xdut.ip,xdut.in))", "imag(v(xdut.ip,xdut.in))")
