@@ -23,6 +23,21 @@ QVCO_COLUMNS = (
     "v(xdut.ip)", "v(xdut.in)", "v(xdut.qp)", "v(xdut.qn)",
     "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)",
     "v(vtune)", "v(vdd_src)", "i(vdd)", "v(en)",
+    "v(xdut.xcore.xsi.tail)", "v(xdut.xcore.xsq.tail)",
+    "v(xdut.xcore.xpiq.s1)", "v(xdut.xcore.xpiq.s2)",
+    "v(xdut.xcore.xpqi.s1)", "v(xdut.xcore.xpqi.s2)",
+)
+
+# drain, gate and source of each cross-coupled and shifter device
+STRESSED_DEVICES = (
+    ("v(xdut.ip)", "v(xdut.in)", "v(xdut.xcore.xsi.tail)"),
+    ("v(xdut.in)", "v(xdut.ip)", "v(xdut.xcore.xsi.tail)"),
+    ("v(xdut.qp)", "v(xdut.qn)", "v(xdut.xcore.xsq.tail)"),
+    ("v(xdut.qn)", "v(xdut.qp)", "v(xdut.xcore.xsq.tail)"),
+    ("v(xdut.qp)", "v(xdut.ip)", "v(xdut.xcore.xpiq.s1)"),
+    ("v(xdut.qn)", "v(xdut.in)", "v(xdut.xcore.xpiq.s2)"),
+    ("v(xdut.in)", "v(xdut.qp)", "v(xdut.xcore.xpqi.s1)"),
+    ("v(xdut.ip)", "v(xdut.qn)", "v(xdut.xcore.xpqi.s2)"),
 )
 
 
@@ -300,20 +315,30 @@ def qvco_figures(record, start=WINDOW_START, stop=WINDOW_STOP):
     gate = np.stack([record[name][stressed] for name in nodes])
     stress = float(np.max(gate - record["v(vtune)"][stressed]))
 
+    # Pair stress, magnitudes because either terminal can be the higher one
+    terminal = {name: record[name][stressed] for device in STRESSED_DEVICES for name in device}
+    vds = max(np.max(np.abs(terminal[d] - terminal[s])) for d, g, s in STRESSED_DEVICES)
+    vgs = max(np.max(np.abs(terminal[g] - terminal[s])) for d, g, s in STRESSED_DEVICES)
+    vgd = max(np.max(np.abs(terminal[g] - terminal[d])) for d, g, s in STRESSED_DEVICES)
+
     return {
-        "f_ghz":         hertz / 1e9,
-        "f_first_ghz":   first_hertz / 1e9,
-        "f_second_ghz":  second_hertz / 1e9,
-        "f_drift_pct":   (second_hertz / first_hertz - 1) * 100,
-        "iq_phase_deg":  iq_phase,
-        "iq_err_deg":    iq_phase - 90,
-        "amp_imb_db":    imbalance,
-        "swing_mv":      min(swing_i, swing_q) * 1e3,
-        "swing_i_mv":    swing_i * 1e3,
-        "swing_q_mv":    swing_q * 1e3,
-        "t90_ns":        (settled - enabled) * 1e9,
-        "power_mw":      power * 1e3,
-        "var_vgs_max_v": stress,
+        "f_ghz":          hertz / 1e9,
+        "f_first_ghz":    first_hertz / 1e9,
+        "f_second_ghz":   second_hertz / 1e9,
+        "f_drift_pct":    (second_hertz / first_hertz - 1) * 100,
+        "iq_phase_deg":   iq_phase,
+        "iq_err_deg":     iq_phase - 90,
+        "amp_imb_db":     imbalance,
+        "swing_mv":       min(swing_i, swing_q) * 1e3,
+        "swing_i_mv":     swing_i * 1e3,
+        "swing_q_mv":     swing_q * 1e3,
+        "t90_ns":         (settled - enabled) * 1e9,
+        "power_mw":       power * 1e3,
+        "var_vgs_max_v":  stress,
+        "vds_max_v":      float(vds),
+        "vgs_max_v":      float(vgs),
+        "vgd_max_v":      float(vgd),
+        "device_v_max_v": float(max(vds, vgs, vgd)),
     }
 
 

@@ -26,6 +26,8 @@ OUTPUT_CM = 1.5
 VTUNE     = 0.9
 SUPPLY    = 1.8
 CURRENT   = 8.5e-3
+TAIL      = 0.45
+SOURCE    = 0.70
 
 
 # ----------------------------------------------------------------------
@@ -45,7 +47,7 @@ def rise(time, tau):
 
 
 def quadrature_columns(time, hertz=HERTZ, lead_deg=90.0, swing_i=0.58, swing_q=0.58,
-                       output_i=0.6, output_q=0.6, tau_i=4e-9, tau_q=4e-9):
+                       output_i=0.6, output_q=0.6, tau_i=4e-9, tau_q=4e-9, tail_i=TAIL, tail_q=TAIL):
     angle = 2 * np.pi * hertz * time
     lag = math.radians(lead_deg)
     tank_i = swing_i * rise(time, tau_i) * np.sin(angle)
@@ -67,6 +69,12 @@ def quadrature_columns(time, hertz=HERTZ, lead_deg=90.0, swing_i=0.58, swing_q=0
         "v(vdd_src)": np.full_like(time, SUPPLY),
         "i(vdd)":     -(CURRENT + ripple),
         "v(en)":      np.interp(time, [0, 5e-9, 5.1e-9, 1], [0, 0, SUPPLY, SUPPLY]),
+        "v(xdut.xcore.xsi.tail)": np.full_like(time, tail_i),
+        "v(xdut.xcore.xsq.tail)": np.full_like(time, tail_q),
+        "v(xdut.xcore.xpiq.s1)":  np.full_like(time, SOURCE),
+        "v(xdut.xcore.xpiq.s2)":  np.full_like(time, SOURCE),
+        "v(xdut.xcore.xpqi.s1)":  np.full_like(time, SOURCE),
+        "v(xdut.xcore.xpqi.s2)":  np.full_like(time, SOURCE),
     }
 
 
@@ -74,7 +82,7 @@ def write_record(path, columns):
     names = list(columns)
     data = np.column_stack([columns[name] for name in names])
     with open(path, "w") as handle:
-        handle.write(" " + "".join(f"{name:<18}" for name in names) + "\n")
+        handle.write(" " + " ".join(f"{name:<18}" for name in names) + "\n")
         np.savetxt(handle, data, fmt="% .10e", delimiter="  ")
     return path
 
@@ -165,6 +173,31 @@ def test_qvco_figures(grid):
     assert figures["swing_mv"] == pytest.approx(580, rel=1e-4)
     assert figures["power_mw"] == pytest.approx(SUPPLY * CURRENT * 1e3, rel=1e-4)
     assert figures["var_vgs_max_v"] == pytest.approx(TANK_CM + 0.29 - VTUNE, abs=1e-3)
+    assert figures["vds_max_v"] == pytest.approx(TANK_CM + 0.29 - TAIL, abs=1e-3)
+    assert figures["vgs_max_v"] == pytest.approx(TANK_CM + 0.29 - TAIL, abs=1e-3)
+    assert figures["vgd_max_v"] == pytest.approx(0.58, abs=1e-3)
+    assert figures["device_v_max_v"] == pytest.approx(TANK_CM + 0.29 - TAIL, abs=1e-3)
+
+
+@pytest.mark.parametrize("tail_i, tail_q", [(0.45, 0.25), (0.25, 0.45)])
+def test_device_stress_takes_the_worse_stage(grid, tail_i, tail_q):
+    figures = waves.qvco_figures(quadrature_columns(grid, tail_i=tail_i, tail_q=tail_q))
+    assert figures["vds_max_v"] == pytest.approx(TANK_CM + 0.29 - 0.25, abs=1e-3)
+    assert figures["device_v_max_v"] == pytest.approx(TANK_CM + 0.29 - 0.25, abs=1e-3)
+
+
+def test_device_stress_reads_the_shifter_sources(grid):
+    columns = quadrature_columns(grid)
+    columns["v(xdut.xcore.xpqi.s2)"] = np.full_like(grid, 0.05)
+    figures = waves.qvco_figures(columns)
+    assert figures["vds_max_v"] == pytest.approx(TANK_CM + 0.29 - 0.05, abs=1e-3)
+    assert figures["vgs_max_v"] == pytest.approx(TANK_CM + 0.29 - 0.05, abs=1e-3)
+
+
+def test_gate_to_drain_stress_of_a_large_swing(grid):
+    figures = waves.qvco_figures(quadrature_columns(grid, swing_i=1.6, swing_q=1.6))
+    assert figures["vgd_max_v"] == pytest.approx(1.6, abs=2e-3)
+    assert figures["device_v_max_v"] == pytest.approx(TANK_CM + 0.8 - TAIL, abs=2e-3)
 
 
 def test_swapped_outputs_read_minus_90(grid):
@@ -244,7 +277,8 @@ def test_command_prints_every_figure(nominal, capsys):
     values = [float(line.split(" = ")[1]) for line in out.splitlines()]
     assert names == ["f_ghz", "f_first_ghz", "f_second_ghz", "f_drift_pct", "iq_phase_deg", "iq_err_deg",
                      "amp_imb_db", "swing_mv", "swing_i_mv", "swing_q_mv", "t90_ns",
-                     "power_mw", "var_vgs_max_v"]
+                     "power_mw", "var_vgs_max_v", "vds_max_v", "vgs_max_v", "vgd_max_v",
+                     "device_v_max_v"]
     assert all(math.isfinite(value) for value in values)
 
 
@@ -275,7 +309,7 @@ def damage_time(lines):
 
 DAMAGE = [
     (damage_truncated, "ends at"),
-    (damage_column, "no column v\\(en\\)"),
+    (damage_column, "no column v\\(xdut.xcore.xpqi.s2\\)"),
     (damage_garbled, "not numeric"),
     (damage_short_row, "fields"),
     (damage_time, "does not increase"),
