@@ -160,3 +160,83 @@ frequency and the two points are 0.4 GHz apart. The rest may be left over from
 the common-mode correction of section 4, and it is not yet separated. The
 Python model's resonator phase, built from the block benches at the same
 corner, will be the cross-check.
+
+9 Swing margin at ss_hot
+========================
+
+``tank_swing`` held by 2% (305.9 mV at ss_hot and VTUNE 0.2 V), and the drawn
+core adds capacitance and wiring loss. The margin was won from the tank Q
+rather than from the tail current, because more current raises the varactor
+stress of section 2.
+
+The loss of one tank at ss_hot and VTUNE 0.2 V was split by running the tank
+bench (tail off) on scratch copies with one part removed at a time. Its
+conductance at resonance is listed below, against 4.18 mS in all
+(Rp 239 ohm, Q 5.39).
+
+.. list-table:: Tank loss at ss_hot, VTUNE 0.2 V, as built
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Part
+     - Share of the loss
+     - How it was found
+   * - coil series resistance (met5, both halves)
+     - 96%
+     - coil resistors set to 1 mohm, Rp 6408 ohm
+   * - met4 tank route, 0.1 ohm a side
+     - 3%
+     - route set to 1 mohm, Rp 247 ohm
+   * - cross-coupled pair's junctions and gate
+     - 4%
+     - pair removed, Rp 249 ohm, part of which is its capacitance moving the resonance up 2%
+   * - varactors, MIM padding and tail
+     - 0.7%
+     - coil, route and pair removed, Rp 36.5 kohm
+
+The coil is fixed, so the gain had to come from a higher resonance at low
+tuning (Rp rises with the square of frequency against a series loss), a
+lower route loss and a pair that switches the whole tail. Three changes were
+taken: the varactors from 78 to 70 fingers with the MIM padding from 13.1 to
+13.45 um a side, the route from 10 to 20 um wide (0.2 to 0.1 ohm a side) and
+the pair from 60 to 80 um. In ``signoff sim`` (qvco bench, every corner, VTUNE
+0.2, 0.9 and 1.6 V) the swing at ss_hot and VTUNE 0.2 V rose from 305.9 to
+344.0 mV, with the frequency there at 2.188 GHz and f(VTUNE 1.6 V) at ss_hot
+at 2.635 GHz. The same set with the old varactor gave 330.7 mV.
+
+A stronger cut of the varactor failed. With 60 fingers and 13.9 um padding the
+swing at ss_hot rose to 360 mV, but at ss_cold the oscillator settled with I
+leading Q by 45 degrees and 1 dB of amplitude imbalance at VTUNE 0.85 and
+0.9 V, and its tuning curve fell between 0.8 and 0.95 V. The run started near
+90 degrees and slid to 45 degrees as the swing grew past about 0.65 V, so the
+symmetric mode lost its stability at large swing, where the varactor's
+capacitance depends strongly on amplitude. The cause was not separated
+further. The 70-finger tank was checked at ss_cold from VTUNE 0.8 to 1.0 V in
+steps of 0.05 V and stayed at 90 degrees. The ``tuning`` bench now runs
+every corner from VTUNE 0.2 to 1.6 V in steps of 0.2 V, and rows
+``quadrature_over_tuning`` and ``quadrature_over_tuning_high`` hold its I/Q
+phase, while its post refuses a tuning curve that does not rise at every
+step.
+
+10 Device voltage
+=================
+
+Rows ``device_voltage`` and ``device_voltage_cold`` hold the peak
+drain-source, gate-source and gate-drain voltage of the cross-coupled pairs
+and of the shifter pairs to the 1.95 V range of the kit's nfet_01v8 model, at
+VTUNE 0.2, 0.9 and 1.6 V, at every corner and at the cold crossing (ff,
+1.89 V, -40 C, low resistance). The qvco bench saves the tails and the
+shifter sources for this. The worst case is the cross-coupled pair's
+drain-source voltage at the cold crossing and VTUNE 1.6 V, where the swing is
+largest.
+
+At that point the tank nodes reach 2.48 V against the grounded substrate.
+That is not a limit of its own. The substrate sees the drains through a
+reverse-biased n+ to p junction, whose breakdown in the kit's model is
+11.7 V (``bvs`` of the nfet_01v8 model cards). The thin oxide sees the gate
+against the channel, which lies between the source and drain voltages
+whenever the gate is high enough to invert it, so the gate-source and
+gate-drain rows bound it. For the varactors the oxide sees the tank node
+against the channel on VTUNE, which row ``var_vgs_max`` holds, and in
+depletion a part of the gate voltage falls across the depletion layer, not
+the oxide.

@@ -8,30 +8,19 @@ from pathlib import Path
 
 import numpy as np
 
-from iriquad.waves import WaveformError, amplitude, frequency, load_record, phase_lead_deg, print_figures
+from iriquad.waves import SHORT_COLUMNS, SHORT_STOP, WaveformError, load_record, print_figures, short_figures
 
-TARGET_HZ    = 2.5e9
-STEP_START   = 90e-9
-STEP_STOP    = 120e-9
-STEP_COLUMNS = ("time", "v(xdut.ip)", "v(xdut.in)", "v(xdut.qp)", "v(xdut.qn)",
-                "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", "v(vtune)")
+TARGET_HZ = 2.5e9
 
 
-def step_figures(record, start=STEP_START, stop=STEP_STOP):
+def step_figures(record):
     """VTUNE, frequency, I/Q phase and smaller swing of one step."""
-    time = record["time"]
-    inside = (time >= start) & (time <= stop)
-    tank_i = record["v(xdut.ip)"] - record["v(xdut.in)"]
-    tank_q = record["v(xdut.qp)"] - record["v(xdut.qn)"]
-    out_i = record["v(out_ip)"] - record["v(out_in)"]
-    out_q = record["v(out_qp)"] - record["v(out_qn)"]
-    hertz = frequency(time, tank_i, start, stop)
+    figures = short_figures(record)
     return {
-        "vtune": float(np.mean(record["v(vtune)"][inside])),
-        "hertz": hertz,
-        "iq_phase": phase_lead_deg(time, out_i, out_q, start, stop),
-        "swing": min(amplitude(time, tank_i, start, stop, hertz),
-                     amplitude(time, tank_q, start, stop, hertz)),
+        "vtune":    figures["vtune_v"],
+        "hertz":    figures["f_ghz"] * 1e9,
+        "iq_phase": figures["iq_phase_deg"],
+        "swing":    figures["swing_mv"] / 1e3,
     }
 
 
@@ -80,7 +69,7 @@ def main(argv=None):
             raise WaveformError(f"{args.folder}: {len(paths)} step records, at least 2 are needed")
         steps = []
         for path in paths:
-            step = step_figures(load_record(path, STEP_COLUMNS, until=STEP_STOP))
+            step = step_figures(load_record(path, SHORT_COLUMNS, until=SHORT_STOP))
             print(f"step {path.stem}: vtune {step['vtune']:.3f} V, f {step['hertz'] / 1e9:.4f} GHz, "
                   f"I leads Q {step['iq_phase']:.2f} deg, swing {step['swing'] * 1e3:.1f} mV")
             steps.append(step)

@@ -342,7 +342,41 @@ def qvco_figures(record, start=WINDOW_START, stop=WINDOW_STOP):
     }
 
 
-BENCHES = {"qvco": (QVCO_COLUMNS, qvco_figures)}
+# ----------------------------------------------------------------------
+# Short runs: core bench and tuning steps
+# ----------------------------------------------------------------------
+
+SHORT_START   = 90e-9
+SHORT_STOP    = 120e-9
+SHORT_COLUMNS = ("time", "v(xdut.ip)", "v(xdut.in)", "v(xdut.qp)", "v(xdut.qn)",
+                 "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", "v(vtune)")
+
+
+def short_figures(record, start=SHORT_START, stop=SHORT_STOP):
+    """VTUNE, frequency, I/Q phase at the outputs and the smaller tank swing."""
+    time = record["time"]
+    inside = (time >= start) & (time <= stop)
+    tank_i = record["v(xdut.ip)"] - record["v(xdut.in)"]
+    tank_q = record["v(xdut.qp)"] - record["v(xdut.qn)"]
+    out_i = record["v(out_ip)"] - record["v(out_in)"]
+    out_q = record["v(out_qp)"] - record["v(out_qn)"]
+    hertz = frequency(time, tank_i, start, stop)
+    swing_i = amplitude(time, tank_i, start, stop, hertz)
+    swing_q = amplitude(time, tank_q, start, stop, hertz)
+    return {
+        "vtune_v":      float(np.mean(record["v(vtune)"][inside])),
+        "f_ghz":        hertz / 1e9,
+        "iq_phase_deg": phase_lead_deg(time, out_i, out_q, start, stop),
+        "swing_mv":     min(swing_i, swing_q) * 1e3,
+        "swing_i_mv":   swing_i * 1e3,
+        "swing_q_mv":   swing_q * 1e3,
+    }
+
+
+BENCHES = {
+    "qvco": (QVCO_COLUMNS, qvco_figures, WINDOW_STOP),
+    "core": (SHORT_COLUMNS, short_figures, SHORT_STOP),
+}
 
 
 # ----------------------------------------------------------------------
@@ -362,9 +396,9 @@ def main(argv=None):
     parser.add_argument("record", type=Path, help="waves.txt written by the bench")
     args = parser.parse_args(argv)
 
-    columns, figures = BENCHES[args.bench]
+    columns, figures, stop = BENCHES[args.bench]
     try:
-        record = load_record(args.record, columns, until=WINDOW_STOP)
+        record = load_record(args.record, columns, until=stop)
         results = figures(record)
     except WaveformError as error:
         print(f"waves: error: {args.bench}: {error}", file=sys.stderr)
