@@ -8,7 +8,7 @@ BENCH   ?= qvco
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: qvco test bench signoff noise plots clean
+.PHONY: qvco test bench signoff layout noise plots clean
 
 # main job: the whole IP at tt over its tuning points, and a plot of the outputs
 qvco:
@@ -24,6 +24,10 @@ bench:
 
 signoff:
 	signoff run $(CONFIG) -j $(JOBS)
+
+# core layout, drawn by Magic from the kit's device generators
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/qvco_core.tcl
 
 # start-up noise sources, after a change of the tank's noise density
 noise:

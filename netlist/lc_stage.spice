@@ -12,11 +12,11 @@ XM2 TN TP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd
 * coil and route is highest and the tank Q falls to about 5.
 XM3 TAIL VB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=66 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96
 
-* Tank route to the capacitor bank, met4 20 um wide, 0.1 ohm a side. It carries
-* the whole circulating current of the bank, so each 0.1 ohm costs about 5% of
-* swing at ss_hot.
-RWP TP TPC sky130_fd_pr__res_generic_m4 W=20 L=43
-RWN TN TNC sky130_fd_pr__res_generic_m4 W=20 L=43
+* Tank route to the capacitor bank, drawn in met4 20 um wide and 10 um long
+* (0.024 ohm a side). It carries the whole circulating current of the bank, so
+* each 0.1 ohm costs about 5% of swing at ss_hot.
+RWP TP TPC sky130_fd_pr__res_generic_m4 W=20 L=10
+RWN TN TNC sky130_fd_pr__res_generic_m4 W=20 L=10
 
 * Inversion-mode varactors, source and drain on the tuning line. 70 fingers of
 * 5 um give about 0.27 pF of differential tuning. Fewer fingers raise the
@@ -28,9 +28,4 @@ XV2 VTUNE TNC VTUNE VSS sky130_fd_pr__nfet_01v8 L=0.5 W=350 nf=70 ad=50.75 as=51
 * fixed padding, two anti-parallel halves across the tank
 XC1 TPC TNC sky130_fd_pr__cap_mim_m3_1 W=13.45 L=13.45
 XC2 TNC TPC sky130_fd_pr__cap_mim_m3_1 W=13.45 L=13.45
-
-* wire load estimates
-CWP TP VSS 20f
-CWN TN VSS 20f
-CWT TAIL VSS 10f
 .ends lc_stage
