@@ -238,11 +238,18 @@ proc route_strip {s contacts gates straps lines} {
             bridge $s $k [string range $net 1 end] [lindex [pad_sides $s $k] 0]
         } else {
             foreach side [pad_sides $s $k] {
+                set joined 0
                 foreach which {near far} {
                     set key "$side $which"
                     if {[dict exists $lines $key] && [dict get $lines $key] eq $net} {
                         gate_via $s $k $side $which
+                        set joined 1
                     }
+                }
+                # a short gate's spare pad is under the met1 minimum area
+                if {!$joined && [dict get $s l] < 0.26} {
+                    set x [xg $s $k]
+                    rect m1 [expr {$x - 0.16}] [sy $s $side 0.16] [expr {$x + 0.16}] [sy $s $side 0.45]
                 }
             }
         }
@@ -499,6 +506,267 @@ proc stage_labels {} {
 }
 
 # ----------------------------------------------------------------------
+# Phase shifter
+# ----------------------------------------------------------------------
+# Drawn as XPIQ: inputs from the left, outputs leaving to the right.
+# The P half (INP, OUTP) lies above y = 0 and the N half below.
+proc draw_pshift {} {
+    global main_l main_w main_fingers ctail_l ctail_w ctail_units degen_cap shifter
+
+    load pshift
+    box values 0 0 0 0
+    set h [expr {$main_w / 2.0}]
+
+    # left risers and right edge
+    set x_vss  -9.9
+    set x_in   -8.6
+    set x_edge 12.0
+    set x_vbc  11.5
+
+    # main pair: A B A runs, each with a tied dummy at both ends
+    set nf_a [expr {$main_fingers / 2 + 2}]
+    set nf_b [expr {$main_fingers + 2}]
+    set half_a [expr {$nf_a / 2.0 * 0.48 + 0.655}]
+    set half_b [expr {$nf_b / 2.0 * 0.48 + 0.655}]
+    set x_a [expr {$half_b + 0.6 + $half_a}]
+    set runs {}
+    foreach {x nf gate drain source} [list [expr {-$x_a}] $nf_a INP OUTP S1 \
+                                           0 $nf_b INN OUTN S2 \
+                                           $x_a $nf_a INP OUTP S1] {
+        set r [strip $x 0 $main_l $main_w $nf]
+        set contacts [list $source]
+        for {set j 1} {$j < $nf} {incr j} {
+            lappend contacts [expr {$j % 2 ? $source : $drain}]
+        }
+        lappend contacts $source
+        set gates [list =0]
+        for {set k 1} {$k < $nf - 1} {incr k} { lappend gates $gate }
+        lappend gates =$nf
+        if {$drain eq "OUTP"} {
+            set straps [dict create OUTP [list 0.3 [expr {$h - 0.2}]] S1 [list [expr {0.2 - $h}] -0.3]]
+        } else {
+            set straps [dict create S2 [list 0.3 [expr {$h - 0.2}]] OUTN [list [expr {0.2 - $h}] -0.3]]
+        }
+        route_strip $r $contacts $gates $straps [list {1 near} $gate {-1 near} $gate]
+        # own gate lines joined through the run, the outer one merged into the far line
+        vwire m3 $x 0.4 [sy $r -1 0.55] [sy $r 1 0.55]
+        via2_at $x [sy $r 1 0.13] [sy $r 1 0.45]
+        via2_at $x [sy $r -1 0.45] [sy $r -1 0.13]
+        set side [expr {$gate eq "INP" ? 1 : -1}]
+        rect m2 [expr {[xc $r 0] - 0.2}] [sy $r $side 0.45] [expr {[xc $r $nf] + 0.2}] [sy $r $side 0.59]
+        lappend runs $r
+    }
+    lassign $runs a1 b a2
+
+    # ring sides joined in met1 across the gaps
+    foreach {left right} [list $a1 $b $b $a2] {
+        rect m1 [ring_x $left 1] -0.2 [ring_x $right -1] 0.2
+    }
+    ring_tap $a1 -1 0 [expr {$x_vss - 0.5}]
+    via2_at $x_vss -0.16 0.16
+
+    # direct path and trim legs
+    set xd [expr {$x_a + $half_a + 0.6}]
+    set direct [draw_direct_path $xd [expr {$x_a + $half_a}] $a2 $x_vss $x_edge $x_vbc]
+    set x_far [dict get $direct x_far]
+
+    # gate lines
+    rect m2 [expr {$x_in - 0.3}] [sy $a1 1 0.59] $x_far [sy $a1 1 0.91]
+    rect m2 [expr {$x_in - 0.3}] [sy $a1 -1 0.91] $x_far [sy $a1 -1 0.59]
+    vwire m3 $x_in 0.4 [sy $a1 1 0.5] [sy $a1 1 1.6]
+    via2_at $x_in [sy $a1 1 0.59] [sy $a1 1 0.91]
+    vwire m3 $x_in 0.4 [sy $a1 -1 1.6] [sy $a1 -1 0.5]
+    via2_at $x_in [sy $a1 -1 0.91] [sy $a1 -1 0.59]
+
+    # outputs and S1, in lines outside the gate lines
+    set y_out [expr {$h + 1.3}]
+    set y_s1  [expr {-$h - 2.2}]
+    rect m2 [expr {[xg $a1 1] - 1.6}] $y_out $x_edge [expr {$y_out + 0.5}]
+    rect m2 [expr {1.2}] [expr {-$y_out - 0.5}] $x_edge [expr {-$y_out}]
+    rect m2 [expr {-$x_a - 1.4}] [expr {$y_s1 - 0.5}] [expr {$x_a + 1.4}] $y_s1
+    foreach r [list $a1 $a2] {
+        set x [dict get $r x]
+        vwire m3 [expr {$x - 1.2}] 0.4 0.3 [expr {$y_out + 0.6}]
+        via2_at [expr {$x - 1.2}] 0.4 [expr {$h - 0.3}]
+        via2_at [expr {$x - 1.2}] $y_out [expr {$y_out + 0.5}]
+        via2_at [expr {$x + 1.2}] [expr {0.3 - $h}] -0.4
+        via2_at [expr {$x + 1.2}] [expr {$y_s1 - 0.5}] $y_s1
+    }
+    vwire m3 1.6 0.4 [expr {-$y_out - 0.6}] -0.3
+    via2_at 1.6 [expr {0.3 - $h}] -0.4
+    via2_at 1.6 [expr {-$y_out - 0.5}] [expr {-$y_out}]
+
+    # matched tails, ABBA units of two fingers around a drain
+    set cnf [expr {4 * $ctail_units + 2}]
+    set cth [expr {$ctail_w / 2.0}]
+    set yt [expr {$y_s1 - 0.5 - 0.7 - $cth - 0.87}]
+    set t [strip 0 $yt $ctail_l $ctail_w $cnf]
+    set contacts {VSS VSS}
+    set gates {=0}
+    for {set u 0} {$u < 2 * $ctail_units} {incr u} {
+        lappend contacts [expr {$u % 4 == 0 || $u % 4 == 3 ? "S1" : "S2"}] VSS
+        lappend gates VBC VBC
+    }
+    lappend contacts VSS
+    lappend gates =$cnf
+    route_strip $t $contacts $gates \
+        [dict create S1 [list 0.6 [expr {$cth - 0.2}]] VSS {-0.35 0.35} S2 [list [expr {0.2 - $cth}] -0.6]] \
+        {{1 near} VBC}
+    strap $t -0.35 0.35 [expr {$x_vss - 0.5}] [xc $t 0]
+    via2_at $x_vss [expr {$yt - 0.35}] [expr {$yt + 0.35}]
+    ring_tap $t -1 0 [xc $t 0]
+    gate_line $t 1 near [xc $t $cnf] [expr {$x_vbc + 0.3}]
+    via2_at $x_vbc [sy $t 1 0.13] [sy $t 1 0.45]
+
+    # S1 from both A runs down to the tails, S2 from B through to the tails
+    set x_s1 [expr {[dict get $a1 x] + 1.2}]
+    set x_s2 -1.6
+    set ys1 [expr {$yt + 0.6}]
+    vwire m3 [expr {$x_a + 1.2}] 0.4 [expr {$ys1 - 0.1}] -0.3
+    via2_at [expr {$x_a + 1.2}] [expr {$ys1 + 0.1}] [expr {$yt + $cth - 0.3}]
+    via2_at $x_s1 [expr {$ys1 + 0.1}] [expr {$yt + $cth - 0.3}]
+    vwire m3 $x_s2 0.4 [expr {$yt - $cth}] [expr {$h - 0.2}]
+    via2_at $x_s2 0.4 [expr {$h - 0.3}]
+    via2_at $x_s2 [expr {$yt + 0.3 - $cth}] [expr {$yt - 0.7}]
+
+    # degeneration, anti-parallel halves side by side
+    set cap [generate sky130_fd_pr__cap_mim_m3_1 w $degen_cap l $degen_cap]
+    lassign [mim_top $degen_cap $degen_cap] tx1 ty1 tx2 ty2
+    lassign [mim_strip $degen_cap $degen_cap] bx1 by1 bx2 by2
+    lassign [mim_m3 $degen_cap $degen_cap] mx1 my1 mx2 my2
+    set x1 [expr {$x_s2 - 0.7 - $mx2}]
+    set x2 [expr {$x_s2 + 1.6 - $mx1}]
+    set yc [expr {$yt - $cth - 0.87 - 0.6 - 3.9}]
+    place $cap $x1 $yc
+    place $cap $x2 $yc
+    # S2: XC1 bottom strip to XC2 top plate, met3 from above
+    rect m4 [expr {$x1 + $bx1}] [expr {$yc - 0.8}] [expr {$x2 + $tx1 + 0.5}] [expr {$yc + 0.8}]
+    vwire m3 $x_s2 0.4 [expr {$yc - 0.5}] [expr {$yt - $cth}]
+    via3_at $x_s2 [expr {$yc - 0.4}] [expr {$yc + 0.4}]
+    # S1: bar above both, from XC1 top plate and XC2 bottom strip
+    set ybar [expr {$yc + 2.9}]
+    rect m4 [expr {$x1 + $tx1}] $ybar [expr {$x2 + $bx2}] [expr {$ybar + 1.0}]
+    rect m4 [expr {$x1 + $tx1}] [expr {$yc + $ty2 - 0.3}] [expr {$x1 + $tx2}] $ybar
+    rect m4 [expr {$x2 + $bx1}] [expr {$yc + $by2 - 0.3}] [expr {$x2 + $bx2}] $ybar
+    vwire m3 $x_s1 0.4 [expr {$ybar + 0.2}] -0.3
+    via3_at $x_s1 [expr {$ybar + 0.3}] [expr {$ybar + 0.8}]
+
+    # VSS riser and the VBC spine
+    set y_low [expr {$yc + $my1 - 0.5}]
+    set y_high [dict get $direct y_top]
+    vwire m3 $x_vss 1.0 $y_low $y_high
+    vwire m3 $x_vbc 0.4 [sy $t 1 0.0] [dict get $direct y_vbc]
+
+    set shifter [dict create x_vss $x_vss x_in $x_in x_edge $x_edge x_vbc $x_vbc \
+        y_low $y_low y_high $y_high y_out $y_out y_in [sy $a1 1 1.6] y_vbc [sy $t 1 0.0] \
+        trims [dict get $direct trims]]
+}
+
+# ----------------------------------------------------------------------
+# Shifter direct path and trim legs
+# ----------------------------------------------------------------------
+# The direct pair sits right of the main pair with its drains crossed
+# (XM5 from INP into OUTN, XM6 from INN into OUTP); the trim legs feed
+# its source SD from above.
+proc draw_direct_path {x0 x_main a2 x_vss x_edge x_vbc} {
+    global direct_l direct_w trim_tail_l trim_tail_w trim_switch_l trim_switch_w trim_legs main_w
+
+    set hm [expr {$main_w / 2.0}]
+    set dh [expr {$direct_w / 2.0}]
+    set d [strip [expr {$x0 + 0.54 + 0.655}] 0 $direct_l $direct_w 2]
+    rect m1 [ring_x $a2 1] -0.2 [ring_x $d -1] 0.2
+
+    # XM6 on the bottom pad, XM5 on the top pad, each up or down to its line
+    foreach k {0 1} side {-1 1} {
+        set x [xg $d $k]
+        rect m1 [expr {$x - 0.16}] [sy $d $side 0.16] [expr {$x + 0.16}] [expr {$side * ($hm + 0.91)}]
+        rect via1 [expr {$x - 0.13}] [expr {$side * ($hm + 0.62)}] [expr {$x + 0.13}] [expr {$side * ($hm + 0.88)}]
+    }
+    set x_far [expr {[xg $d 1] + 0.35}]
+
+    # drains: c0 up to OUTP, c2 down to OUTN; source c1 out to the left
+    set y_out [expr {$hm + 1.3}]
+    sd_via $d 0 0.2 [expr {$dh - 0.05}]
+    sd_via $d 1 [expr {0.05 - $dh}] -0.2
+    sd_via $d 2 [expr {0.05 - $dh}] -0.2
+    set xo [xc $d 0]
+    rect m2 [expr {$xo - 0.19}] 0.2 [expr {$xo + 0.19}] [expr {$dh - 0.05}]
+    vwire m3 $xo 0.4 0.1 [expr {$y_out + 0.6}]
+    via2_at $xo 0.2 [expr {$dh - 0.05}]
+    via2_at $xo $y_out [expr {$y_out + 0.5}]
+    set xn [xc $d 2]
+    rect m2 [expr {$xn - 0.19}] [expr {0.05 - $dh}] [expr {$xn + 0.19}] -0.2
+    vwire m3 $xn 0.4 [expr {-$y_out - 0.6}] -0.1
+    via2_at $xn [expr {0.05 - $dh}] -0.2
+    via2_at $xn [expr {-$y_out - 0.5}] [expr {-$y_out}]
+    set x_sd [expr {($x_main + [ring_x $d -1]) / 2.0 - 0.1}]
+    rect m2 [expr {$x_sd - 0.2}] [expr {0.05 - $dh}] [expr {[xc $d 1] + 0.19}] -0.2
+    via2_at $x_sd [expr {0.05 - $dh}] -0.2
+
+    # trim legs, stacked upwards from the output line
+    set y [expr {$y_out + 0.5 + 1.0}]
+    set trims {}
+    foreach leg $trim_legs {
+        lassign $leg tail_nf switch_nf gate node
+        set sh [expr {$trim_switch_w / 2.0}]
+        set yl [expr {$y + $sh + 0.87}]
+        set tail [strip -4.0 $yl $trim_tail_l $trim_tail_w $tail_nf]
+        set contacts {}
+        for {set j 0} {$j <= $tail_nf} {incr j} { lappend contacts [expr {$j % 2 ? $node : "VSS"}] }
+        set gates [lrepeat $tail_nf VBC]
+        route_strip $tail $contacts $gates [dict create $node {0.3 1.3} VSS {-1.3 -0.3}] {{1 near} VBC}
+        strap $tail -1.3 -0.3 [expr {$x_vss - 0.5}] [xc $tail 0]
+        via2_at $x_vss [expr {$yl - 1.3}] [expr {$yl - 0.3}]
+        ring_tap $tail -1 -0.8 [xc $tail 0]
+
+        set xs [expr {[ring_x $tail 1] + 0.6 + 0.085 + $switch_nf / 2.0 * 0.48 + 0.655}]
+        set sw [strip $xs $yl $trim_switch_l $trim_switch_w $switch_nf]
+        set contacts {}
+        for {set j 0} {$j <= $switch_nf} {incr j} { lappend contacts [expr {$j % 2 ? $node : "SD"}] }
+        set gates [lrepeat $switch_nf $gate]
+        set lines [list {1 near} $gate]
+        if {$switch_nf > 1} { lappend lines {-1 near} $gate }
+        route_strip $sw $contacts $gates [dict create $node {0.3 1.3} SD {-1.3 -0.3}] $lines
+        if {$switch_nf > 1} {
+            vwire m3 $xs 0.4 [sy $sw -1 0.55] [sy $sw 1 0.55]
+            via2_at $xs [sy $sw 1 0.13] [sy $sw 1 0.45]
+            via2_at $xs [sy $sw -1 0.45] [sy $sw -1 0.13]
+        }
+        rect m1 [ring_x $tail 1] [expr {$yl - 0.2}] [ring_x $sw -1] [expr {$yl + 0.2}]
+
+        # node between tail and switch, SD out to its riser, gates out to the edge
+        strap $tail 0.3 1.3 [xc $tail $tail_nf] [xc $sw 0]
+        strap $sw -1.3 -0.3 [xc $sw $switch_nf] [expr {$x_sd + 0.2}]
+        via2_at $x_sd [expr {$yl - 1.3}] [expr {$yl - 0.3}]
+        gate_line $tail 1 near [xc $tail $tail_nf] [expr {$x_vbc + 0.3}]
+        via2_at $x_vbc [sy $tail 1 0.13] [sy $tail 1 0.45]
+        gate_line $sw 1 near [xc $sw $switch_nf] $x_edge
+        dict set trims $gate [list [sy $sw 1 0.13] [sy $sw 1 0.45]]
+        set y_vbc [sy $tail 1 0.45]
+        set y [expr {$yl + $sh + 0.87 + 0.6}]
+    }
+    vwire m3 $x_sd 0.4 [expr {0.05 - $dh - 0.1}] [expr {$yl - 0.2}]
+    return [dict create x_far $x_far y_top $y y_vbc [expr {$y_vbc + 0.1}] trims $trims]
+}
+
+# Ports of the shifter alone, for its own LVS while drawing
+proc shifter_labels {} {
+    global shifter
+    dict with shifter {
+        label_at INP m3 [expr {$x_in - 0.2}] [expr {$y_in - 0.4}] [expr {$x_in + 0.2}] $y_in
+        label_at INN m3 [expr {$x_in - 0.2}] [expr {-$y_in}] [expr {$x_in + 0.2}] [expr {-$y_in + 0.4}]
+        label_at OUTP m2 [expr {$x_edge - 0.4}] $y_out $x_edge [expr {$y_out + 0.5}]
+        label_at OUTN m2 [expr {$x_edge - 0.4}] [expr {-$y_out - 0.5}] $x_edge [expr {-$y_out}]
+        label_at VBC m3 [expr {$x_vbc - 0.2}] $y_vbc [expr {$x_vbc + 0.2}] [expr {$y_vbc + 0.4}]
+        label_at VSS m3 [expr {$x_vss - 0.5}] $y_low [expr {$x_vss + 0.5}] [expr {$y_low + 0.5}]
+        dict for {net range} $trims {
+            lassign $range y1 y2
+            label_at $net m2 [expr {$x_edge - 0.4}] $y1 $x_edge $y2
+        }
+    }
+}
+
+# ----------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------
 # Each subcell is also written alone with its ports labelled, for its own
@@ -515,4 +783,6 @@ proc write_alone {cell labels} {
 file mkdir build/gds
 draw_lc_stage
 write_alone lc_stage stage_labels
+draw_pshift
+write_alone pshift shifter_labels
 quit -noprompt

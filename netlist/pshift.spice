@@ -26,9 +26,4 @@ XM7 T1 VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=18 nf=6 ad=2.61 as=3.48 pd=19
 XM8 SD TRIM1 T1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM9 T0 VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=9 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
 XM10 SD TRIM0 T0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* wire load estimates
-CW1 S1 VSS 5f
-CW2 S2 VSS 5f
-CWD SD VSS 3f
 .ends pshift
