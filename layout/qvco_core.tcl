@@ -56,7 +56,7 @@ set plate_h       2.0
 set line_h        0.5
 set line_gap      0.5
 set vss_band_h    2.0
-set core_gap      4.0
+set core_gap      5.7
 
 # ----------------------------------------------------------------------
 # Drawing primitives (um)
@@ -113,21 +113,25 @@ proc place {cell x y {orient 0}} {
 # A strip is one generated nfet of nf fingers with its own guard ring.
 # Its top and bottom ring sides are left in li, so that gate wires can
 # cross them in met1, and its left and right sides carry met1.
-proc strip {x y l w nf} {
+proc strip {x y l w nf {flip 0}} {
     set pitch [dict get {0.15 0.48 0.25 0.54 0.5 0.79} $l]
     set cell [generate sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 1 \
         viagl 100 viagr 100 viagt 0 viagb 0]
-    place $cell $x $y
-    return [dict create x $x y $y l $l w $w nf $nf pitch $pitch h [expr {$w / 2.0}]]
+    place $cell $x $y [expr {$flip ? "h" : 0}]
+    return [dict create x $x y $y l $l w $w nf $nf pitch $pitch h [expr {$w / 2.0}] \
+        sign [expr {$flip ? -1 : 1}]]
 }
 
 proc xc {s j} {
-    dict with s { return [expr {$x + ($j - $nf / 2.0) * $pitch}] }
+    dict with s { return [expr {$x + $sign * ($j - $nf / 2.0) * $pitch}] }
 }
 
 proc xg {s k} {
-    dict with s { return [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}] }
+    dict with s { return [expr {$x + $sign * ($k - ($nf - 1) / 2.0) * $pitch}] }
 }
+
+# x of the right-hand end contact, whichever way the strip is turned
+proc x_right {s} { expr {[dict get $s x] + [dict get $s nf] / 2.0 * [dict get $s pitch]} }
 
 # outer edge of the guard ring, as an offset from the strip centre
 proc ring_dx {s} { expr {[dict get $s nf] / 2.0 * [dict get $s pitch] + 0.655} }
@@ -213,9 +217,9 @@ proc ring_tap {s side y0 x_end} {
 # Route every finger of a strip. Contacts and gates are lists of nets;
 # a gate net of the form =J is a dummy tied to contact J. Straps map a
 # net to its strip-relative y range, lines map "side which" to a net.
-proc route_strip {s contacts gates straps lines} {
-    set sx1 [expr {[xc $s 0] - 0.2}]
-    set sx2 [expr {[xc $s [dict get $s nf]] + 0.2}]
+proc route_strip {s contacts gates straps lines {bridge_side 0}} {
+    set sx2 [expr {[x_right $s] + 0.2}]
+    set sx1 [expr {2 * [dict get $s x] - $sx2}]
     dict for {net range} $straps {
         lassign $range y1 y2
         strap $s $y1 $y2 $sx1 $sx2
@@ -235,7 +239,8 @@ proc route_strip {s contacts gates straps lines} {
     set k 0
     foreach net $gates {
         if {[string index $net 0] eq "="} {
-            bridge $s $k [string range $net 1 end] [lindex [pad_sides $s $k] 0]
+            set side [expr {$bridge_side ? $bridge_side : [lindex [pad_sides $s $k] 0]}]
+            bridge $s $k [string range $net 1 end] $side
         } else {
             foreach side [pad_sides $s $k] {
                 set joined 0
@@ -363,10 +368,11 @@ proc draw_lc_stage {} {
     set pair_half [expr {$pnf / 2.0 * 0.48 + 0.655}]
     set xp [expr {$xm + $mx2 + 1.6 + $pair_half}]
     set p [strip $xp 0 $pair_l $pair_w $pnf]
+    # ABBA BAAB: common centroid, and turned half a circle it maps XM1 onto XM2
     set contacts {TAIL TAIL}
     set gates {=0}
     for {set u 0} {$u < 2 * $pair_units} {incr u} {
-        if {$u % 4 == 0 || $u % 4 == 3} {
+        if {[string index [expr {$u % 8 < 4 ? "ABBA" : "BAAB"}] [expr {$u % 4}]] eq "A"} {
             lappend contacts TP TAIL
             lappend gates TN TN
         } else {
@@ -381,7 +387,8 @@ proc draw_lc_stage {} {
         [dict create TP [list 1.1 [expr {$h - 0.2}]] TAIL {-0.6 0.6} TN [list [expr {0.2 - $h}] -1.1]] \
         {{1 near} TN {1 far} TP {-1 near} TP {-1 far} TN}
 
-    # tail halves, drains towards the pair
+    # tail halves, drains towards the pair; the lower one is the upper one
+    # turned half a circle, dummies included
     set tnf [expr {$tail_half + 2}]
     set yt [expr {$h + 0.91 + 0.8 + $tail_w / 2.0 + 0.87}]
     set tcontacts {VSS}
@@ -395,13 +402,13 @@ proc draw_lc_stage {} {
     set th [expr {$tail_w / 2.0}]
     set tails {}
     foreach side {1 -1} {
-        set t [strip $xp [expr {$side * $yt}] $tail_l $tail_w $tnf]
+        set t [strip $xp [expr {$side * $yt}] $tail_l $tail_w $tnf [expr {$side < 0}]]
         if {$side > 0} {
             set straps [dict create TAIL [list [expr {0.2 - $th}] -0.3] VSS [list 0.3 [expr {$th - 0.2}]]]
         } else {
             set straps [dict create TAIL [list 0.3 [expr {$th - 0.2}]] VSS [list [expr {0.2 - $th}] -0.3]]
         }
-        route_strip $t $tcontacts $tgates $straps [list "$side near" VB]
+        route_strip $t $tcontacts $tgates $straps [list "$side near" VB] $side
         lappend tails $t
     }
     set tup [lindex $tails 0]
@@ -410,7 +417,9 @@ proc draw_lc_stage {} {
     # pair verticals: TP up to its bus, TN down, TAIL between the tails
     set x_vb  [expr {$xp + $pair_half + 0.8}]
     set x_vss [expr {$x_vb + 1.3}]
-    foreach {dx net} {-7 TP -5 TN -3 TAIL -1 TP 1 TN 3 TAIL 5 TP 7 TN} {
+    # Turned half a circle the pattern maps TP onto TN, and every vertical
+    # stays inside the tails' width, so both nodes cross the same wires.
+    foreach {dx net} {-4.55 TP -3.25 TN -1.95 TAIL -0.65 TP 0.65 TN 1.95 TAIL 3.25 TP 4.55 TN} {
         set x [expr {$xp + $dx}]
         switch $net {
             TP {
@@ -439,12 +448,12 @@ proc draw_lc_stage {} {
     # right risers: VB from the tail gate lines, VSS from straps and rings
     foreach t $tails side {1 -1} {
         set y [dict get $t y]
-        gate_line $t $side near [xc $t $tnf] [expr {$x_vb + 0.3}]
+        gate_line $t $side near [x_right $t] [expr {$x_vb + 0.3}]
         via2_at $x_vb [sy $t $side 0.13] [sy $t $side 0.45]
         set v1 [expr {$y + ($side > 0 ? 0.3 : 0.2 - $th)}]
         set v2 [expr {$y + ($side > 0 ? $th - 0.2 : -0.3)}]
-        rect m2 [xc $t $tnf] $v1 [expr {$x_vss + 0.5}] $v2
-        ring_tap $t 1 [expr {($v1 + $v2) / 2.0 - $y}] [xc $t $tnf]
+        rect m2 [x_right $t] $v1 [expr {$x_vss + 0.5}] $v2
+        ring_tap $t 1 [expr {($v1 + $v2) / 2.0 - $y}] [x_right $t]
         via2_at $x_vss $v1 $v2
     }
     ring_tap $p 1 0 [expr {$x_vss + 0.5}]
@@ -517,22 +526,20 @@ proc draw_pshift {} {
     box values 0 0 0 0
     set h [expr {$main_w / 2.0}]
 
-    # left risers and right edge
-    set x_vss  -9.9
-    set x_in   -8.6
-    set x_edge 12.0
-    set x_vbc  11.5
+    # main pair: A B B A runs, each with a tied dummy at both ends
+    set nf [expr {$main_fingers / 2 + 2}]
+    set half [expr {$nf / 2.0 * 0.48 + 0.655}]
+    set step [expr {2 * $half + 0.6}]
+    set x_row [expr {1.5 * $step + $half}]
+    set y_out [expr {$h + 1.3}]
 
-    # main pair: A B A runs, each with a tied dummy at both ends
-    set nf_a [expr {$main_fingers / 2 + 2}]
-    set nf_b [expr {$main_fingers + 2}]
-    set half_a [expr {$nf_a / 2.0 * 0.48 + 0.655}]
-    set half_b [expr {$nf_b / 2.0 * 0.48 + 0.655}]
-    set x_a [expr {$half_b + 0.6 + $half_a}]
+    # left risers and right edge
+    set x_in   [expr {-$x_row - 0.9}]
+    set x_vss  [expr {$x_in - 1.3}]
+
     set runs {}
-    foreach {x nf gate drain source} [list [expr {-$x_a}] $nf_a INP OUTP S1 \
-                                           0 $nf_b INN OUTN S2 \
-                                           $x_a $nf_a INP OUTP S1] {
+    foreach {i gate drain source} {-1.5 INP OUTP S1  -0.5 INN OUTN S2  0.5 INN OUTN S2  1.5 INP OUTP S1} {
+        set x [expr {$i * $step}]
         set r [strip $x 0 $main_l $main_w $nf]
         set contacts [list $source]
         for {set j 1} {$j < $nf} {incr j} {
@@ -542,64 +549,69 @@ proc draw_pshift {} {
         set gates [list =0]
         for {set k 1} {$k < $nf - 1} {incr k} { lappend gates $gate }
         lappend gates =$nf
-        if {$drain eq "OUTP"} {
-            set straps [dict create OUTP [list 0.3 [expr {$h - 0.2}]] S1 [list [expr {0.2 - $h}] -0.3]]
-        } else {
-            set straps [dict create S2 [list 0.3 [expr {$h - 0.2}]] OUTN [list [expr {0.2 - $h}] -0.3]]
-        }
-        route_strip $r $contacts $gates $straps [list {1 near} $gate {-1 near} $gate]
+        set up   [expr {$gate eq "INP" ? $drain : $source}]
+        set down [expr {$gate eq "INP" ? $source : $drain}]
+        route_strip $r $contacts $gates \
+            [dict create $up [list 0.3 [expr {$h - 0.2}]] $down [list [expr {0.2 - $h}] -0.3]] \
+            [list {1 near} $gate {-1 near} $gate]
+
         # own gate lines joined through the run, the outer one merged into the far line
         vwire m3 $x 0.4 [sy $r -1 0.55] [sy $r 1 0.55]
         via2_at $x [sy $r 1 0.13] [sy $r 1 0.45]
         via2_at $x [sy $r -1 0.45] [sy $r -1 0.13]
         set side [expr {$gate eq "INP" ? 1 : -1}]
         rect m2 [expr {[xc $r 0] - 0.2}] [sy $r $side 0.45] [expr {[xc $r $nf] + 0.2}] [sy $r $side 0.59]
+
+        # Verticals mirror about the row centre. The drain goes straight to
+        # its output line, the source runs the whole height, so that every
+        # line above the row is crossed as often as its partner below.
+        set outer [expr {$x < 0 ? -1.2 : 1.2}]
+        set x_up [expr {$x + $outer}]
+        set x_down [expr {$x - $outer}]
+        via2_at $x_up 0.4 [expr {$h - 0.3}]
+        via2_at $x_down [expr {0.3 - $h}] -0.4
+        if {$gate eq "INP"} {
+            vwire m3 $x_up 0.4 0.3 [expr {$y_out + 0.6}]
+            via2_at $x_up $y_out [expr {$y_out + 0.5}]
+            dict lappend sources S1 $x_down
+        } else {
+            vwire m3 $x_down 0.4 [expr {-$y_out - 0.6}] -0.3
+            via2_at $x_down [expr {-$y_out - 0.5}] [expr {-$y_out}]
+            dict lappend sources S2 $x_up
+        }
         lappend runs $r
     }
-    lassign $runs a1 b a2
+    lassign $runs a1 b1 b2 a2
 
     # ring sides joined in met1 across the gaps
-    foreach {left right} [list $a1 $b $b $a2] {
+    foreach {left right} [list $a1 $b1 $b1 $b2 $b2 $a2] {
         rect m1 [ring_x $left 1] -0.2 [ring_x $right -1] 0.2
     }
     ring_tap $a1 -1 0 [expr {$x_vss - 0.5}]
     via2_at $x_vss -0.16 0.16
 
     # direct path and trim legs
-    set xd [expr {$x_a + $half_a + 0.6}]
-    set direct [draw_direct_path $xd [expr {$x_a + $half_a}] $a2 $x_vss $x_edge $x_vbc]
+    set x_edge [expr {$x_row + 0.6 + 2 * 1.195 + 1.2}]
+    set x_vbc  [expr {$x_edge - 0.5}]
+    set direct [draw_direct_path [expr {$x_row + 0.6}] $x_row $a2 $x_vss $x_edge $x_vbc]
     set x_far [dict get $direct x_far]
 
-    # gate lines
-    rect m2 [expr {$x_in - 0.3}] [sy $a1 1 0.59] $x_far [sy $a1 1 0.91]
-    rect m2 [expr {$x_in - 0.3}] [sy $a1 -1 0.91] $x_far [sy $a1 -1 0.59]
-    vwire m3 $x_in 0.4 [sy $a1 1 0.5] [sy $a1 1 1.6]
-    via2_at $x_in [sy $a1 1 0.59] [sy $a1 1 0.91]
-    vwire m3 $x_in 0.4 [sy $a1 -1 1.6] [sy $a1 -1 0.5]
-    via2_at $x_in [sy $a1 -1 0.91] [sy $a1 -1 0.59]
-
-    # outputs and S1, in lines outside the gate lines
-    set y_out [expr {$h + 1.3}]
-    set y_s1  [expr {-$h - 2.2}]
-    rect m2 [expr {[xg $a1 1] - 1.6}] $y_out $x_edge [expr {$y_out + 0.5}]
-    rect m2 [expr {1.2}] [expr {-$y_out - 0.5}] $x_edge [expr {-$y_out}]
-    rect m2 [expr {-$x_a - 1.4}] [expr {$y_s1 - 0.5}] [expr {$x_a + 1.4}] $y_s1
-    foreach r [list $a1 $a2] {
-        set x [dict get $r x]
-        vwire m3 [expr {$x - 1.2}] 0.4 0.3 [expr {$y_out + 0.6}]
-        via2_at [expr {$x - 1.2}] 0.4 [expr {$h - 0.3}]
-        via2_at [expr {$x - 1.2}] $y_out [expr {$y_out + 0.5}]
-        via2_at [expr {$x + 1.2}] [expr {0.3 - $h}] -0.4
-        via2_at [expr {$x + 1.2}] [expr {$y_s1 - 0.5}] $y_s1
+    # gate lines, output lines and their VSS shields, all the same on both sides
+    foreach side {1 -1} {
+        rect m2 [expr {$x_in - 0.3}] [sy $a1 $side 0.59] $x_far [sy $a1 $side 0.91]
+        vwire m3 $x_in 0.4 [sy $a1 $side 0.5] [sy $a1 $side 1.6]
+        via2_at $x_in [sy $a1 $side 0.59] [sy $a1 $side 0.91]
+        rect m2 [expr {[xg $a1 1] - 1.6}] [expr {$side * $y_out}] $x_edge [expr {$side * ($y_out + 0.5)}]
+        set ys1 [expr {$side * ($y_out + 0.9)}]
+        set ys2 [expr {$side * ($y_out + 1.4)}]
+        rect m2 [expr {$x_vss - 0.5}] $ys1 [expr {$x_edge - 1.0}] $ys2
+        via2_at $x_vss $ys1 $ys2
     }
-    vwire m3 1.6 0.4 [expr {-$y_out - 0.6}] -0.3
-    via2_at 1.6 [expr {0.3 - $h}] -0.4
-    via2_at 1.6 [expr {-$y_out - 0.5}] [expr {-$y_out}]
 
     # matched tails, ABBA units of two fingers around a drain
     set cnf [expr {4 * $ctail_units + 2}]
     set cth [expr {$ctail_w / 2.0}]
-    set yt [expr {$y_s1 - 0.5 - 0.7 - $cth - 0.87}]
+    set yt [expr {-$y_out - 1.4 - 0.7 - $cth - 0.87}]
     set t [strip 0 $yt $ctail_l $ctail_w $cnf]
     set contacts {VSS VSS}
     set gates {=0}
@@ -618,18 +630,19 @@ proc draw_pshift {} {
     gate_line $t 1 near [xc $t $cnf] [expr {$x_vbc + 0.3}]
     via2_at $x_vbc [sy $t 1 0.13] [sy $t 1 0.45]
 
-    # S1 from both A runs down to the tails, S2 from B through to the tails
-    set x_s1 [expr {[dict get $a1 x] + 1.2}]
-    set x_s2 -1.6
-    set ys1 [expr {$yt + 0.6}]
-    vwire m3 [expr {$x_a + 1.2}] 0.4 [expr {$ys1 - 0.1}] -0.3
-    via2_at [expr {$x_a + 1.2}] [expr {$ys1 + 0.1}] [expr {$yt + $cth - 0.3}]
-    via2_at $x_s1 [expr {$ys1 + 0.1}] [expr {$yt + $cth - 0.3}]
-    vwire m3 $x_s2 0.4 [expr {$yt - $cth}] [expr {$h - 0.2}]
-    via2_at $x_s2 0.4 [expr {$h - 0.3}]
-    via2_at $x_s2 [expr {$yt + 0.3 - $cth}] [expr {$yt - 0.7}]
+    # sources down to the tails and up past the output line
+    foreach x [dict get $sources S1] {
+        vwire m3 $x 0.4 [expr {$yt + 0.5}] [expr {$y_out + 0.6}]
+        via2_at $x [expr {$yt + 0.7}] [expr {$yt + $cth - 0.3}]
+    }
+    foreach x [dict get $sources S2] {
+        vwire m3 $x 0.4 [expr {$yt - $cth}] [expr {$y_out + 0.6}]
+        via2_at $x [expr {$yt + 0.3 - $cth}] [expr {$yt - 0.7}]
+    }
 
-    # degeneration, anti-parallel halves side by side
+    # degeneration, anti-parallel halves side by side below the tails
+    set x_s1 [lindex [dict get $sources S1] end]
+    set x_s2 [lindex [dict get $sources S2] end]
     set cap [generate sky130_fd_pr__cap_mim_m3_1 w $degen_cap l $degen_cap]
     lassign [mim_top $degen_cap $degen_cap] tx1 ty1 tx2 ty2
     lassign [mim_strip $degen_cap $degen_cap] bx1 by1 bx2 by2
@@ -648,7 +661,7 @@ proc draw_pshift {} {
     rect m4 [expr {$x1 + $tx1}] $ybar [expr {$x2 + $bx2}] [expr {$ybar + 1.0}]
     rect m4 [expr {$x1 + $tx1}] [expr {$yc + $ty2 - 0.3}] [expr {$x1 + $tx2}] $ybar
     rect m4 [expr {$x2 + $bx1}] [expr {$yc + $by2 - 0.3}] [expr {$x2 + $bx2}] $ybar
-    vwire m3 $x_s1 0.4 [expr {$ybar + 0.2}] -0.3
+    vwire m3 $x_s1 0.4 [expr {$ybar + 0.2}] [expr {$yt + 0.5}]
     via3_at $x_s1 [expr {$ybar + 0.3}] [expr {$ybar + 0.8}]
 
     # VSS riser and the VBC spine
@@ -658,8 +671,8 @@ proc draw_pshift {} {
     vwire m3 $x_vbc 0.4 [sy $t 1 0.0] [dict get $direct y_vbc]
 
     set shifter [dict create x_vss $x_vss x_in $x_in x_edge $x_edge x_vbc $x_vbc \
-        y_low $y_low y_high $y_high y_out $y_out y_in [sy $a1 1 1.6] y_vbc [sy $t 1 0.0] \
-        trims [dict get $direct trims]]
+        y_low $y_low y_high $y_high y_out $y_out y_in [sy $a1 1 1.6] \
+        controls [dict get $direct trims]]
 }
 
 # ----------------------------------------------------------------------
@@ -667,13 +680,14 @@ proc draw_pshift {} {
 # ----------------------------------------------------------------------
 # The direct pair sits right of the main pair with its drains crossed
 # (XM5 from INP into OUTN, XM6 from INN into OUTP); the trim legs feed
-# its source SD from above.
+# its source SD from above. It is drawn mirrored, so that the SD riser on
+# its left has an OUTP wire above and an OUTN wire below as neighbours.
 proc draw_direct_path {x0 x_main a2 x_vss x_edge x_vbc} {
     global direct_l direct_w trim_tail_l trim_tail_w trim_switch_l trim_switch_w trim_legs main_w
 
     set hm [expr {$main_w / 2.0}]
     set dh [expr {$direct_w / 2.0}]
-    set d [strip [expr {$x0 + 0.54 + 0.655}] 0 $direct_l $direct_w 2]
+    set d [strip [expr {$x0 + 0.54 + 0.655}] 0 $direct_l $direct_w 2 1]
     rect m1 [ring_x $a2 1] -0.2 [ring_x $d -1] 0.2
 
     # XM6 on the bottom pad, XM5 on the top pad, each up or down to its line
@@ -682,12 +696,12 @@ proc draw_direct_path {x0 x_main a2 x_vss x_edge x_vbc} {
         rect m1 [expr {$x - 0.16}] [sy $d $side 0.16] [expr {$x + 0.16}] [expr {$side * ($hm + 0.91)}]
         rect via1 [expr {$x - 0.13}] [expr {$side * ($hm + 0.62)}] [expr {$x + 0.13}] [expr {$side * ($hm + 0.88)}]
     }
-    set x_far [expr {[xg $d 1] + 0.35}]
+    set x_far [expr {max([xg $d 0], [xg $d 1]) + 0.35}]
 
     # drains: c0 up to OUTP, c2 down to OUTN; source c1 out to the left
     set y_out [expr {$hm + 1.3}]
     sd_via $d 0 0.2 [expr {$dh - 0.05}]
-    sd_via $d 1 [expr {0.05 - $dh}] -0.2
+    sd_via $d 1 0.2 [expr {$dh - 0.05}]
     sd_via $d 2 [expr {0.05 - $dh}] -0.2
     set xo [xc $d 0]
     rect m2 [expr {$xo - 0.19}] 0.2 [expr {$xo + 0.19}] [expr {$dh - 0.05}]
@@ -700,11 +714,15 @@ proc draw_direct_path {x0 x_main a2 x_vss x_edge x_vbc} {
     via2_at $xn [expr {0.05 - $dh}] -0.2
     via2_at $xn [expr {-$y_out - 0.5}] [expr {-$y_out}]
     set x_sd [expr {($x_main + [ring_x $d -1]) / 2.0 - 0.1}]
-    rect m2 [expr {$x_sd - 0.2}] [expr {0.05 - $dh}] [expr {[xc $d 1] + 0.19}] -0.2
-    via2_at $x_sd [expr {0.05 - $dh}] -0.2
+    rect m2 [expr {$x_sd - 0.2}] 0.2 [expr {[xc $d 1] + 0.19}] [expr {$dh - 0.05}]
+    via2_at $x_sd 0.2 [expr {$dh - 0.05}]
+    # An idle SD stub to the right, turned half a circle from the real one,
+    # passes XM6's drain as the real one passes XM5's.
+    sd_via $d 1 [expr {0.05 - $dh}] -0.2
+    rect m2 [expr {[xc $d 1] - 0.19}] [expr {0.05 - $dh}] [expr {2 * [xc $d 1] - $x_sd + 0.2}] -0.2
 
-    # trim legs, stacked upwards from the output line
-    set y [expr {$y_out + 0.5 + 1.0}]
+    # trim legs, stacked upwards as far from the output line as the tails are below
+    set y [expr {$y_out + 2.1}]
     set trims {}
     foreach leg $trim_legs {
         lassign $leg tail_nf switch_nf gate node
@@ -738,14 +756,21 @@ proc draw_direct_path {x0 x_main a2 x_vss x_edge x_vbc} {
         strap $tail 0.3 1.3 [xc $tail $tail_nf] [xc $sw 0]
         strap $sw -1.3 -0.3 [xc $sw $switch_nf] [expr {$x_sd + 0.2}]
         via2_at $x_sd [expr {$yl - 1.3}] [expr {$yl - 0.3}]
-        gate_line $tail 1 near [xc $tail $tail_nf] [expr {$x_vbc + 0.3}]
+        # VBC leaves by the first leg's line, well above the output crossings
+        if {[dict exists $trims VBC]} {
+            gate_line $tail 1 near [xc $tail $tail_nf] [expr {$x_vbc + 0.3}]
+        } else {
+            gate_line $tail 1 near [xc $tail $tail_nf] $x_edge
+            dict set trims VBC [list [sy $tail 1 0.13] [sy $tail 1 0.45]]
+        }
         via2_at $x_vbc [sy $tail 1 0.13] [sy $tail 1 0.45]
         gate_line $sw 1 near [xc $sw $switch_nf] $x_edge
         dict set trims $gate [list [sy $sw 1 0.13] [sy $sw 1 0.45]]
         set y_vbc [sy $tail 1 0.45]
         set y [expr {$yl + $sh + 0.87 + 0.6}]
     }
-    vwire m3 $x_sd 0.4 [expr {0.05 - $dh - 0.1}] [expr {$yl - 0.2}]
+    # SD runs on below the shield too, so that both output lines cross it
+    vwire m3 $x_sd 0.4 [expr {-$y_out - 1.5}] [expr {$yl - 0.2}]
     return [dict create x_far $x_far y_top $y y_vbc [expr {$y_vbc + 0.1}] trims $trims]
 }
 
@@ -757,13 +782,122 @@ proc shifter_labels {} {
         label_at INN m3 [expr {$x_in - 0.2}] [expr {-$y_in}] [expr {$x_in + 0.2}] [expr {-$y_in + 0.4}]
         label_at OUTP m2 [expr {$x_edge - 0.4}] $y_out $x_edge [expr {$y_out + 0.5}]
         label_at OUTN m2 [expr {$x_edge - 0.4}] [expr {-$y_out - 0.5}] $x_edge [expr {-$y_out}]
-        label_at VBC m3 [expr {$x_vbc - 0.2}] $y_vbc [expr {$x_vbc + 0.2}] [expr {$y_vbc + 0.4}]
         label_at VSS m3 [expr {$x_vss - 0.5}] $y_low [expr {$x_vss + 0.5}] [expr {$y_low + 0.5}]
-        dict for {net range} $trims {
+        dict for {net range} $controls {
             lassign $range y1 y2
             label_at $net m2 [expr {$x_edge - 0.4}] $y1 $x_edge $y2
         }
     }
+}
+
+# ----------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------
+# Stage I on the left and stage Q mirrored on the right, XPIQ and its
+# mirror XPQI between them. The centre channel holds four tracks, one a
+# tank node, that take each shifter's outputs to the far stage's buses.
+# Every output crosses the axis on a line of the same length and joins
+# a track of the same length, so the crossing of XPQI costs no symmetry.
+proc draw_core {} {
+    global stage shifter core_gap
+
+    load qvco_core
+    box values 0 0 0 0
+    dict with stage {}
+    set c [expr {$core_gap + 0.2}]
+    set xs [expr {$c + [dict get $shifter x_edge]}]
+    set x_in [expr {$xs - [dict get $shifter x_in]}]
+    set x_sv [expr {$xs - [dict get $shifter x_vss]}]
+    set x_inner [expr {$x_sv + 0.5 + 0.6}]
+    set x_outer [expr {$x_inner + $width}]
+    set y_out [dict get $shifter y_out]
+    set y_in [dict get $shifter y_in]
+
+    place lc_stage [expr {-$x_outer}] 0
+    place lc_stage $x_outer 0 h
+    place pshift [expr {-$xs}] 0
+    place pshift $xs 0 h
+
+    # tank buses run on to the axis, over the shifters
+    foreach side {1 -1} {
+        foreach sx {1 -1} {
+            rect m4 [expr {$sx * $x_inner}] [expr {$side * $y_bus1}] [expr {$sx * 1.0}] [expr {$side * $y_bus2}]
+        }
+    }
+
+    # control band across the core, VSS outermost
+    foreach side {1 -1} {
+        foreach net {VTUNE VB VBC TRIM1 TRIM0} {
+            lassign [dict get $band $net] y1 y2
+            rect m2 [expr {-$x_outer}] [expr {$side * $y1}] $x_outer [expr {$side * $y2}]
+        }
+        lassign [dict get $band VSS] y1 y2
+        rect m3 [expr {-$x_outer}] [expr {$side * $y1}] $x_outer [expr {$side * $y2}]
+    }
+    set y_vss [lindex [dict get $band VSS] 1]
+
+    foreach sx {1 -1} {
+        # shifter VSS riser to both bands, inputs to their own stage's buses
+        vwire m3 [expr {$sx * $x_sv}] 1.0 [expr {-$y_vss}] $y_vss
+        vwire m3 [expr {$sx * $x_in}] 0.4 [expr {$y_in - 0.5}] [expr {$y_bus1 + 1.6}]
+        via3_at [expr {$sx * $x_in}] [expr {$y_bus1 + 0.4}] [expr {$y_bus1 + 1.3}]
+        vwire m3 [expr {$sx * $x_in}] 0.4 [expr {-$y_bus1 - 1.6}] [expr {0.5 - $y_in}]
+        via3_at [expr {$sx * $x_in}] [expr {-$y_bus1 - 1.3}] [expr {-$y_bus1 - 0.4}]
+
+        # output jogs, XPIQ towards the axis line and XPQI away from it
+        foreach side {1 -1} {
+            set jog [expr {$side * ($sx < 0 ? -1.0 : 1.0)}]
+            set y1 [expr {$side * $y_out}]
+            set y2 [expr {$side * ($y_out + 0.5)}]
+            set x [expr {$sx * ($c - 0.3)}]
+            rect m2 [expr {$sx * $c}] $y1 [expr {$sx * ($c - 0.5)}] $y2
+            via2_at $x $y1 $y2
+            vwire m3 $x 0.4 [expr {min($y1, $y2) + min(0, $jog) - 0.1}] [expr {max($y1, $y2) + max(0, $jog) + 0.1}]
+            via2_at $x [expr {$y1 + $jog}] [expr {$y2 + $jog}]
+            rect m2 [expr {$x + $sx * 0.19}] [expr {$y1 + $jog}] [expr {-$sx * 4.4}] [expr {$y2 + $jog}]
+        }
+    }
+
+    # tracks between VSS shields: x, the side of the bus they join, the
+    # side of the crossing line they take
+    foreach x {2.1 3.5 4.9} {
+        foreach sx {1 -1} { vwire m3 [expr {$sx * $x}] 0.4 [expr {-$y_vss}] $y_vss }
+    }
+    set y_track [expr {$y_bus2 - 0.5}]
+    foreach {x bus jog_side} [list 2.8 1 1  4.2 -1 -1  -2.8 -1 1  -4.2 1 -1] {
+        vwire m3 $x 0.4 [expr {-$y_track}] $y_track
+        set shift [expr {$x > 0 ? -1.0 : 1.0}]
+        set y1 [expr {$jog_side * $y_out + $jog_side * $shift}]
+        set y2 [expr {$jog_side * ($y_out + 0.5) + $jog_side * $shift}]
+        via2_at $x $y1 $y2
+        via3_at $x [expr {$bus * $y_bus1 + ($bus > 0 ? 0.4 : -1.3)}] [expr {$bus * $y_bus1 + ($bus > 0 ? 1.3 : -0.4)}]
+    }
+
+    # shifter controls on the axis, joined to their band lines; pairs of
+    # risers keep the tank buses' ends alike on both sides
+    foreach {net xs} {TRIM1 {0.0} VBC {-0.7 0.7} TRIM0 {-1.4 1.4}} {
+        lassign [dict get $shifter controls $net] y1 y2
+        rect m2 [expr {-$c}] $y1 $c $y2
+        lassign [dict get $band $net] b1 b2
+        foreach x $xs {
+            via2_at $x $y1 $y2
+            vwire m3 $x 0.4 [expr {-$b2 - 0.1}] [expr {$b2 + 0.1}]
+            via2_at $x $b1 $b2
+            via2_at $x [expr {-$b2}] [expr {-$b1}]
+        }
+    }
+
+    # ports
+    label_at IP m4 [expr {-$x_outer}] $y_bus1 [expr {-$x_outer + 1}] $y_bus2
+    label_at IN m4 [expr {-$x_outer}] [expr {-$y_bus2}] [expr {-$x_outer + 1}] [expr {-$y_bus1}]
+    label_at QP m4 [expr {$x_outer - 1}] $y_bus1 $x_outer $y_bus2
+    label_at QN m4 [expr {$x_outer - 1}] [expr {-$y_bus2}] $x_outer [expr {-$y_bus1}]
+    foreach net {VTUNE VB VBC TRIM1 TRIM0} {
+        lassign [dict get $band $net] y1 y2
+        label_at $net m2 [expr {-$x_outer}] [expr {-$y2}] [expr {-$x_outer + 1}] [expr {-$y1}]
+    }
+    lassign [dict get $band VSS] y1 y2
+    label_at VSS m3 [expr {-$x_outer}] [expr {-$y2}] [expr {-$x_outer + 1}] [expr {-$y1}]
 }
 
 # ----------------------------------------------------------------------
@@ -776,7 +910,7 @@ proc write_alone {cell labels} {
     load $cell
     $labels
     gds write build/gds/$cell.gds
-    select top cell
+    box values -1000um -1000um 1000um 1000um
     erase labels
 }
 
@@ -785,4 +919,6 @@ draw_lc_stage
 write_alone lc_stage stage_labels
 draw_pshift
 write_alone pshift shifter_labels
+draw_core
+gds write build/gds/qvco_core.gds
 quit -noprompt

@@ -13,10 +13,4 @@ XSQ QP QN VTUNE VB VSS lc_stage
 * I to Q straight, Q to I crossed: the inversion of the ring
 XPIQ IP IN QP QN VBC TRIM1 TRIM0 VSS pshift
 XPQI QP QN IN IP VBC TRIM1 TRIM0 VSS pshift
-
-* wire load estimates, equal-length coupling routes
-CWIP IP VSS 10f
-CWIN IN VSS 10f
-CWQP QP VSS 10f
-CWQN QN VSS 10f
 .ends qvco_core

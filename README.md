@@ -118,6 +118,10 @@ make test && signoff run signoff/iriquad.toml; cat signoff/pending
 `make bench BENCH=tank CORNER=ss_hot` for one bench at one corner and `make noise` to
 regenerate the start-up noise sources after a change of the tank's noise density.
 
+The core's layout is drawn by Magic from the kit's device generators. `make layout` writes
+`build/gds/qvco_core.gds`, and the LC stage and the shifter alone with their ports labelled.
+Its DRC, LVS and extraction run under `signoff run signoff/qvco_core.toml -j 3`.
+
 ## 4 Sign-off
 
 `signoff` runs every bench at every corner and holds each figure to its limit. Its last line
