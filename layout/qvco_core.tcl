@@ -25,7 +25,7 @@ set pad_cap       13.45
 set route_w       20.0
 set route_l       10.0
 
-# shifter main pair: one run of each side split around the other
+# shifter main pair: A B B A runs, fingers a side
 set main_l        0.15
 set main_w        4.0
 set main_fingers  8
@@ -113,8 +113,14 @@ proc place {cell x y {orient 0}} {
 # A strip is one generated nfet of nf fingers with its own guard ring.
 # Its top and bottom ring sides are left in li, so that gate wires can
 # cross them in met1, and its left and right sides carry met1.
+# finger pitch of the generator for each gate length
+proc pitch {l} { dict get {0.15 0.48 0.25 0.54 0.5 0.79} $l }
+
+# half width of a strip out to its guard ring's outer edge
+proc strip_half {l nf} { expr {$nf / 2.0 * [pitch $l] + 0.655} }
+
 proc strip {x y l w nf {flip 0}} {
-    set pitch [dict get {0.15 0.48 0.25 0.54 0.5 0.79} $l]
+    set pitch [pitch $l]
     set cell [generate sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 1 \
         viagl 100 viagr 100 viagt 0 viagb 0]
     place $cell $x $y [expr {$flip ? "h" : 0}]
@@ -133,8 +139,7 @@ proc xg {s k} {
 # x of the right-hand end contact, whichever way the strip is turned
 proc x_right {s} { expr {[dict get $s x] + [dict get $s nf] / 2.0 * [dict get $s pitch]} }
 
-# outer edge of the guard ring, as an offset from the strip centre
-proc ring_dx {s} { expr {[dict get $s nf] / 2.0 * [dict get $s pitch] + 0.655} }
+# top edge of the guard ring, above the strip centre
 proc ring_dy {s} { expr {[dict get $s h] + 0.87} }
 
 # centre of the left (-1) or right (+1) ring side in met1
@@ -182,7 +187,6 @@ proc gate_via {s k side which} {
 proc bridge {s k j side} {
     set gx [xg $s $k]
     set cx [xc $s $j]
-    set half [pad_half $s]
     if {$cx < $gx} {
         rect m1 [expr {$cx - 0.115}] [sy $s $side 0.16] $gx [sy $s $side 0.39]
     } else {
@@ -277,8 +281,9 @@ proc mim_m3 {w l} { list [expr {-$w / 2.0 - 0.93}] [expr {-$l / 2.0 - 0.2}] \
 # LC stage
 # ----------------------------------------------------------------------
 # The stage is drawn with its coil side at x = 0 and its shifter side to
-# the right. Everything of the tank node TP lies above y = 0 and is
-# mirrored by TN below, so the two tank nodes see the same wiring.
+# the right. Everything of the tank node TP lies above y = 0 and has its
+# counterpart for TN below, mirrored or turned half a circle, so that the
+# two tank nodes see the same wiring.
 proc draw_lc_stage {} {
     global pair_l pair_w pair_units tail_l tail_w tail_half
     global var_l var_w var_rows var_groups pad_cap route_w route_l
@@ -292,14 +297,12 @@ proc draw_lc_stage {} {
     set x_vtune    1.7
 
     # varactor bank
-    set vnf   [expr {4 * $var_groups + 2}]
-    set vpitch 0.79
-    set bank_half [expr {$vnf / 2.0 * $vpitch + 0.655}]
-    set xb    [expr {2.4 + $bank_half}]
+    set vnf [expr {4 * $var_groups + 2}]
+    set bank_half [strip_half $var_l $vnf]
+    set xb [expr {2.4 + $bank_half}]
     set row_pitch [expr {$var_w + 1.74 + 0.6}]
     set contacts {}
     for {set j 0} {$j <= $vnf} {incr j} { lappend contacts VTUNE }
-    set top_strip {}
     for {set i 0} {$i < $var_rows} {incr i} {
         set y [expr {($i - ($var_rows - 1) / 2.0) * $row_pitch}]
         set s [strip $xb $y $var_l $var_w $vnf]
@@ -363,9 +366,9 @@ proc draw_lc_stage {} {
     place $res $xb [expr {$y_plate2 + $route_l / 2.0}]
     place $res $xb [expr {-$y_plate2 - $route_l / 2.0}]
 
-    # cross-coupled pair, ABBA units with a tied dummy at each end
+    # cross-coupled pair, units of two fingers with a tied dummy at each end
     set pnf [expr {4 * $pair_units + 2}]
-    set pair_half [expr {$pnf / 2.0 * 0.48 + 0.655}]
+    set pair_half [strip_half $pair_l $pnf]
     set xp [expr {$xm + $mx2 + 1.6 + $pair_half}]
     set p [strip $xp 0 $pair_l $pair_w $pnf]
     # ABBA BAAB: common centroid, and turned half a circle it maps XM1 onto XM2
@@ -398,7 +401,7 @@ proc draw_lc_stage {} {
         lappend tgates VB
     }
     lappend tcontacts TAIL TAIL
-    lappend tgates =[expr {$tnf}]
+    lappend tgates =$tnf
     set th [expr {$tail_w / 2.0}]
     set tails {}
     foreach side {1 -1} {
@@ -411,8 +414,6 @@ proc draw_lc_stage {} {
         route_strip $t $tcontacts $tgates $straps [list "$side near" VB] $side
         lappend tails $t
     }
-    set tup [lindex $tails 0]
-    set tdn [lindex $tails 1]
 
     # pair verticals: TP up to its bus, TN down, TAIL between the tails
     set x_vb  [expr {$xp + $pair_half + 0.8}]
@@ -520,7 +521,7 @@ proc stage_labels {} {
 # Drawn as XPIQ: inputs from the left, outputs leaving to the right.
 # The P half (INP, OUTP) lies above y = 0 and the N half below.
 proc draw_pshift {} {
-    global main_l main_w main_fingers ctail_l ctail_w ctail_units degen_cap shifter
+    global main_l main_w main_fingers ctail_l ctail_w ctail_units degen_cap direct_l shifter
 
     load pshift
     box values 0 0 0 0
@@ -528,7 +529,7 @@ proc draw_pshift {} {
 
     # main pair: A B B A runs, each with a tied dummy at both ends
     set nf [expr {$main_fingers / 2 + 2}]
-    set half [expr {$nf / 2.0 * 0.48 + 0.655}]
+    set half [strip_half $main_l $nf]
     set step [expr {2 * $half + 0.6}]
     set x_row [expr {1.5 * $step + $half}]
     set y_out [expr {$h + 1.3}]
@@ -591,7 +592,7 @@ proc draw_pshift {} {
     via2_at $x_vss -0.16 0.16
 
     # direct path and trim legs
-    set x_edge [expr {$x_row + 0.6 + 2 * 1.195 + 1.2}]
+    set x_edge [expr {$x_row + 0.6 + 2 * [strip_half $direct_l 2] + 1.2}]
     set x_vbc  [expr {$x_edge - 0.5}]
     set direct [draw_direct_path [expr {$x_row + 0.6}] $x_row $a2 $x_vss $x_edge $x_vbc]
     set x_far [dict get $direct x_far]
@@ -687,7 +688,7 @@ proc draw_direct_path {x0 x_main a2 x_vss x_edge x_vbc} {
 
     set hm [expr {$main_w / 2.0}]
     set dh [expr {$direct_w / 2.0}]
-    set d [strip [expr {$x0 + 0.54 + 0.655}] 0 $direct_l $direct_w 2 1]
+    set d [strip [expr {$x0 + [strip_half $direct_l 2]}] 0 $direct_l $direct_w 2 1]
     rect m1 [ring_x $a2 1] -0.2 [ring_x $d -1] 0.2
 
     # XM6 on the bottom pad, XM5 on the top pad, each up or down to its line
@@ -794,8 +795,8 @@ proc shifter_labels {} {
 # Core
 # ----------------------------------------------------------------------
 # Stage I on the left and stage Q mirrored on the right, XPIQ and its
-# mirror XPQI between them. The centre channel holds four tracks, one a
-# tank node, that take each shifter's outputs to the far stage's buses.
+# mirror XPQI between them. The centre channel holds four tracks, one for
+# each tank node, that take each shifter's outputs to the far stage's buses.
 # Every output crosses the axis on a line of the same length and joins
 # a track of the same length, so the crossing of XPQI costs no symmetry.
 proc draw_core {} {
@@ -844,7 +845,7 @@ proc draw_core {} {
         vwire m3 [expr {$sx * $x_in}] 0.4 [expr {-$y_bus1 - 1.6}] [expr {0.5 - $y_in}]
         via3_at [expr {$sx * $x_in}] [expr {-$y_bus1 - 1.3}] [expr {-$y_bus1 - 0.4}]
 
-        # output jogs, XPIQ towards the axis line and XPQI away from it
+        # output jogs of the same length, XPIQ's towards y = 0 and XPQI's away
         foreach side {1 -1} {
             set jog [expr {$side * ($sx < 0 ? -1.0 : 1.0)}]
             set y1 [expr {$side * $y_out}]
@@ -875,11 +876,11 @@ proc draw_core {} {
 
     # shifter controls on the axis, joined to their band lines; pairs of
     # risers keep the tank buses' ends alike on both sides
-    foreach {net xs} {TRIM1 {0.0} VBC {-0.7 0.7} TRIM0 {-1.4 1.4}} {
+    foreach {net positions} {TRIM1 {0.0} VBC {-0.7 0.7} TRIM0 {-1.4 1.4}} {
         lassign [dict get $shifter controls $net] y1 y2
         rect m2 [expr {-$c}] $y1 $c $y2
         lassign [dict get $band $net] b1 b2
-        foreach x $xs {
+        foreach x $positions {
             via2_at $x $y1 $y2
             vwire m3 $x 0.4 [expr {-$b2 - 0.1}] [expr {$b2 + 0.1}]
             via2_at $x $b1 $b2
