@@ -25,9 +25,14 @@ bench:
 signoff:
 	signoff run $(CONFIG) -j $(JOBS)
 
-# core layout, drawn by Magic from the kit's device generators
+# core layout, drawn by Magic from the kit's device generators, then its
+# extraction with the fingers joined, which the sign-off simulates
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/qvco_core.tcl
+	signoff extract layout/extract.toml qvco_core
+	mkdir -p build/extracted/joined
+	$(PYTHON) layout/merge_fingers.py build/extracted/qvco_core.spice build/extracted/joined/qvco_core.spice \
+		--schematic netlist/qvco_core.spice --cell qvco_core
 
 # start-up noise sources, after a change of the tank's noise density
 noise:
