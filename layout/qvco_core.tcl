@@ -57,6 +57,10 @@ set line_h        0.5
 set line_gap      0.5
 set vss_band_h    2.0
 set core_gap      5.7
+# The bank's far gate lines sit 0.3 um further out than the pair's,
+# which takes about 10 fF off the coupling between TPC and TNC.
+set var_far       0.89
+set var_riser_w   0.6
 
 # ----------------------------------------------------------------------
 # Drawing primitives (um)
@@ -125,7 +129,7 @@ proc strip {x y l w nf {flip 0}} {
         viagl 100 viagr 100 viagt 0 viagb 0]
     place $cell $x $y [expr {$flip ? "h" : 0}]
     return [dict create x $x y $y l $l w $w nf $nf pitch $pitch h [expr {$w / 2.0}] \
-        sign [expr {$flip ? -1 : 1}]]
+        sign [expr {$flip ? -1 : 1}] far 0.59]
 }
 
 proc xc {s j} {
@@ -138,9 +142,6 @@ proc xg {s k} {
 
 # x of the right-hand end contact, whichever way the strip is turned
 proc x_right {s} { expr {[dict get $s x] + [dict get $s nf] / 2.0 * [dict get $s pitch]} }
-
-# top edge of the guard ring, above the strip centre
-proc ring_dy {s} { expr {[dict get $s h] + 0.87} }
 
 # centre of the left (-1) or right (+1) ring side in met1
 proc ring_x {s side} {
@@ -167,7 +168,8 @@ proc gate_line {s side which x1 x2} {
     if {$which eq "near"} {
         rect m2 $x1 [sy $s $side 0.13] $x2 [sy $s $side 0.45]
     } else {
-        rect m2 $x1 [sy $s $side 0.59] $x2 [sy $s $side 0.91]
+        set far [dict get $s far]
+        rect m2 $x1 [sy $s $side $far] $x2 [sy $s $side [expr {$far + 0.32}]]
     }
 }
 
@@ -178,8 +180,10 @@ proc gate_via {s k side which} {
         rect m1 [expr {$x - $half}] [sy $s $side 0.16] [expr {$x + $half}] [sy $s $side 0.42]
         rect via1 [expr {$x - 0.13}] [sy $s $side 0.16] [expr {$x + 0.13}] [sy $s $side 0.42]
     } else {
-        rect m1 [expr {$x - 0.16}] [sy $s $side 0.16] [expr {$x + 0.16}] [sy $s $side 0.91]
-        rect via1 [expr {$x - 0.13}] [sy $s $side 0.62] [expr {$x + 0.13}] [sy $s $side 0.88]
+        set far [dict get $s far]
+        rect m1 [expr {$x - 0.16}] [sy $s $side 0.16] [expr {$x + 0.16}] [sy $s $side [expr {$far + 0.32}]]
+        rect via1 [expr {$x - 0.13}] [sy $s $side [expr {$far + 0.03}]] \
+            [expr {$x + 0.13}] [sy $s $side [expr {$far + 0.29}]]
     }
 }
 
@@ -287,7 +291,7 @@ proc mim_m3 {w l} { list [expr {-$w / 2.0 - 0.93}] [expr {-$l / 2.0 - 0.2}] \
 proc draw_lc_stage {} {
     global pair_l pair_w pair_units tail_l tail_w tail_half
     global var_l var_w var_rows var_groups pad_cap route_w route_l
-    global bus_h plate_h stage
+    global bus_h plate_h var_far var_riser_w stage
 
     load lc_stage
     box values 0 0 0 0
@@ -300,17 +304,19 @@ proc draw_lc_stage {} {
     set vnf [expr {4 * $var_groups + 2}]
     set bank_half [strip_half $var_l $vnf]
     set xb [expr {2.4 + $bank_half}]
-    set row_pitch [expr {$var_w + 1.74 + 0.6}]
+    set row_pitch [expr {$var_w + 1.74 + 0.6 + 2 * ($var_far - 0.59)}]
     set contacts {}
     for {set j 0} {$j <= $vnf} {incr j} { lappend contacts VTUNE }
     for {set i 0} {$i < $var_rows} {incr i} {
         set y [expr {($i - ($var_rows - 1) / 2.0) * $row_pitch}]
         set s [strip $xb $y $var_l $var_w $vnf]
+        dict set s far $var_far
         set group [expr {$i % 2 ? {TNC TPC TPC TNC} : {TPC TNC TNC TPC}}]
         set gates [list =0]
         for {set g 0} {$g < $var_groups} {incr g} { lappend gates {*}$group }
         lappend gates =$vnf
-        route_strip $s $contacts $gates {VTUNE {-0.6 0.6}} {{1 near} TPC {-1 near} TNC}
+        route_strip $s $contacts $gates {VTUNE {-0.6 0.6}} \
+            {{1 near} TPC {1 far} TNC {-1 near} TNC {-1 far} TPC}
         strap $s -0.6 0.6 [expr {$x_vtune - 0.3}] [xc $s 0]
         via2_at $x_vtune [expr {$y - 0.6}] [expr {$y + 0.6}]
         ring_tap $s -1 1.6 [expr {$x_vss_left - 0.3}]
@@ -319,9 +325,11 @@ proc draw_lc_stage {} {
     }
     set s0 [lindex $strips 0]
     set sN [lindex $strips end]
-    set bank_top [expr {[dict get $sN y] + [ring_dy $sN]}]
+    set bank_top [expr {[sy $sN 1 $var_far] + 0.28}]
 
-    # bank verticals: TPC up to its plate, TNC down to its own
+    # Bank verticals: TPC up to its plate, TNC down to its own. Every gate
+    # is contacted at both ends, near line on one side and far line on the
+    # other, which cuts the poly's share of the series resistance by four.
     set y_plate1 [expr {$bank_top + 0.4}]
     set y_plate2 [expr {$y_plate1 + $plate_h}]
     set offsets {-10.5 -7.5 -4.5 -1.5 1.5 4.5 7.5 10.5}
@@ -329,16 +337,30 @@ proc draw_lc_stage {} {
     foreach dx $offsets {
         set x [expr {$xb + $dx}]
         if {$n % 2 == 0} {
-            vwire m3 $x 0.6 [sy $s0 1 0.03] [expr {$y_plate2 - 0.3}]
-            foreach s $strips { via2_at $x [sy $s 1 0.13] [sy $s 1 0.45] }
-            via3_at $x [expr {$y_plate1 + 0.3}] [expr {$y_plate2 - 0.4}]
+            vwire m3 $x $var_riser_w [sy $s0 -1 [expr {$var_far + 0.36}]] [expr {$y_plate2 - 0.3}]
+            foreach s $strips {
+                via2_at $x [sy $s 1 0.13] [sy $s 1 0.45]
+                via2_at $x [sy $s -1 [expr {$var_far + 0.32}]] [sy $s -1 $var_far]
+            }
         } else {
-            vwire m3 $x 0.6 [expr {-$y_plate2 + 0.3}] [sy $sN -1 0.03]
-            foreach s $strips { via2_at $x [sy $s -1 0.45] [sy $s -1 0.13] }
-            via3_at $x [expr {-$y_plate2 + 0.4}] [expr {-$y_plate1 - 0.3}]
+            vwire m3 $x $var_riser_w [expr {-$y_plate2 + 0.3}] [sy $sN 1 [expr {$var_far + 0.36}]]
+            foreach s $strips {
+                via2_at $x [sy $s -1 0.45] [sy $s -1 0.13]
+                via2_at $x [sy $s 1 $var_far] [sy $s 1 [expr {$var_far + 0.32}]]
+            }
         }
         incr n
     }
+
+    # Each plate lands on an m3 bar across its own verticals, so that the
+    # via3 array is some 130 cuts rather than three at each vertical.
+    set bar_x1 [expr {$xb + [lindex $offsets 0] - $var_riser_w / 2.0}]
+    set bar_x2 [expr {$xb + [lindex $offsets end-1] + $var_riser_w / 2.0}]
+    rect m3 $bar_x1 [expr {$y_plate1 + 0.2}] $bar_x2 [expr {$y_plate2 - 0.3}]
+    rect via3 [expr {$bar_x1 + 0.1}] [expr {$y_plate1 + 0.3}] [expr {$bar_x2 - 0.1}] [expr {$y_plate2 - 0.4}]
+    rect m3 [expr {2 * $xb - $bar_x2}] [expr {-$y_plate2 + 0.3}] [expr {2 * $xb - $bar_x1}] [expr {-$y_plate1 - 0.2}]
+    rect via3 [expr {2 * $xb - $bar_x2 + 0.1}] [expr {-$y_plate2 + 0.4}] \
+        [expr {2 * $xb - $bar_x1 - 0.1}] [expr {-$y_plate1 - 0.3}]
 
     # padding capacitors, anti-parallel, XC2 turned half a circle
     set cap [generate sky130_fd_pr__cap_mim_m3_1 w $pad_cap l $pad_cap]
