@@ -35,18 +35,15 @@ set ctail_w       3.0
 set ctail_units   4
 set degen_cap     3.4
 
-# shifter direct path and trim legs
-set direct_l      0.25
-set direct_w      1.5
-set trim_tail_l   0.5
-set trim_tail_w   3.0
-set trim_switch_l 0.15
-set trim_switch_w 6.0
-# leg: tail fingers, switch fingers, switch gate, node between them
-set trim_legs {
-    {6 2 TRIM1 T1}
-    {3 1 TRIM0 T0}
-}
+# shifter direct path: three units of crossed pair, switch and mirror
+# tail, the tail drawn as one finger for each mirror unit
+set direct_l            0.15
+set direct_w            1.0
+set direct_switch_l     0.15
+set direct_switch_w     4.0
+set direct_tail_l       0.5
+set direct_tail_w       3.0
+set direct_tail_fingers 3
 
 # ----------------------------------------------------------------------
 # Floor plan
@@ -117,8 +114,8 @@ proc place {cell x y {orient 0}} {
 # A strip is one generated nfet of nf fingers with its own guard ring.
 # Its top and bottom ring sides are left in li, so that gate wires can
 # cross them in met1, and its left and right sides carry met1.
-# finger pitch of the generator for each gate length
-proc pitch {l} { dict get {0.15 0.48 0.25 0.54 0.5 0.79} $l }
+# finger pitch of the generator for a gate length
+proc pitch {l} { expr {max(0.48, $l + 0.29)} }
 
 # half width of a strip out to its guard ring's outer edge
 proc strip_half {l nf} { expr {$nf / 2.0 * [pitch $l] + 0.655} }
@@ -613,10 +610,10 @@ proc draw_pshift {} {
     ring_tap $a1 -1 0 [expr {$x_vss - 0.5}]
     via2_at $x_vss -0.16 0.16
 
-    # direct path and trim legs
-    set x_edge [expr {$x_row + 0.6 + 2 * [strip_half $direct_l 2] + 1.2}]
+    # direct path
+    set x_edge [expr {$x_row + 0.6 + 2 * [strip_half $direct_l 6] + 1.2}]
     set x_vbc  [expr {$x_edge - 0.5}]
-    set direct [draw_direct_path [expr {$x_row + 0.6}] $x_row $a2 $x_vss $x_edge $x_vbc]
+    set direct [draw_direct_path [expr {$x_row + 0.6}] $a2 $x_vss $x_edge $x_vbc]
     set x_far [dict get $direct x_far]
 
     # gate lines, output lines and their VSS shields, all the same on both sides
@@ -695,106 +692,181 @@ proc draw_pshift {} {
 
     set shifter [dict create x_vss $x_vss x_in $x_in x_edge $x_edge x_vbc $x_vbc \
         y_low $y_low y_high $y_high y_out $y_out y_in [sy $a1 1 1.6] \
-        controls [dict get $direct trims]]
+        controls [dict get $direct controls]]
 }
 
 # ----------------------------------------------------------------------
-# Shifter direct path and trim legs
+# Shifter direct path
 # ----------------------------------------------------------------------
-# The direct pair sits right of the main pair with its drains crossed
-# (XM5 from INP into OUTN, XM6 from INN into OUTP); the trim legs feed
-# its source SD from above. It is drawn mirrored, so that the SD riser on
-# its left has an OUTP wire above and an OUTN wire below as neighbours.
-proc draw_direct_path {x0 x_main a2 x_vss x_edge x_vbc} {
-    global direct_l direct_w trim_tail_l trim_tail_w trim_switch_l trim_switch_w trim_legs main_w
+# The three units share one strip right of the main pair, in the order
+# unit 1, unit 0, unit 2, with drains shared between neighbours. Turned
+# half a circle the strip maps INP onto INN, OUTP onto OUTN and unit 1
+# onto unit 2. Above the output line each unit has its own column, a
+# switch under its tail, in the same order.
+proc draw_direct_path {x0 a2 x_vss x_edge x_vbc} {
+    global direct_l direct_w direct_switch_l direct_switch_w
+    global direct_tail_l direct_tail_w direct_tail_fingers main_w
 
     set hm [expr {$main_w / 2.0}]
     set dh [expr {$direct_w / 2.0}]
-    set d [strip [expr {$x0 + [strip_half $direct_l 2]}] 0 $direct_l $direct_w 2 1]
-    rect m1 [ring_x $a2 1] -0.2 [ring_x $d -1] 0.2
-
-    # XM6 on the bottom pad, XM5 on the top pad, each up or down to its line
-    foreach k {0 1} side {-1 1} {
-        set x [xg $d $k]
-        rect m1 [expr {$x - 0.16}] [sy $d $side 0.16] [expr {$x + 0.16}] [expr {$side * ($hm + 0.91)}]
-        rect via1 [expr {$x - 0.13}] [expr {$side * ($hm + 0.62)}] [expr {$x + 0.13}] [expr {$side * ($hm + 0.88)}]
-    }
-    set x_far [expr {max([xg $d 0], [xg $d 1]) + 0.35}]
-
-    # drains: c0 up to OUTP, c2 down to OUTN; source c1 out to the left
     set y_out [expr {$hm + 1.3}]
-    sd_via $d 0 0.2 [expr {$dh - 0.05}]
-    sd_via $d 1 0.2 [expr {$dh - 0.05}]
-    sd_via $d 2 [expr {0.05 - $dh}] -0.2
-    set xo [xc $d 0]
-    rect m2 [expr {$xo - 0.19}] 0.2 [expr {$xo + 0.19}] [expr {$dh - 0.05}]
-    vwire m3 $xo 0.4 0.1 [expr {$y_out + 0.6}]
-    via2_at $xo 0.2 [expr {$dh - 0.05}]
-    via2_at $xo $y_out [expr {$y_out + 0.5}]
-    set xn [xc $d 2]
-    rect m2 [expr {$xn - 0.19}] [expr {0.05 - $dh}] [expr {$xn + 0.19}] -0.2
-    vwire m3 $xn 0.4 [expr {-$y_out - 0.6}] -0.1
-    via2_at $xn [expr {0.05 - $dh}] -0.2
-    via2_at $xn [expr {-$y_out - 0.5}] [expr {-$y_out}]
-    set x_sd [expr {($x_main + [ring_x $d -1]) / 2.0 - 0.1}]
-    rect m2 [expr {$x_sd - 0.2}] 0.2 [expr {[xc $d 1] + 0.19}] [expr {$dh - 0.05}]
-    via2_at $x_sd 0.2 [expr {$dh - 0.05}]
-    # An idle SD stub to the right, turned half a circle from the real one,
-    # passes XM6's drain as the real one passes XM5's.
-    sd_via $d 1 [expr {0.05 - $dh}] -0.2
-    rect m2 [expr {[xc $d 1] - 0.19}] [expr {0.05 - $dh}] [expr {2 * [xc $d 1] - $x_sd + 0.2}] -0.2
 
-    # trim legs, stacked upwards as far from the output line as the tails are below
-    set y [expr {$y_out + 2.1}]
-    set trims {}
-    foreach leg $trim_legs {
-        lassign $leg tail_nf switch_nf gate node
-        set sh [expr {$trim_switch_w / 2.0}]
-        set yl [expr {$y + $sh + 0.87}]
-        set tail [strip -4.0 $yl $trim_tail_l $trim_tail_w $tail_nf]
-        set contacts {}
-        for {set j 0} {$j <= $tail_nf} {incr j} { lappend contacts [expr {$j % 2 ? $node : "VSS"}] }
-        set gates [lrepeat $tail_nf VBC]
-        route_strip $tail $contacts $gates [dict create $node {0.3 1.3} VSS {-1.3 -0.3}] {{1 near} VBC}
-        strap $tail -1.3 -0.3 [expr {$x_vss - 0.5}] [xc $tail 0]
-        via2_at $x_vss [expr {$yl - 1.3}] [expr {$yl - 0.3}]
-        ring_tap $tail -1 -0.8 [xc $tail 0]
+    # No end dummies on this strip, because the core is within 1.2 um of
+    # its 200 um width.
+    set xd [expr {$x0 + [strip_half $direct_l 6]}]
+    set d [strip $xd 0 $direct_l $direct_w 6]
+    rect m1 [ring_x $a2 1] -0.2 [ring_x $d -1] 0.2
+    set contacts {OUTN SD1 OUTP SD0 OUTN SD2 OUTP}
+    set gates    {INP INN INN INP INP INN}
 
-        set xs [expr {[ring_x $tail 1] + 0.6 + 0.085 + $switch_nf / 2.0 * 0.48 + 0.655}]
-        set sw [strip $xs $yl $trim_switch_l $trim_switch_w $switch_nf]
-        set contacts {}
-        for {set j 0} {$j <= $switch_nf} {incr j} { lappend contacts [expr {$j % 2 ? $node : "SD"}] }
-        set gates [lrepeat $switch_nf $gate]
-        set lines [list {1 near} $gate]
-        if {$switch_nf > 1} { lappend lines {-1 near} $gate }
-        route_strip $sw $contacts $gates [dict create $node {0.3 1.3} SD {-1.3 -0.3}] $lines
-        if {$switch_nf > 1} {
-            vwire m3 $xs 0.4 [sy $sw -1 0.55] [sy $sw 1 0.55]
-            via2_at $xs [sy $sw 1 0.13] [sy $sw 1 0.45]
-            via2_at $xs [sy $sw -1 0.45] [sy $sw -1 0.13]
-        }
-        rect m1 [ring_x $tail 1] [expr {$yl - 0.2}] [ring_x $sw -1] [expr {$yl + 0.2}]
-
-        # node between tail and switch, SD out to its riser, gates out to the edge
-        strap $tail 0.3 1.3 [xc $tail $tail_nf] [xc $sw 0]
-        strap $sw -1.3 -0.3 [xc $sw $switch_nf] [expr {$x_sd + 0.2}]
-        via2_at $x_sd [expr {$yl - 1.3}] [expr {$yl - 0.3}]
-        # VBC leaves by the first leg's line, well above the output crossings
-        if {[dict exists $trims VBC]} {
-            gate_line $tail 1 near [xc $tail $tail_nf] [expr {$x_vbc + 0.3}]
+    # Gates: a pad on its own net's side goes straight to the main pair's
+    # far line, the others join a near line with a riser left of the strip.
+    set x_drain [expr {[xc $d 6] + 0.31}]
+    set x_inn [expr {$x0 + 0.4}]
+    set x_inp [expr {$x0 - 0.3}]
+    set x_line [expr {$x_drain - 0.39}]
+    set k 0
+    foreach net $gates {
+        set side [pad_sides $d $k]
+        set x [xg $d $k]
+        if {($net eq "INP") == ($side > 0)} {
+            rect m1 [expr {$x - 0.16}] [sy $d $side 0.16] [expr {$x + 0.16}] [expr {$side * ($hm + 0.91)}]
+            rect via1 [expr {$x - 0.13}] [expr {$side * ($hm + 0.62)}] [expr {$x + 0.13}] [expr {$side * ($hm + 0.88)}]
         } else {
-            gate_line $tail 1 near [xc $tail $tail_nf] $x_edge
-            dict set trims VBC [list [sy $tail 1 0.13] [sy $tail 1 0.45]]
+            gate_via $d $k $side near
         }
-        via2_at $x_vbc [sy $tail 1 0.13] [sy $tail 1 0.45]
-        gate_line $sw 1 near [xc $sw $switch_nf] $x_edge
-        dict set trims $gate [list [sy $sw 1 0.13] [sy $sw 1 0.45]]
-        set y_vbc [sy $tail 1 0.45]
-        set y [expr {$yl + $sh + 0.87 + 0.6}]
+        incr k
     }
-    # SD runs on below the shield too, so that both output lines cross it
-    vwire m3 $x_sd 0.4 [expr {-$y_out - 1.5}] [expr {$yl - 0.2}]
-    return [dict create x_far $x_far y_top $y y_vbc [expr {$y_vbc + 0.1}] trims $trims]
+    set x_far [expr {max([xg $d 2], [xg $d 3]) + 0.35}]
+    foreach side {1 -1} {
+        rect m2 [expr {min($x_inn, $x_inp) - 0.19}] [sy $d $side 0.13] $x_line [sy $d $side 0.45]
+    }
+    vwire m3 $x_inn 0.4 [expr {-$hm - 0.96}] [sy $d 1 0.5]
+    via2_at $x_inn [sy $d 1 0.13] [sy $d 1 0.45]
+    via2_at $x_inn [expr {-$hm - 0.91}] [expr {-$hm - 0.59}]
+    vwire m3 $x_inp 0.4 [sy $d -1 0.5] [expr {$hm + 0.96}]
+    via2_at $x_inp [sy $d -1 0.45] [sy $d -1 0.13]
+    via2_at $x_inp [expr {$hm + 0.59}] [expr {$hm + 0.91}]
+
+    # drains on straps to one riser right of the strip, OUTP up and OUTN down
+    set j 0
+    foreach net $contacts {
+        set x [xc $d $j]
+        switch $net {
+            OUTP {
+                sd_via $d $j [expr {$dh - 0.34}] [expr {$dh - 0.02}]
+                rect m2 [expr {$x - 0.13}] [expr {$dh - 0.34}] [expr {$x + 0.13}] [expr {$dh - 0.02}]
+            }
+            OUTN {
+                sd_via $d $j [expr {0.02 - $dh}] [expr {0.34 - $dh}]
+                rect m2 [expr {$x - 0.13}] [expr {0.02 - $dh}] [expr {$x + 0.13}] [expr {0.34 - $dh}]
+            }
+            default {
+                sd_via $d $j -0.16 0.16
+                via2_at $x -0.16 0.16
+                dict set sd_x $net $x
+            }
+        }
+        incr j
+    }
+    rect m2 [expr {[xc $d 2] - 0.13}] [expr {$dh - 0.19}] [expr {$x_drain + 0.19}] [expr {$dh - 0.05}]
+    rect m2 [expr {[xc $d 0] - 0.13}] [expr {0.05 - $dh}] [expr {$x_drain + 0.19}] [expr {0.19 - $dh}]
+    via2_at $x_drain [expr {$dh - 0.19}] [expr {$dh + 0.13}]
+    via2_at $x_drain [expr {-$dh - 0.13}] [expr {0.19 - $dh}]
+    vwire m3 $x_drain 0.4 [expr {$dh - 0.24}] [expr {$y_out + 0.6}]
+    vwire m3 $x_drain 0.4 [expr {-$y_out - 0.6}] [expr {0.24 - $dh}]
+    via2_at $x_drain $y_out [expr {$y_out + 0.5}]
+    via2_at $x_drain [expr {-$y_out - 0.5}] [expr {-$y_out}]
+
+    # unit columns, the last one clear of the pair's SD risers
+    set units {SD1 {TRIM1 T1} SD0 {TRIM0 T0} SD2 {TRIM1 T2}}
+    set tail_nf [expr {$direct_tail_fingers + 2}]
+    set column [expr {2 * max([strip_half $direct_tail_l $tail_nf], [strip_half $direct_switch_l 1]) + 0.6}]
+    set x_last [expr {[dict get $sd_x SD1] - 0.7 + [pitch $direct_switch_l] / 2.0}]
+    set sh [expr {$direct_switch_w / 2.0}]
+    set th [expr {$direct_tail_w / 2.0}]
+
+    # SD tracks above the shield, all of one length, SD1 lowest
+    set y_track [expr {$y_out + 1.8}]
+    set track_pitch 0.7
+    set x_track1 [expr {$x_last - 2 * $column - [pitch $direct_switch_l] / 2.0 - 0.19}]
+    set x_track2 [expr {[dict get $sd_x SD2] + 0.19}]
+    set n 0
+    dict for {net unit} $units {
+        set y [expr {$y_track + $track_pitch * $n}]
+        rect m2 $x_track1 $y $x_track2 [expr {$y + 0.32}]
+        # SD also runs below the shield, so that both output lines cross it
+        set x [dict get $sd_x $net]
+        vwire m3 $x 0.4 [expr {-$y_out - 1.5}] [expr {$y + 0.37}]
+        via2_at $x $y [expr {$y + 0.32}]
+        dict set tracks $net $y
+        incr n
+    }
+
+    set y_sw [expr {$y_track + 2 * $track_pitch + 0.32 + 0.4 + $sh + 0.87}]
+    set y_tail [expr {$y_sw + $sh + 0.87 + 0.6 + $th + 0.87}]
+    set n 0
+    set tail_contacts {VSS}
+    set tail_gates {=0}
+    for {set j 1} {$j <= $direct_tail_fingers + 1} {incr j} {
+        lappend tail_contacts [expr {$j % 2 ? "VSS" : "T"}]
+    }
+    lappend tail_contacts [lindex $tail_contacts end]
+    lappend tail_gates {*}[lrepeat $direct_tail_fingers VBC] =$tail_nf
+    set switches {}
+    dict for {net unit} $units {
+        lassign $unit gate node
+        set x [expr {$x_last - (2 - $n) * $column}]
+
+        # switch: SD below, node above, gate on the line of its own trim bit
+        set sw [strip $x $y_sw $direct_switch_l $direct_switch_w 1]
+        set straps [dict create $net [list [expr {0.2 - $sh}] -0.3] $node [list 0.3 [expr {$sh - 0.2}]]]
+        route_strip $sw [list $net $node] [list $gate] $straps {{1 near} TRIM1 {-1 near} TRIM0}
+        set xs [xc $sw 0]
+        via2_at $xs [expr {$y_sw + 0.2 - $sh}] [expr {$y_sw - 0.3}]
+        vwire m3 $xs 0.4 [expr {[dict get $tracks $net] - 0.05}] [expr {$y_sw - 0.25}]
+        via2_at $xs [dict get $tracks $net] [expr {[dict get $tracks $net] + 0.32}]
+        set xt [xc $sw 1]
+        via2_at $xt [expr {$y_sw + 0.3}] [expr {$y_sw + $sh - 0.2}]
+        vwire m3 $xt 0.4 [expr {$y_sw + 0.25}] [expr {$y_tail - 0.25}]
+
+        # tail: node below, VSS above, with tied dummies at both ends
+        set tail [strip $x $y_tail $direct_tail_l $direct_tail_w $tail_nf]
+        set straps [dict create T [list [expr {0.2 - $th}] -0.3] VSS [list 0.3 [expr {$th - 0.2}]]]
+        route_strip $tail $tail_contacts $tail_gates $straps {{1 near} VBC}
+        via2_at $xt [expr {$y_tail + 0.2 - $th}] [expr {$y_tail - 0.3}]
+        ring_tap $tail -1 [expr {$th / 2.0 + 0.05}] [xc $tail 0]
+
+        lappend switches $sw
+        lappend tails $tail
+        incr n
+    }
+
+    # switch rings joined and tied to VSS, lines out to the edge
+    lassign $switches sw1 sw0 sw2
+    foreach {left right} [list $sw1 $sw0 $sw0 $sw2] {
+        rect m1 [ring_x $left 1] [expr {$y_sw - 0.2}] [ring_x $right -1] [expr {$y_sw + 0.2}]
+    }
+    ring_tap $sw1 -1 0 [expr {$x_vss - 0.5}]
+    via2_at $x_vss [expr {$y_sw - 0.16}] [expr {$y_sw + 0.16}]
+    set x_left [expr {[xc $sw1 0] - 0.2}]
+    gate_line $sw1 1 near $x_left $x_edge
+    gate_line $sw1 -1 near $x_left $x_edge
+    dict set controls TRIM1 [list [sy $sw1 1 0.13] [sy $sw1 1 0.45]]
+    dict set controls TRIM0 [list [sy $sw1 -1 0.45] [sy $sw1 -1 0.13]]
+
+    # tails: VSS strap across all three to the riser, VBC line to the edge
+    set first_tail [lindex $tails 0]
+    set last_tail [lindex $tails end]
+    set x_right [expr {[x_right $last_tail] + 0.2}]
+    rect m2 [expr {$x_vss - 0.5}] [expr {$y_tail + 0.3}] $x_right [expr {$y_tail + $th - 0.2}]
+    via2_at $x_vss [expr {$y_tail + 0.3}] [expr {$y_tail + $th - 0.2}]
+    gate_line $last_tail 1 near [expr {[xc $first_tail 0] - 0.2}] $x_edge
+    via2_at $x_vbc [sy $last_tail 1 0.13] [sy $last_tail 1 0.45]
+    dict set controls VBC [list [sy $last_tail 1 0.13] [sy $last_tail 1 0.45]]
+
+    set y_top [expr {$y_tail + $th + 0.87 + 0.6}]
+    return [dict create x_far $x_far y_top $y_top y_vbc [expr {[sy $last_tail 1 0.45] + 0.1}] controls $controls]
 }
 
 # Ports of the shifter alone, for its own LVS while drawing

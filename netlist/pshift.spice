@@ -15,15 +15,25 @@ XC2 S2 S1 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
 XM3 S1 VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 XM4 S2 VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 
-* direct path, drains crossed
-* Narrow and short so the pair stays linear at about 0.45 V overdrive. A wider pair would
-* need less headroom but compresses past the peak ratio at the largest swing.
-XM5 OUTN INP SD VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6 OUTP INN SD VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Direct path: three identical units, each a crossed pair with its own
+* switch and a mirror tail of 3 units. TRIM0 switches unit 0 and TRIM1
+* units 1 and 2.
 
-* trim tails, one trim step is 3 mirror units
-XM7 T1 VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=18 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
-XM8 SD TRIM1 T1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XM9 T0 VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=9 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XM10 SD TRIM0 T0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* unit 0
+XM5 OUTN INP SD0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6 OUTP INN SD0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM7 SD0 TRIM0 T0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM8 T0 VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* unit 1
+XM9 OUTN INP SD1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10 OUTP INN SD1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM11 SD1 TRIM1 T1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM12 T1 VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* unit 2
+XM13 OUTN INP SD2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM14 OUTP INN SD2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM15 SD2 TRIM1 T2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM16 T2 VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 .ends pshift
