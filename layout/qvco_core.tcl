@@ -17,8 +17,8 @@ set tail_half     11
 
 # varactor bank: rows of ABBA groups, four fingers a group
 set var_l         0.5
-set var_w         5.0
-set var_rows      5
+set var_w         2.5
+set var_rows      10
 set var_groups    7
 
 set pad_cap       13.45
@@ -57,7 +57,8 @@ set core_gap      5.7
 # The bank's far gate lines sit 0.3 um further out than the pair's,
 # which takes about 10 fF off the coupling between TPC and TNC.
 set var_far       0.89
-set var_riser_w   0.6
+set var_riser_w   1.6
+set var_via2_cuts 4
 
 # ----------------------------------------------------------------------
 # Drawing primitives (um)
@@ -81,11 +82,13 @@ proc vwire {layer x width y1 y2} {
     rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
-# via2 and via3 centred on x over y1..y2, with their metals
-proc via2_at {x y1 y2} {
+# via2 and via3 centred on x over y1..y2, with their metals. A via2 of
+# several cuts sets them side by side in x.
+proc via2_at {x y1 y2 {cuts 1}} {
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    rect m2 [expr {$x - 0.19}] $y1 [expr {$x + 0.19}] $y2
-    rect via2 [expr {$x - 0.14}] [expr {$y1 + 0.02}] [expr {$x + 0.14}] [expr {$y2 - 0.02}]
+    set half [expr {0.14 + 0.2 * ($cuts - 1)}]
+    rect m2 [expr {$x - $half - 0.05}] $y1 [expr {$x + $half + 0.05}] $y2
+    rect via2 [expr {$x - $half}] [expr {$y1 + 0.02}] [expr {$x + $half}] [expr {$y2 - 0.02}]
 }
 
 proc via3_at {x y1 y2} {
@@ -288,7 +291,7 @@ proc mim_m3 {w l} { list [expr {-$w / 2.0 - 0.93}] [expr {-$l / 2.0 - 0.2}] \
 proc draw_lc_stage {} {
     global pair_l pair_w pair_units tail_l tail_w tail_half
     global var_l var_w var_rows var_groups pad_cap route_w route_l
-    global bus_h plate_h var_far var_riser_w stage
+    global bus_h plate_h var_far var_riser_w var_via2_cuts stage
 
     load lc_stage
     box values 0 0 0 0
@@ -302,6 +305,7 @@ proc draw_lc_stage {} {
     set bank_half [strip_half $var_l $vnf]
     set xb [expr {2.4 + $bank_half}]
     set row_pitch [expr {$var_w + 1.74 + 0.6 + 2 * ($var_far - 0.59)}]
+    set y_tap [expr {$var_w / 2.0 - 0.25}]
     set contacts {}
     for {set j 0} {$j <= $vnf} {incr j} { lappend contacts VTUNE }
     for {set i 0} {$i < $var_rows} {incr i} {
@@ -316,8 +320,8 @@ proc draw_lc_stage {} {
             {{1 near} TPC {1 far} TNC {-1 near} TNC {-1 far} TPC}
         strap $s -0.6 0.6 [expr {$x_vtune - 0.3}] [xc $s 0]
         via2_at $x_vtune [expr {$y - 0.6}] [expr {$y + 0.6}]
-        ring_tap $s -1 1.6 [expr {$x_vss_left - 0.3}]
-        via2_at $x_vss_left [expr {$y + 1.44}] [expr {$y + 1.76}]
+        ring_tap $s -1 $y_tap [expr {$x_vss_left - 0.3}]
+        via2_at $x_vss_left [expr {$y + $y_tap - 0.16}] [expr {$y + $y_tap + 0.16}]
         lappend strips $s
     }
     set s0 [lindex $strips 0]
@@ -327,6 +331,8 @@ proc draw_lc_stage {} {
     # Bank verticals: TPC up to its plate, TNC down to its own. Every gate
     # is contacted at both ends, near line on one side and far line on the
     # other, which cuts the poly's share of the series resistance by four.
+    # The risers are wide and land on every gate line with a row of via2
+    # cuts, because the varactor model leaves that resistance out.
     set y_plate1 [expr {$bank_top + 0.4}]
     set y_plate2 [expr {$y_plate1 + $plate_h}]
     set offsets {-10.5 -7.5 -4.5 -1.5 1.5 4.5 7.5 10.5}
@@ -336,14 +342,14 @@ proc draw_lc_stage {} {
         if {$n % 2 == 0} {
             vwire m3 $x $var_riser_w [sy $s0 -1 [expr {$var_far + 0.36}]] [expr {$y_plate2 - 0.3}]
             foreach s $strips {
-                via2_at $x [sy $s 1 0.13] [sy $s 1 0.45]
-                via2_at $x [sy $s -1 [expr {$var_far + 0.32}]] [sy $s -1 $var_far]
+                via2_at $x [sy $s 1 0.13] [sy $s 1 0.45] $var_via2_cuts
+                via2_at $x [sy $s -1 [expr {$var_far + 0.32}]] [sy $s -1 $var_far] $var_via2_cuts
             }
         } else {
             vwire m3 $x $var_riser_w [expr {-$y_plate2 + 0.3}] [sy $sN 1 [expr {$var_far + 0.36}]]
             foreach s $strips {
-                via2_at $x [sy $s -1 0.45] [sy $s -1 0.13]
-                via2_at $x [sy $s 1 $var_far] [sy $s 1 [expr {$var_far + 0.32}]]
+                via2_at $x [sy $s -1 0.45] [sy $s -1 0.13] $var_via2_cuts
+                via2_at $x [sy $s 1 $var_far] [sy $s 1 [expr {$var_far + 0.32}]] $var_via2_cuts
             }
         }
         incr n

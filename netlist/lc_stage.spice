@@ -18,12 +18,14 @@ XM3 TAIL VB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=66 nf=22 ad=9.57 as=10.44 pd
 RWP TP TPC sky130_fd_pr__res_generic_m4 W=20 L=10
 RWN TN TNC sky130_fd_pr__res_generic_m4 W=20 L=10
 
-* Inversion-mode varactors, source and drain on the tuning line. 70 fingers of
-* 5 um give about 0.27 pF of differential tuning. Fewer fingers raise the
-* lowest frequency and the swing at ss_hot, but 60 fingers with more padding
-* locked I and Q 45 deg apart at ss_cold near VTUNE 0.9 V.
-XV1 VTUNE TPC VTUNE VSS sky130_fd_pr__nfet_01v8 L=0.5 W=350 nf=70 ad=50.75 as=51.85 pd=370.3 ps=378.4
-XV2 VTUNE TNC VTUNE VSS sky130_fd_pr__nfet_01v8 L=0.5 W=350 nf=70 ad=50.75 as=51.85 pd=370.3 ps=378.4
+* Inversion-mode varactors, source and drain on the tuning line. 140 fingers
+* of 2.5 um (350 um in all) give about 0.27 pF of differential tuning. Fingers
+* this short cut the series resistance of the gate poly and its contacts, which
+* the model leaves out (rgatemod = 0). A smaller bank raises the lowest
+* frequency and the swing at ss_hot, but 300 um with more padding locked I and
+* Q 45 deg apart at ss_cold near VTUNE 0.9 V.
+XV1 VTUNE TPC VTUNE VSS sky130_fd_pr__nfet_01v8 L=0.5 W=350 nf=140 ad=50.75 as=51.475 pd=390.6 ps=396.18
+XV2 VTUNE TNC VTUNE VSS sky130_fd_pr__nfet_01v8 L=0.5 W=350 nf=140 ad=50.75 as=51.475 pd=390.6 ps=396.18
 
 * fixed padding, two anti-parallel halves across the tank
 XC1 TPC TNC sky130_fd_pr__cap_mim_m3_1 W=13.45 L=13.45
