@@ -14,5 +14,5 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage tranpoints traniter trantime
-wrdata waves.txt v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) v(vdd_src) i(vdd) v(en) v(xdut.xcore.xsi.tail) v(xdut.xcore.xsq.tail) v(xdut.xcore.xpiq.s1) v(xdut.xcore.xpiq.s2) v(xdut.xcore.xpqi.s1) v(xdut.xcore.xpqi.s2)
+wrdata waves.txt v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) v(vdd_src) i(vdd) v(en) v(xdut.xcore.xsi.tail) v(xdut.xcore.xsq.tail) v(xdut.xcore.xpiq.s1) v(xdut.xcore.xpiq.s2) v(xdut.xcore.xpqi.s1) v(xdut.xcore.xpqi.s2) v(xdut.xcore.xpiq.sd0) v(xdut.xcore.xpqi.sd0)
 .endc

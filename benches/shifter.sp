@@ -54,6 +54,8 @@ XDUT inp inn outp outn vbc trim1 trim0 0 pshift
 .save v(inp) v(inn) i(vsip) i(vsop) i(vson)
 .save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm6.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xm9.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm10.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xm13.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm14.msky130_fd_pr__nfet_01v8[id]
 
 .control
 run
@@ -88,7 +90,9 @@ let gc_over_g = gc_ms / 2.4
 
 * Channel currents alone leave out the drain capacitance driven by the receiving tank. That
 * part is tank capacitance, present with the coupling off too, so it moves no resonator phase.
-let ch_diff = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xm6.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xm2.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id]
+let direct_p = @m.xdut.xm6.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xm10.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xm14.msky130_fd_pr__nfet_01v8[id]
+let direct_n = @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xm9.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xm13.msky130_fd_pr__nfet_01v8[id]
+let ch_diff = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id] + direct_p - @m.xdut.xm2.msky130_fd_pr__nfet_01v8[id] - direct_n
 let ch_c = cosine(ch_diff)
 let ch_s = sine(ch_diff)
 meas tran ch_ci integ ch_c from=$&tstart to=$&tstop
@@ -124,9 +128,10 @@ foreach device xm1 xm2
   let main_ratio = max(main_ratio, sqrt(dr_ci^2 + dr_si^2) * 2 / dr_int)
 end
 
+* The direct units are identical and switched whole, so each side's sum has the ratio of one unit.
 let direct_ratio = 0
-foreach device xm5 xm6
-  let drain = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[id]
+foreach side direct_p direct_n
+  let drain = {$side}
   let drain_c = cosine(drain)
   let drain_s = sine(drain)
   meas tran dr_int integ drain from=$&tstart to=$&tstop

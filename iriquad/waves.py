@@ -26,6 +26,7 @@ QVCO_COLUMNS = (
     "v(xdut.xcore.xsi.tail)", "v(xdut.xcore.xsq.tail)",
     "v(xdut.xcore.xpiq.s1)", "v(xdut.xcore.xpiq.s2)",
     "v(xdut.xcore.xpqi.s1)", "v(xdut.xcore.xpqi.s2)",
+    "v(xdut.xcore.xpiq.sd0)", "v(xdut.xcore.xpqi.sd0)",
 )
 
 # drain, gate and source of each cross-coupled and shifter device
@@ -38,6 +39,11 @@ STRESSED_DEVICES = (
     ("v(xdut.qn)", "v(xdut.in)", "v(xdut.xcore.xpiq.s2)"),
     ("v(xdut.in)", "v(xdut.qp)", "v(xdut.xcore.xpqi.s1)"),
     ("v(xdut.ip)", "v(xdut.qn)", "v(xdut.xcore.xpqi.s2)"),
+    # direct-path unit 0, off at mid code with its source floating
+    ("v(xdut.qn)", "v(xdut.ip)", "v(xdut.xcore.xpiq.sd0)"),
+    ("v(xdut.qp)", "v(xdut.in)", "v(xdut.xcore.xpiq.sd0)"),
+    ("v(xdut.ip)", "v(xdut.qp)", "v(xdut.xcore.xpqi.sd0)"),
+    ("v(xdut.in)", "v(xdut.qn)", "v(xdut.xcore.xpqi.sd0)"),
 )
 
 

@@ -7,11 +7,8 @@
 # and perimeters summed and nf counting the fingers, as in the schematic.
 # Magic also flattens a net n of instance x1 to x1_n; it is named x1.n again,
 # so that the benches probe the same inner nets on the schematic and the
-# layout. The tank route resistors take the schematic's size, which carries
-# the drawn route with its vias and the varactors' gate contacts and poly,
-# because capacitance-only extraction drops those and LVS does not compare
-# resistor bodies. Every other line, the wiring capacitance included, is
-# otherwise copied unchanged.
+# layout. Every other line, the wiring capacitance included, is otherwise
+# copied unchanged.
 
 import argparse
 import re
@@ -23,7 +20,6 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 SUMMED = ("w", "ad", "as", "pd", "ps")
 MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
-ROUTE_MODEL = "sky130_fd_pr__res_generic_m4"
 
 
 class NetlistError(Exception):
@@ -65,27 +61,6 @@ def instances(schematic, cell):
     return names
 
 
-def route_size(path, seen=None):
-    """The one W and L of every route resistor in a schematic and its includes."""
-    seen = set() if seen is None else seen
-    sizes = set()
-    for line in logical_lines(path.read_text()):
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".include" and len(fields) > 1:
-            child = (path.parent / fields[1].strip("'\"")).resolve()
-            if child not in seen:
-                seen.add(child)
-                sizes |= route_size(child, seen)
-        elif ROUTE_MODEL in fields:
-            params = dict(field.lower().split("=", 1) for field in fields if "=" in field)
-            if "w" not in params or "l" not in params:
-                raise NetlistError(f"{path}: {fields[0]} has no W or L")
-            sizes.add((value(params["w"], str(path)), value(params["l"], str(path))))
-    return sizes
-
-
 def renamer(prefixes):
     def rename(net):
         head, _, tail = net.partition("_")
@@ -93,7 +68,7 @@ def renamer(prefixes):
     return rename
 
 
-def merge(text, rename=lambda net: net, route=None):
+def merge(text, rename=lambda net: net):
     out = []
     groups = {}
     order = []
@@ -103,8 +78,6 @@ def merge(text, rename=lambda net: net, route=None):
         if not fields or fields[0][0] in "*.":
             out.append(("line", line))
             continue
-        if route and len(fields) >= 4 and fields[3] == ROUTE_MODEL:
-            fields = fields[:4] + [f"w={route[0]:.6g}", f"l={route[1]:.6g}"]
         if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5] not in MOS_MODELS:
             out.append(("line", " ".join(rename(field) if "=" not in field else field for field in fields)))
             continue
@@ -163,11 +136,7 @@ def main(argv=None):
         prefixes = instances(args.schematic.read_text(), args.cell)
         if not prefixes:
             raise NetlistError(f"no instances of {args.cell} in {args.schematic}")
-        sizes = route_size(args.schematic)
-        if len(sizes) > 1:
-            raise NetlistError(f"the route resistors of {args.schematic} have {len(sizes)} sizes, one is expected")
-        route = sizes.pop() if sizes else None
-        text, fingers, devices = merge(args.source.read_text(), renamer(prefixes), route)
+        text, fingers, devices = merge(args.source.read_text(), renamer(prefixes))
     except (OSError, NetlistError) as error:
         print(f"merge_fingers: error: {args.source}: {error}", file=sys.stderr)
         return 1

@@ -21,7 +21,7 @@ set var_w         2.5
 set var_rows      10
 set var_groups    7
 
-set pad_cap       13.45
+set pad_cap       11.2
 set route_w       20.0
 set route_l       10.0
 
@@ -38,12 +38,12 @@ set degen_cap     3.4
 # shifter direct path: three units of crossed pair, switch and mirror
 # tail, the tail drawn as one finger for each mirror unit
 set direct_l            0.15
-set direct_w            1.0
+set direct_w            2.0
 set direct_switch_l     0.15
-set direct_switch_w     4.0
+set direct_switch_w     6.0
 set direct_tail_l       0.5
 set direct_tail_w       3.0
-set direct_tail_fingers 3
+set direct_tail_fingers 2
 
 # ----------------------------------------------------------------------
 # Floor plan

@@ -28,6 +28,6 @@ XV1 VTUNE TPC VTUNE VSS sky130_fd_pr__nfet_01v8 L=0.5 W=350 nf=140 ad=50.75 as=5
 XV2 VTUNE TNC VTUNE VSS sky130_fd_pr__nfet_01v8 L=0.5 W=350 nf=140 ad=50.75 as=51.475 pd=390.6 ps=396.18
 
 * fixed padding, two anti-parallel halves across the tank
-XC1 TPC TNC sky130_fd_pr__cap_mim_m3_1 W=13.45 L=13.45
-XC2 TNC TPC sky130_fd_pr__cap_mim_m3_1 W=13.45 L=13.45
+XC1 TPC TNC sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2
+XC2 TNC TPC sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2
 .ends lc_stage

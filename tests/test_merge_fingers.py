@@ -70,15 +70,3 @@ def test_unknown_parameter_is_refused():
 def test_garbled_value_is_refused():
     with pytest.raises(merge_fingers.NetlistError, match="is not a number"):
         joined(EXTRACTED.replace("ad=0.5", "ad=half"))
-
-
-def test_route_resistor_takes_the_schematic_size(tmp_path):
-    (tmp_path / "stage.spice").write_text(
-        ".subckt stage TP TN\nRWP TP TPC sky130_fd_pr__res_generic_m4 W=4 L=40\n"
-        "RWN TN TNC sky130_fd_pr__res_generic_m4 W=4 L=40\n.ends stage\n")
-    (tmp_path / "core.spice").write_text(".include stage.spice\n" + SCHEMATIC)
-    route = merge_fingers.route_size(tmp_path / "core.spice")
-    assert route == {(4.0, 40.0)}
-    text, _, _ = merge_fingers.merge(
-        "R3 IP xsi_tpc sky130_fd_pr__res_generic_m4 w=20 l=10\n", route=route.pop())
-    assert text.strip() == "R3 IP xsi_tpc sky130_fd_pr__res_generic_m4 w=4 l=40"

@@ -75,6 +75,8 @@ def quadrature_columns(time, hertz=HERTZ, lead_deg=90.0, swing_i=0.58, swing_q=0
         "v(xdut.xcore.xpiq.s2)":  np.full_like(time, SOURCE),
         "v(xdut.xcore.xpqi.s1)":  np.full_like(time, SOURCE),
         "v(xdut.xcore.xpqi.s2)":  np.full_like(time, SOURCE),
+        "v(xdut.xcore.xpiq.sd0)": np.full_like(time, SOURCE),
+        "v(xdut.xcore.xpqi.sd0)": np.full_like(time, SOURCE),
     }
 
 
@@ -189,6 +191,14 @@ def test_device_stress_takes_the_worse_stage(grid, tail_i, tail_q):
 def test_device_stress_reads_the_shifter_sources(grid):
     columns = quadrature_columns(grid)
     columns["v(xdut.xcore.xpqi.s2)"] = np.full_like(grid, 0.05)
+    figures = waves.qvco_figures(columns)
+    assert figures["vds_max_v"] == pytest.approx(TANK_CM + 0.29 - 0.05, abs=1e-3)
+    assert figures["vgs_max_v"] == pytest.approx(TANK_CM + 0.29 - 0.05, abs=1e-3)
+
+
+def test_device_stress_reads_the_direct_sources(grid):
+    columns = quadrature_columns(grid)
+    columns["v(xdut.xcore.xpqi.sd0)"] = np.full_like(grid, 0.05)
     figures = waves.qvco_figures(columns)
     assert figures["vds_max_v"] == pytest.approx(TANK_CM + 0.29 - 0.05, abs=1e-3)
     assert figures["vgs_max_v"] == pytest.approx(TANK_CM + 0.29 - 0.05, abs=1e-3)
@@ -309,7 +319,7 @@ def damage_time(lines):
 
 DAMAGE = [
     (damage_truncated, "ends at"),
-    (damage_column, "no column v\\(xdut.xcore.xpqi.s2\\)"),
+    (damage_column, "no column v\\(xdut.xcore.xpqi.sd0\\)"),
     (damage_garbled, "not numeric"),
     (damage_short_row, "fields"),
     (damage_time, "does not increase"),
