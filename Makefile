@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------
 
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 CONFIG  := signoff/iriquad.toml
 BENCH   ?= qvco
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: qvco test bench signoff layout noise plots clean
+.PHONY: qvco test bench signoff gds layout noise plots clean
 
 # main job: the whole IP at tt over its tuning points, and a plot of the outputs
 qvco:
@@ -25,10 +26,12 @@ bench:
 signoff:
 	signoff run $(CONFIG) -j $(JOBS)
 
+gds:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/qvco_core.tcl
+
 # core layout, drawn by Magic from the kit's device generators, then its
 # extraction with the fingers joined, which the sign-off simulates
-layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/qvco_core.tcl
+layout: gds
 	signoff extract layout/extract.toml qvco_core
 	mkdir -p build/extracted/joined
 	$(PYTHON) layout/merge_fingers.py build/extracted/qvco_core.spice build/extracted/joined/qvco_core.spice \
@@ -38,9 +41,10 @@ layout:
 noise:
 	$(PYTHON) -m iriquad.noise
 
-# committed datasheet plots, from the main job's record
-plots: qvco
+# committed datasheet plots, from the main job's record and the drawn core
+plots: qvco layout
 	cp build/qvco/qvco_outputs.png doc/plots/qvco_outputs.png
+	$(PYTHON_EXE) layout/plot.py build/gds/qvco_core.gds doc/plots/qvco_core_layout.png
 
 clean:
 	rm -rf build

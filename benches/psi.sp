@@ -73,8 +73,9 @@ meas tran free_swing max tank_i from=150n to=200n
 let aim = 150u*$swing_coupled/free_swing
 set aim_iref = $&aim
 
-* two free-running runs bracketing the coupled swing
-let below = $aim_iref*0.93
+* Two free-running runs bracketing the coupled swing. The swing grows more slowly
+* than IREF near the largest swings, so the upper run takes 1.35 times the aim.
+let below = $aim_iref*0.9
 alterparam iref = $&below
 alterparam vshift = 0
 alterparam en0=1
@@ -87,7 +88,7 @@ reset
 tran 2p 200n 0 4p
 wrdata free2.txt v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
 
-let above = $aim_iref*1.07
+let above = $aim_iref*1.35
 alterparam iref = $&above
 alterparam vshift = 0
 alterparam en0=1

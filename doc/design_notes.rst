@@ -197,8 +197,9 @@ conductance at resonance is listed below, against 4.18 mS in all
 The coil is fixed, so the gain had to come from a higher resonance at low
 tuning (Rp rises with the square of frequency against a series loss), a
 lower route loss and a pair that switches the whole tail. Three changes were
-taken: the varactors from 78 to 70 fingers with the MIM padding from 13.1 to
-13.45 um a side, the route from 10 to 20 um wide (0.2 to 0.1 ohm a side) and
+taken: the varactors from 390 to 350 um of gate a side with the MIM padding from
+13.1 to 13.45 um a side (the padding was trimmed again for the drawn core, see
+section 13), the route from 10 to 20 um wide (0.2 to 0.1 ohm a side) and
 the pair from 60 to 80 um. In ``signoff sim`` (qvco bench, every corner, VTUNE
 0.2, 0.9 and 1.6 V) the swing at ss_hot and VTUNE 0.2 V rose from 305.9 to
 344.0 mV, with the frequency there at 2.188 GHz and f(VTUNE 1.6 V) at ss_hot
@@ -211,8 +212,9 @@ leading Q by 45 degrees and 1 dB of amplitude imbalance at VTUNE 0.85 and
 90 degrees and slid to 45 degrees as the swing grew past about 0.65 V, so the
 symmetric mode lost its stability at large swing, where the varactor's
 capacitance depends strongly on amplitude. The cause was not separated
-further. The 70-finger tank was checked at ss_cold from VTUNE 0.8 to 1.0 V in
-steps of 0.05 V and stayed at 90 degrees. The ``tuning`` bench now runs
+further. The 350 um tank was checked at ss_cold from VTUNE 0.8 to 1.0 V in
+steps of 0.05 V and stayed at 90 degrees, on the schematic with the first and
+with the final shifter. The ``tuning`` bench now runs
 every corner from VTUNE 0.2 to 1.6 V in steps of 0.2 V, and rows
 ``quadrature_over_tuning`` and ``quadrature_over_tuning_high`` hold its I/Q
 phase, while its post refuses a tuning curve that does not rise at every
@@ -240,3 +242,299 @@ gate-drain rows bound it. For the varactors the oxide sees the tank node
 against the channel on VTUNE, which row ``var_vgs_max`` holds, and in
 depletion a part of the gate voltage falls across the depletion layer, not
 the oxide.
+
+11 Drawn core
+=============
+
+The core is drawn by ``layout/qvco_core.tcl`` from the kit's Magic device
+generators, with every wire painted by the script. Stage I lies on the left
+and stage Q is its mirror image on the right, with the two shifters between
+them, each the mirror of the other. The tank buses run in met4 along the top
+(IP, QP) and bottom (IN, QN) edges, with the ports at the left and right ends
+where the coils land. The centre channel holds one met3 track per tank node
+between VSS shields, and every shifter output reaches its far stage over a
+line and a track of the same length, so the crossed Q-to-I shifter costs no
+symmetry. The control lines and VSS run in bands outside the buses.
+
+The matched groups are placed as listed below. Each strip carries its own
+substrate ring, and there is one VSS net, joined in metal.
+
+.. list-table:: Matched groups of the core
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Group
+     - Placement
+   * - cross-coupled pair
+     - one strip of two-finger units in ABBA BAAB order, tied dummies at both ends
+   * - stage tail
+     - two halves above and below the pair, one the other turned half a circle
+   * - varactors
+     - ten rows of ABBA or BAAB groups of 2.5 um fingers, gates contacted at both ends
+   * - padding MIM
+     - two anti-parallel halves, the second turned half a circle
+   * - shifter main pair
+     - four runs in A B B A order, each with tied dummies
+   * - shifter main tails
+     - one ABBA strip with dummies
+   * - degeneration MIM
+     - two anti-parallel halves
+   * - direct-path units
+     - one strip of three crossed pairs (units 1, 0, 2), a column of switch and tail for each
+
+The core measures 198.8 by 109.8 um (``signoff run signoff/qvco_core.toml``
+gives the area). Zero DRC errors in KLayout and in Magic's full rules and an
+LVS match are reported by the same run. On ``signoff extract`` the tank nodes
+IP, IN, QP and QN carry 131.27, 131.14, 131.26 and 131.10 fF of wiring
+capacitance, a spread of 0.17 fF (0.13%), and the bank nodes of the two stages
+are equal, against a budget of about 1% of tank capacitance for mismatch and
+layout together.
+
+The failures met while drawing are listed below with cause and fix.
+
+.. list-table:: Layout failures
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - devices placed off their intended positions
+     - generated cells were placed by their lower-left corner, and generating in microns distorted them
+     - generate in internal units and place each cell at its origin
+   * - contact spacing errors in the varactor bank
+     - rows shared their guard-ring walls
+     - each row has its own ring, 0.6 um apart
+   * - MIM clearance error
+     - a MIM must keep 1.34 um from unrelated met3
+     - the shifter input riser was moved
+   * - LVS reported an untied substrate net in the shifter
+     - vias were missing on its VSS riser
+     - vias added
+   * - the two stages' nets merged in the flattened core
+     - port labels inside the subcells
+     - each subcell is written alone with its labels for its own LVS, and the labels are then erased
+   * - core 201 um wide
+     - a misplaced direct pair
+     - placed again, 198.8 um
+   * - tank swing at ss_hot down by about 20% in a scratch estimate
+     - gate resistance of the varactors, which the model leaves out (section 12)
+     - gates contacted at both ends, fingers halved to 2.5 um, risers widened
+   * - frequency 10% low at tt in the first extracted run
+     - about 0.65 pF a side of bank and bus wiring that the wire-load estimates left out
+     - padding cut from 13.45 to 11.2 um a side (section 13)
+
+12 Tank route and varactor branch
+=================================
+
+RWP and RWN are drawn as kit met4 resistors on the real route between the
+tank bus and the capacitor bank, 20 um wide and 10 um long, 0.024 ohm a side.
+LVS compares their size with the schematic, so they cannot carry more than is
+drawn, and the schematic was set to the drawn size.
+
+The varactor branch has resistance that neither the kit's nfet_01v8 model
+(``rgatemod = 0``) nor capacitance-only extraction sees. It was estimated from
+the drawn geometry, assuming equal current into every gate pad, with the
+kit's sheet and contact resistances. The estimate per side is listed below.
+
+.. list-table:: Unmodelled series resistance of one side's varactors
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Part
+     - Nominal
+     - High corner
+     - First bank, high corner
+   * - plate, via3, m3 bar, risers, via2 and gate lines
+     - 0.19 ohm
+     - 0.27 ohm
+     - 0.62 ohm
+   * - poly contacts, 280 a side (140 in the first bank)
+     - 0.59 ohm
+     - 1.04 ohm
+     - 2.07 ohm
+   * - gate poly
+     - 0.14 ohm
+     - 0.17 ohm
+     - 0.66 ohm
+   * - total
+     - 0.93 ohm
+     - 1.47 ohm
+     - 3.35 ohm
+
+The first bank had 70 fingers of 5 um a side with gates contacted at one end,
+about 5.4 ohm nominal. Contacting both ends, halving the fingers to 2.5 um and
+widening the risers brought it to 1.47 ohm at the high corner. In series with
+the varactor, that is the same loss as about 0.35 ohm in the route, because
+the varactors carry about half of the bank's current at VTUNE 0.2 V. A scratch
+copy of the extracted core with RWP and RWN raised to that value (W 10, L 60)
+gave 342.2 mV at ss_hot and VTUNE 0.2 V on ``signoff sim``, against 383.6 mV
+without it. The sign-off runs do not include this resistance, and the inversion
+channel's own distributed resistance, which the quasi-static model also leaves
+out, was not estimated.
+
+13 Extraction and tuning centre
+===============================
+
+Magic writes every finger as its own transistor, which made one extracted
+qvco run about thirteen times slower than the schematic. ``make layout``
+therefore joins parallel fingers (same nets, model and length) into one
+device with summed width, areas and perimeters (``layout/merge_fingers.py``),
+and names Magic's flattened nets (x1_n) as in the schematic (x1.n), so that
+the benches probe the same inner nets. The sign-off simulates that netlist
+through the ``extracted`` key, and checks it against the schematic.
+
+The first extracted run at tt gave 2.365 GHz at VTUNE 0.9 V against 2.638 GHz
+on the schematic. The bank wiring (166 fF between TPC and TNC, about 130 fF to
+VTUNE and VSS) and the buses add about 0.65 pF a side. The padding was cut from
+13.45 to 11.2 um a side, and 2.5 GHz then falls near 0.8 V at every corner.
+The VTUNE of 2.5 GHz from the ``tuning`` bench on the extracted core
+(``signoff sim signoff/iriquad.toml tuning --samples 0``) is listed below.
+
+.. list-table:: VTUNE of 2.5 GHz, extracted core
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - VTUNE of 2.5 GHz
+     - Gain there
+     - f at VTUNE 0.2 V
+     - f at VTUNE 1.6 V
+   * - tt
+     - 0.802 V
+     - 562 MHz/V
+     - 2.246 GHz
+     - 2.705 GHz
+   * - ss_cold
+     - 0.756 V
+     - 614 MHz/V
+     - 2.204 GHz
+     - 2.630 GHz
+   * - ss_hot
+     - 0.847 V
+     - 431 MHz/V
+     - 2.177 GHz
+     - 2.602 GHz
+   * - ff_hot
+     - 0.863 V
+     - 598 MHz/V
+     - 2.288 GHz
+     - 2.763 GHz
+
+Moving 2.5 GHz to 0.9 V at tt would need about 2% more capacitance, which
+would take f(VTUNE 1.6 V) at ss_hot to about 2.55 GHz, the limit of
+``tuning_high``. Every step of the bench kept I leading Q by 89.8 to 90.1
+degrees.
+
+14 Crossings
+============
+
+Each block's shortest bench was run once, outside CI, at the crossings of the
+specification's ranges that the sign-off corners leave out. They are defined
+in ``benches/crossings.toml``, which includes the sign-off configuration and
+adds its own corners, and were run on the extracted core with the command
+below for the benches ``tank``, ``bias``, ``buffer``, ``shifter`` and ``qvco``
+(``--at vtune=0.2,0.9,1.6`` for the last).
+
+::
+
+    signoff sim benches/crossings.toml BENCH --samples 0 -j 3 \
+        --corner ss_cold_hv,ff_hot_lv,sf_cold_hv,sf_hot_lv,fs_cold_hv,fs_hot_lv,ff_high_rc,ss_low_rc
+
+The crossings and their worst figures are listed below. The qvco columns are
+the worst over VTUNE 0.2, 0.9 and 1.6 V.
+
+.. list-table:: Block benches at the crossings
+   :header-rows: 1
+   :widths: 16 10 10 10 10 11 11 11 11
+
+   * - Crossing
+     - tank_q (0.2 V)
+     - bias settling
+     - buffer swing
+     - I/Q phase
+     - swing
+     - f at 0.2 / 1.6 V
+     - var_vgs_max
+     - device voltage
+   * - ss, -40 C, 1.89 V, high R and C
+     - 8.64
+     - 21.9 ns
+     - 556 mV
+     - 89.83 to 90.08
+     - 817 mV
+     - 2.198 / 2.635
+     - 1.660 V
+     - 1.354 V
+   * - ff, 85 C, 1.71 V, low R and C
+     - 9.51
+     - 23.5 ns
+     - 418 mV
+     - 89.85 to 90.07
+     - 852 mV
+     - 2.295 / 2.766
+     - 1.572 V
+     - 1.271 V
+   * - sf, -40 C, 1.89 V
+     - 11.01
+     - 20.6 ns
+     - 502 mV
+     - 89.86 to 90.07
+     - 1041 mV
+     - 2.243 / 2.698
+     - 1.834 V
+     - 1.397 V
+   * - sf, 85 C, 1.71 V
+     - 6.95
+     - 24.0 ns
+     - 461 mV
+     - 89.90 to 90.03
+     - 554 mV
+     - 2.244 / 2.705
+     - 1.380 V
+     - 1.177 V
+   * - fs, -40 C, 1.89 V
+     - 11.01
+     - 21.2 ns
+     - 512 mV
+     - 89.81 to 90.14
+     - 1090 mV
+     - 2.244 / 2.692
+     - 1.846 V
+     - 1.493 V
+   * - fs, 85 C, 1.71 V
+     - 6.95
+     - 24.3 ns
+     - 464 mV
+     - 89.83 to 90.03
+     - 577 mV
+     - 2.240 / 2.696
+     - 1.391 V
+     - 1.199 V
+   * - ff, 27 C, 1.8 V, high R and C
+     - 6.52
+     - 22.6 ns
+     - 539 mV
+     - 89.92 to 90.02
+     - 524 mV
+     - 2.187 / 2.615
+     - 1.410 V
+     - 1.175 V
+   * - ss, 27 C, 1.8 V, low R and C
+     - 11.44
+     - 22.8 ns
+     - 414 mV
+     - 89.81 to 90.19
+     - 1125 mV
+     - 2.298 / 2.769
+     - 1.808 V
+     - 1.479 V
+
+Every row that the benches print is met at every crossing except
+``shifter_phase``, which reads 101.6 to 111.6 degrees there as at the sign-off
+corners (section 15). The buffer's smallest swing, 414 mV at ss with low R and
+C, is the nearest to its limit. The tank, bias and buffer runs were made on the
+final netlists of those blocks before the core's padding was last trimmed,
+which does not bear on them. The crossings are not repeated in CI and have no
+rows of their own, because none of them comes nearer to a limit than the
+sign-off corners do, apart from the buffer's swing.

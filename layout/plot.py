@@ -11,8 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH_PX  = 900
-HEIGHT_PX = 900
+WIDTH_PX = 1000
 
 
 def main(argv=None):
@@ -48,8 +47,9 @@ def main(argv=None):
     view.zoom_fit()
 
     args.png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(args.png), WIDTH_PX, HEIGHT_PX)
     box = tops[0].dbbox()
+    height_px = max(100, round(WIDTH_PX * box.height() / box.width()))
+    view.save_image(str(args.png), WIDTH_PX, height_px)
     print(f"{tops[0].name}: {box.width():.2f} x {box.height():.2f} um, written to {args.png}")
     return 0
 
