@@ -135,9 +135,8 @@ ss_hot. The shifter note gives the sizing runs. In ``signoff run`` the channel
 phase at mid code is 87.4 degrees at tt, 86.8 at ss_cold, 79.4 at ss_hot and
 88.8 at ff_hot, so row ``shifter_phase`` is missed at both slow corners and
 stands in ``signoff/pending``. The resonator phase that this lag feeds stays
-within 7.5 degrees of zero at every corner. The fix is a direct path with more
-headroom under its trim tails, so that code 11 can add the missing 10
-degrees.
+within 7.5 degrees of zero at every corner. The direct path was rebuilt as
+three units with their own tails (section 15).
 
 7 Bias pass gate and enable leakage
 ===================================
@@ -200,9 +199,9 @@ lower route loss and a pair that switches the whole tail. Three changes were
 taken: the varactors from 390 to 350 um of gate a side with the MIM padding from
 13.1 to 13.45 um a side (the padding was trimmed again for the drawn core, see
 section 13), the route from 10 to 20 um wide (0.2 to 0.1 ohm a side) and
-the pair from 60 to 80 um. In ``signoff sim`` (qvco bench, every corner, VTUNE
-0.2, 0.9 and 1.6 V) the swing at ss_hot and VTUNE 0.2 V rose from 305.9 to
-344.0 mV, with the frequency there at 2.188 GHz and f(VTUNE 1.6 V) at ss_hot
+the pair from 60 to 80 um. In ``signoff sim`` on the schematic (qvco bench, every
+corner, VTUNE 0.2, 0.9 and 1.6 V) the swing at ss_hot and VTUNE 0.2 V rose from
+305.9 to 344.0 mV, with the frequency there at 2.188 GHz and f(VTUNE 1.6 V) at ss_hot
 at 2.635 GHz. The same set with the old varactor gave 330.7 mV.
 
 A stronger cut of the varactor failed. With 60 fingers and 13.9 um padding the
@@ -220,6 +219,13 @@ every corner from VTUNE 0.2 to 1.6 V in steps of 0.2 V, and rows
 phase, while its post refuses a tuning curve that does not rise at every
 step.
 
+The CI run on the extracted core gives 383.9 mV at ss_hot and VTUNE 0.2 V, a
+margin of 28% over ``tank_swing``, and a loaded tank Q of 6.04 there on the
+tank bench, because the trimmed padding raised the frequency at low tuning
+(2.178 GHz against 2.188 GHz on the schematic, with a lower route loss). With
+the scratch estimate of the varactor gate resistance of section 12 the margin
+is 14%.
+
 10 Device voltage
 =================
 
@@ -227,10 +233,15 @@ Rows ``device_voltage`` and ``device_voltage_cold`` hold the peak
 drain-source, gate-source and gate-drain voltage of the cross-coupled pairs
 and of the shifter pairs to the 1.95 V range of the kit's nfet_01v8 model, at
 VTUNE 0.2, 0.9 and 1.6 V, at every corner and at the cold crossing (ff,
-1.89 V, -40 C, low resistance). The qvco bench saves the tails and the
-shifter sources for this. The worst case is the cross-coupled pair's
-drain-source voltage at the cold crossing and VTUNE 1.6 V, where the swing is
-largest.
+1.89 V, -40 C, low resistance). The qvco bench saves the tails, the main
+shifter sources and the source of direct-path unit 0 for this. Units 1 and 2
+sit on the same drains and gates as unit 0 with their own sources, but LVS
+cannot tell the two identical units apart, so their source nets have no
+schematic name in the extracted core and are not probed there. On the
+schematic, with every unit probed, the worst case was 1.889 V at the cold
+crossing and VTUNE 1.6 V, set by the direct units. On the extracted core the
+swing there is lower, and the CI run gives 1.651 V at the cold crossing and
+1.332 V at the sign-off corners (ss_cold, VTUNE 1.6 V).
 
 At that point the tank nodes reach 2.48 V against the grounded substrate.
 That is not a limit of its own. The substrate sees the drains through a
@@ -538,3 +549,86 @@ final netlists of those blocks before the core's padding was last trimmed,
 which does not bear on them. The crossings are not repeated in CI and have no
 rows of their own, because none of them comes nearer to a limit than the
 sign-off corners do, apart from the buffer's swing.
+
+15 Shifter trim range
+=====================
+
+On the psi bench at VTUNE 0.9 V the old direct path gave -14.5, -8.0, -6.4 and
+-5.9 degrees of resonator phase for codes 00, 01, 10 and 11 at tt, and no code
+reached zero at ss_hot. Its single pair ran at a large overdrive, its source
+near 0.3 V left the trim tails and their series switches out of saturation,
+and a shared pair's transconductance grows only with the root of its current.
+
+The direct path is now three identical units, each a crossed pair (W 2 um,
+L 0.15 um), a switch (W 6 um) and a tail of two mirror units. TRIM0 switches
+unit 0 and TRIM1 switches units 1 and 2, so the direct current is linear in
+the code (0.193, 0.385 and 0.578 mA at tt for codes 01, 10 and 11) and no tail
+shares another's headroom. The units switch hard (peak ratio 1.1 to 1.2 on the
+shifter bench), so each unit's current is set by its tail. The shifter note
+gives the sizing runs. On the schematic the codes gave the resonator phases
+listed below (``signoff sim``, psi bench, VTUNE 0.9 V).
+
+.. list-table:: Resonator phase against trim code, schematic
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - 00
+     - 01
+     - 10
+     - 11
+   * - tt
+     - -13.9
+     - -7.5
+     - -0.7
+     - 6.4
+   * - ss_cold
+     - -6.2
+     - -0.5
+     - 5.8
+     - 11.7
+   * - ss_hot
+     - -13.2
+     - -8.2
+     - -3.1
+     - 2.0
+   * - ff_hot
+     - -7.9
+     - -2.8
+     - 4.0
+     - 11.2
+
+Rows ``trim_range_low`` (code 00 at most 0) and ``trim_range_high`` (code 11 at
+least 0) hold the range at every corner. On the extracted core code 11 reads
+-0.73 degrees at ss_hot (``signoff sim``), so ``trim_range_high`` is missed
+there and stands in ``signoff/pending`` with that figure. Three sizings of the
+units were tried on the schematic first. W 1 um pairs with tails of three
+mirror units went into triode at ss_hot (unit source at 0.18 V) and gave -4.0
+degrees at code 11. W 2 um pairs with 1.5 units gave +0.2 degrees. W 2.5, 4
+and 6 um pairs gave more margin at ss_hot, but the free-running runs of the
+psi bench at ff_hot locked with I and Q in phase, and at W 6 um code 10 reached
+21.3 degrees at ff_hot, past the 20 degrees of ``resonator_phase``.
+
+Two weaknesses of the psi bench were found on the way, and neither is mended
+yet. With the coupling tails off the two tanks still lock through the shifter
+devices, either in quadrature or in phase, and at ff_hot the two modes differ
+by about 1.3% in frequency, about 15 degrees of psi. Which mode a run takes
+can flip with a small change of the circuit. The load ratio, which corrects
+the free-running frequency for the shifter's loading, also moves with the
+trim code (1.0039 to 0.9942 at tt) and supplies most of the step between
+codes. Its small-signal sweep probably reads the coupling itself as well as
+the loading. The upper free-running run of the bench was raised from 1.07 to
+1.35 times the aimed reference current, because the swing grows more slowly
+than the current near the largest swings, and the runs at ff_hot (code 10),
+ss_cold (code 00) and tt (code 11) of the extracted core did not bracket the
+coupled swing before.
+
+Row ``shifter_phase`` now reads 96.8 (ss_hot) to 111.8 (ff_hot) degrees at
+mid code in the CI run (101.6 to 111.6 at the crossings), above its 87 to 93 degrees. The
+shifter bench drives the inputs at 1.6 V of common mode, while the tanks sit
+at 1.26 to 1.53 V in the oscillator, where the main tails come near the edge
+of saturation at ss_hot and the main channel phase falls to 55 degrees against
+66.5 on the bench. A unit strength that lifts code 11 above zero at ss_hot puts
+code 10 at 95 to 110 degrees on the bench, so the row cannot be met together
+with the trim range under its present drive. It stays in ``signoff/pending``.
+

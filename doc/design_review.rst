@@ -151,3 +151,86 @@ Two further cases were raised by reading the plan. They are listed in the table 
      - Row ``var_vgs_max_cold`` (ff_hot corner at -40 C, VTUNE 0.2 V) in ``signoff run``. It
        still misses at 2.03 V and stands in ``signoff/pending``, with three attempts in the
        design notes.
+
+4 Review of the closed schematic and the drawn core
+===================================================
+
+The review of the first landing read the netlists, the benches and the
+records, and ran its own checks on a copy. Its findings and the findings met
+while the core was drawn are listed in the table below. The runs named CI are
+``.ci/run`` on a clean clone, whose sign-off runs ``signoff/iriquad.toml`` on
+the extracted core and ``signoff/qvco_core.toml`` on the drawn core alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - T1
+     - high
+     - The trim steps of the shifter were compressed (-14.5, -8.0, -6.4 and -5.9 degrees of
+       resonator phase for codes 00 to 11 at tt, VTUNE 0.9 V) and no code reached zero at
+       ss_hot, because the direct pair's trim tails left saturation.
+     - Three identical direct units, each with its own pair, switch and tail (design notes,
+       section 15).
+     - Rows ``trim_range_low`` and ``trim_range_high`` (psi bench, codes 00 and 11) at every
+       corner in CI. Code 11 reads -0.73 degrees at ss_hot on the extracted core, so
+       ``trim_range_high`` stands in ``signoff/pending``. ``shifter_phase`` is still missed,
+       now high (95.5 to 109.8 degrees), and stays pending.
+   * - T2
+     - high
+     - ``tank_swing`` held by 2% at ss_hot and VTUNE 0.2 V on the schematic, and the drawn
+       core adds capacitance, wiring loss and the varactors' gate resistance.
+     - Tank Q raised (fewer varactor fingers, wider route, wider pair), the varactor bank
+       drawn with 2.5 um fingers contacted at both ends, padding trimmed for the extracted
+       wiring. The loss split at ss_hot is in the design notes, section 9.
+     - ``tank_swing`` in CI on the extracted core. The unmodelled gate resistance of the
+       varactors is covered only by a scratch estimate (design notes, section 12).
+   * - T3
+     - medium
+     - Nothing held the cross-coupled and shifter devices to the 1.95 V range of the kit's
+       model, and the swing spreads six times over the corners.
+     - Own rows on the peak drain-source, gate-source and gate-drain voltage.
+     - Rows ``device_voltage`` (every corner) and ``device_voltage_cold`` (ff, 1.89 V,
+       -40 C) at VTUNE 0.2, 0.9 and 1.6 V in CI.
+   * - T4
+     - medium
+     - The blocks had not been run at the crossings of the specification's ranges (ss at
+       -40 C and 1.89 V, ff at 85 C and 1.71 V, sf and fs at both, transistors against
+       opposite passives).
+     - The crossings were run once outside CI on the extracted core.
+     - ``benches/crossings.toml``, table and command in the design notes, section 14. All
+       rows met apart from ``shifter_phase``.
+   * - T5
+     - high
+     - Each 1% of capacitance difference between the I and Q tanks costs about 4.8 degrees
+       of I/Q phase, so the layout must match the tanks far better than 1%.
+     - Mirror-image stages and shifters, equal-length crossing tracks, common-centroid pairs.
+     - ``signoff extract``: the tank nodes carry 131.10 to 131.27 fF of wiring, 0.13% apart
+       (design notes, section 11). Rows ``core_quadrature`` (``signoff/qvco_core.toml``) and
+       ``iq_phase_error`` over 30 samples on the extracted core in CI.
+   * - T6
+     - high
+     - With 60 varactor fingers and more padding the oscillator locked with I leading Q by
+       45 degrees at ss_cold near VTUNE 0.9 V, which the rows at one tuning point would
+       have missed between their points.
+     - The cut of the varactor was held at 350 um of gate a side.
+     - The ``tuning`` bench (VTUNE 0.2 to 1.6 V in steps of 0.2 V) with rows
+       ``quadrature_over_tuning`` and ``quadrature_over_tuning_high`` at every corner in CI.
+   * - T7
+     - medium
+     - The drawn core put 2.5 GHz at the edge of tuning (2.365 GHz at VTUNE 0.9 V at tt).
+     - Padding trimmed to 11.2 um a side.
+     - Rows ``tuning_centre`` (tt) and ``tuning_reach`` (every corner) in CI.
+   * - T8
+     - medium
+     - A wiring slip in the layout script, such as one shifter's outputs landed on the
+       wrong buses, would pass every row if only simulation judged the core.
+     - LVS of the drawn core against its schematic.
+     - ``tests/faults/iq_tracks_swapped.patch``, a [[fault]] of ``signoff/qvco_core.toml``
+       aimed at ``lvs`` (check ``faults`` in CI). The circuit fault of R4 now patches the
+       layout script and the schematic together, so that it reaches the extracted core.
