@@ -120,8 +120,9 @@ MIM padding. The padding ended near 50% of the tank and the range at tt is
 2.26 to 2.84 GHz, with 2.62 GHz at VTUNE 0.9 V. Less padding raises the
 spread of the frequency with the capacitor corner, and more tuning range is
 needed to hold 2.45 to 2.55 GHz at every corner with a varactor that moves
-with temperature and supply. Centring the range closer to the budget is left
-for the drawn core, when the extracted wiring capacitance is known.
+with temperature and supply. On the drawn core the bank and bus wiring took
+over part of the padding, which is now 11.2 um a side, and 2.5 GHz falls at
+VTUNE 0.80 V at tt (section 13).
 
 6 Shifter phase at the pins
 ===========================

@@ -13,8 +13,8 @@ XM2 TN TP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd
 XM3 TAIL VB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=66 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96
 
 * Tank route to the capacitor bank, drawn in met4 20 um wide and 10 um long
-* (0.024 ohm a side). It carries the whole circulating current of the bank, so
-* each 0.1 ohm costs about 5% of swing at ss_hot.
+* (0.024 ohm a side). It carries the whole circulating current of the bank, and
+* each 0.1 ohm adds about 3% to the tank's loss at ss_hot.
 RWP TP TPC sky130_fd_pr__res_generic_m4 W=20 L=10
 RWN TN TNC sky130_fd_pr__res_generic_m4 W=20 L=10
 

@@ -188,17 +188,10 @@ def test_device_stress_takes_the_worse_stage(grid, tail_i, tail_q):
     assert figures["device_v_max_v"] == pytest.approx(TANK_CM + 0.29 - 0.25, abs=1e-3)
 
 
-def test_device_stress_reads_the_shifter_sources(grid):
+@pytest.mark.parametrize("source", ["v(xdut.xcore.xpqi.s2)", "v(xdut.xcore.xpqi.sd0)"])
+def test_device_stress_reads_the_shifter_sources(grid, source):
     columns = quadrature_columns(grid)
-    columns["v(xdut.xcore.xpqi.s2)"] = np.full_like(grid, 0.05)
-    figures = waves.qvco_figures(columns)
-    assert figures["vds_max_v"] == pytest.approx(TANK_CM + 0.29 - 0.05, abs=1e-3)
-    assert figures["vgs_max_v"] == pytest.approx(TANK_CM + 0.29 - 0.05, abs=1e-3)
-
-
-def test_device_stress_reads_the_direct_sources(grid):
-    columns = quadrature_columns(grid)
-    columns["v(xdut.xcore.xpqi.sd0)"] = np.full_like(grid, 0.05)
+    columns[source] = np.full_like(grid, 0.05)
     figures = waves.qvco_figures(columns)
     assert figures["vds_max_v"] == pytest.approx(TANK_CM + 0.29 - 0.05, abs=1e-3)
     assert figures["vgs_max_v"] == pytest.approx(TANK_CM + 0.29 - 0.05, abs=1e-3)
