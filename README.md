@@ -49,7 +49,7 @@ The ports of the top level are listed below.
 ## 2 Results
 
 The results below come from the CI run of 2026-12-23 on a clean clone with an empty HOME
-(`.ci/run`, 8 min 43 s on 8 cores). `signoff run signoff/iriquad.toml` simulated the
+(`.ci/run`, 9 min 5 s on 8 cores). `signoff run signoff/iriquad.toml` simulated the
 extracted core (`qvco_core`, drawn, extracted by Magic with its fingers joined) between the
 schematics of the coils, bias and buffers, so every figure of a row that runs the qvco, psi,
 tuning or tank bench is from the extracted core; signoff's own table still labels the netlist
