@@ -13,21 +13,10 @@ from iriquad.waves import SHORT_COLUMNS, SHORT_STOP, WaveformError, load_record,
 TARGET_HZ = 2.5e9
 
 
-def step_figures(record):
-    """VTUNE, frequency, I/Q phase and smaller swing of one step."""
-    figures = short_figures(record)
-    return {
-        "vtune":    figures["vtune_v"],
-        "hertz":    figures["f_ghz"] * 1e9,
-        "iq_phase": figures["iq_phase_deg"],
-        "swing":    figures["swing_mv"] / 1e3,
-    }
-
-
 def crossing(steps, target=TARGET_HZ):
     """VTUNE where the curve crosses target, and the gain there, on a rising curve."""
-    vtune = np.array([step["vtune"] for step in steps])
-    hertz = np.array([step["hertz"] for step in steps])
+    vtune = np.array([step["vtune_v"] for step in steps])
+    hertz = np.array([step["f_ghz"] for step in steps]) * 1e9
     if np.any(np.diff(hertz) <= 0):
         falling = int(np.flatnonzero(np.diff(hertz) <= 0)[0])
         raise WaveformError(
@@ -45,15 +34,15 @@ def crossing(steps, target=TARGET_HZ):
 
 def tuning_figures(steps):
     level, gain = crossing(steps)
-    phases = [step["iq_phase"] for step in steps]
+    phases = [step["iq_phase_deg"] for step in steps]
     return {
         "vtune_2g5_v":      level,
         "kvco_mhz_per_v":   gain / 1e6,
-        "f_low_ghz":        steps[0]["hertz"] / 1e9,
-        "f_high_ghz":       steps[-1]["hertz"] / 1e9,
+        "f_low_ghz":        steps[0]["f_ghz"],
+        "f_high_ghz":       steps[-1]["f_ghz"],
         "iq_phase_min_deg": min(phases),
         "iq_phase_max_deg": max(phases),
-        "swing_min_mv":     min(step["swing"] for step in steps) * 1e3,
+        "swing_min_mv":     min(step["swing_mv"] for step in steps),
     }
 
 
@@ -69,9 +58,9 @@ def main(argv=None):
             raise WaveformError(f"{args.folder}: {len(paths)} step records, at least 2 are needed")
         steps = []
         for path in paths:
-            step = step_figures(load_record(path, SHORT_COLUMNS, until=SHORT_STOP))
-            print(f"step {path.stem}: vtune {step['vtune']:.3f} V, f {step['hertz'] / 1e9:.4f} GHz, "
-                  f"I leads Q {step['iq_phase']:.2f} deg, swing {step['swing'] * 1e3:.1f} mV")
+            step = short_figures(load_record(path, SHORT_COLUMNS, until=SHORT_STOP))
+            print(f"step {path.stem}: vtune {step['vtune_v']:.3f} V, f {step['f_ghz']:.4f} GHz, "
+                  f"I leads Q {step['iq_phase_deg']:.2f} deg, swing {step['swing_mv']:.1f} mV")
             steps.append(step)
         results = tuning_figures(steps)
     except WaveformError as error:

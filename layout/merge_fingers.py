@@ -71,7 +71,6 @@ def renamer(prefixes):
 def merge(text, rename=lambda net: net):
     out = []
     groups = {}
-    order = []
     fingers = 0
     for number, line in enumerate(logical_lines(text), start=1):
         fields = line.split()
@@ -105,7 +104,6 @@ def merge(text, rename=lambda net: net):
         fingers += int(params.get("nf", 1))
         if key not in groups:
             groups[key] = {"name": name, "nf": 0, **{k: 0.0 for k in SUMMED}}
-            order.append(len(out))
             out.append(("device", key))
         group = groups[key]
         group["nf"] += int(params.get("nf", 1))

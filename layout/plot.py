@@ -8,7 +8,6 @@ import os
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 WIDTH_PX = 1000

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from iriquad import tuning
-from iriquad.waves import WaveformError
+from iriquad.waves import WaveformError, short_figures
 
 TANK_CM = 1.6
 
@@ -31,7 +31,7 @@ def step_record(vtune, hertz, lead_deg=90.0, swing=0.6, stop=120e-9, step=10e-12
 
 def steps_of(curve, leads=None):
     leads = leads or [90.0] * len(curve)
-    return [tuning.step_figures(step_record(v, f, lead)) for (v, f), lead in zip(curve, leads)]
+    return [short_figures(step_record(v, f, lead)) for (v, f), lead in zip(curve, leads)]
 
 
 # ----------------------------------------------------------------------
@@ -39,11 +39,11 @@ def steps_of(curve, leads=None):
 # ----------------------------------------------------------------------
 
 def test_step_reads_frequency_phase_and_swing():
-    step = tuning.step_figures(step_record(0.8, 2.51e9, lead_deg=87.0, swing=0.45))
-    assert step["vtune"] == pytest.approx(0.8)
-    assert step["hertz"] == pytest.approx(2.51e9, rel=1e-5)
-    assert step["iq_phase"] == pytest.approx(87.0, abs=0.01)
-    assert step["swing"] == pytest.approx(0.45, rel=1e-3)
+    step = short_figures(step_record(0.8, 2.51e9, lead_deg=87.0, swing=0.45))
+    assert step["vtune_v"] == pytest.approx(0.8)
+    assert step["f_ghz"] * 1e9 == pytest.approx(2.51e9, rel=1e-5)
+    assert step["iq_phase_deg"] == pytest.approx(87.0, abs=0.01)
+    assert step["swing_mv"] / 1e3 == pytest.approx(0.45, rel=1e-3)
 
 
 # ----------------------------------------------------------------------
