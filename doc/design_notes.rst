@@ -170,9 +170,10 @@ rather than from the tail current, because more current raises the varactor
 stress of section 2.
 
 The loss of one tank at ss_hot and VTUNE 0.2 V was split by running the tank
-bench (tail off) on scratch copies with one part removed at a time. Its
-conductance at resonance is listed below, against 4.18 mS in all
-(Rp 239 ohm, Q 5.39).
+bench (tail off, schematic, ``signoff sim``) on scratch copies with one part
+removed at a time, with the stage as sized in this section (route 0.1 ohm a
+side, padding 13.45 um). Its conductance at resonance is listed below, against
+4.18 mS in all (Rp 239 ohm, Q 5.39).
 
 .. list-table:: Tank loss at ss_hot, VTUNE 0.2 V, as built
    :header-rows: 1
