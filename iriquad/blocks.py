@@ -1,0 +1,427 @@
+# ----------------------------------------------------------------------
+# blocks.py   Block benches of the model and its transistor check
+# ----------------------------------------------------------------------
+"""The model bench: block simulations, the parameter record and the model.
+
+Run by signoff as a command bench in the project's root, with the corner's models
+in $SIGNOFF_HEADER and the cells (the extracted core, bias and buffers) in
+$SIGNOFF_NETLIST. Every deck and log is left in $SIGNOFF_DIR.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from iriquad import model
+from iriquad.psi import loaded_q, resonance
+from iriquad.waves import WaveformError, amplitude, frequency, load_record, phase_lead_deg, phasor, time_average
+
+ROOT = Path.cwd()
+
+# asymmetry runs
+RUN_STOP      = 120e-9
+RUN_START     = 90e-9
+VTUNE         = 0.9
+# kit MIM of 1.6 x 1.6 um, about 0.5% of the tank capacitance at tt
+ASYMMETRY_CAP = "sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6"
+
+# driven runs
+DRIVE_STOP    = 14e-9
+DRIVE_START   = 4e-9
+LOW_DRIVE     = 0.85
+
+DRIVE_COLUMNS = ("time", "v(ip)", "v(in)", "v(qp)", "v(qn)", "i(vip)", "i(vin)", "i(vqp)", "i(vqn)")
+
+TANK_SWEEP    = (1.8e9, 3.4e9, 321)
+COIL_STEP     = 0.01
+
+NGSPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                           r"unable to open|undefined parameter|no such vector|can't find|not available or has zero length",
+                           re.I | re.M)
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+
+def top_level():
+    """The iriquad subcircuit without its includes, whose cells come from the netlist."""
+    text = (ROOT / "netlist/iriquad.spice").read_text()
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def sampler_load():
+    text = (ROOT / "benches/fixture.spice").read_text()
+    found = re.search(r"(?ims)^\.subckt sampler_load.*?^\.ends sampler_load", text)
+    if not found:
+        raise BenchError("benches/fixture.spice holds no sampler_load")
+    return found[0]
+
+
+def tail_device():
+    """The stage's tail mirror device line, so its copy keeps the drawn size."""
+    text = (ROOT / "netlist/lc_stage.spice").read_text()
+    found = re.search(r"(?im)^XM3\s+\S+\s+\S+\s+\S+\s+\S+\s+(.*)$", text)
+    if not found:
+        raise BenchError("netlist/lc_stage.spice holds no tail device XM3")
+    return found[1]
+
+
+def preamble(title, environment):
+    return "\n".join([
+        title,
+        f'.include "{environment["SIGNOFF_HEADER"]}"',
+        f'.include "{environment["SIGNOFF_NETLIST"]}"',
+        f'.include "{ROOT / "netlist/coil.spice"}"',
+    ])
+
+
+def stage_bench(mode, cm, vb=0.0):
+    """The core with the I tank on its coil and the Q tank held at its common mode.
+
+    Holding Q keeps the Q stage's noise and the I-to-Q shifter's load out of the I
+    port, so each .noise reads one stage's own sources.
+    """
+    bias = {
+        "off":     "VVB vb 0 0\nVVBC vbc 0 0",
+        "pair":    "XBIAS iref vdd 0 vb vbc vdd 0 bias\nIREF vdd iref 100u\nRIREF vdd iref 1meg",
+        "shifter": f"VVB vb 0 0\nVVBC vbc 0 {vb:.6f}",
+    }[mode]
+    return f"""
+{sampler_load()}
+XCORE ip in qp qn vtune vb vbc trim1 trim0 0 qvco_core
+XBI ip in oip oin vb vdd 0 cml_buf
+XBQ qp qn oqp oqn vb vdd 0 cml_buf
+XSI oip oin 0 sampler_load
+XSQ oqp oqn 0 sampler_load
+XL ip in cti coil
+VCTI cti 0 {cm:.6f}
+VQP qp 0 {cm:.6f}
+VQN qn 0 {cm:.6f}
+VDD vdd 0 {{vdd}}
+VT vtune 0 {VTUNE}
+VTR1 trim1 0 {{vdd}}
+VTR0 trim0 0 0
+{bias}
+IAC 0 ip DC 0 AC 1
+IACN 0 in DC 0 AC -1
+"""
+
+
+def driven_bench(driven, cm, swing, hertz):
+    """Both tanks on sources, one swinging and one held, everything biased."""
+    lines = [sampler_load(),
+             "XCORE ip in qp qn vtune vb vbc trim1 trim0 0 qvco_core",
+             "XBI ip in oip oin vb vdd 0 cml_buf",
+             "XBQ qp qn oqp oqn vb vdd 0 cml_buf",
+             "XSI oip oin 0 sampler_load",
+             "XSQ oqp oqn 0 sampler_load",
+             "XBIAS iref vdd vdd vb vbc vdd 0 bias",
+             "IREF vdd iref 100u",
+             "RIREF vdd iref 1meg",
+             "VDD vdd 0 {vdd}",
+             f"VT vtune 0 {VTUNE}",
+             "VTR1 trim1 0 {vdd}",
+             "VTR0 trim0 0 0"]
+    for node, phase in (("p", 0), ("n", 180)):
+        for tank in ("i", "q"):
+            wave = f"SIN({cm:.6f} {swing / 2:.6f} {hertz:.6f} 0 0 {phase})" if tank == driven else f"{cm:.6f}"
+            lines += [f"V{tank}{node} s{tank}{node} 0 {wave}", f"R{tank}{node} s{tank}{node} {tank}{node} 1"]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+def run(folder, name, text):
+    """Run one deck in batch mode; any ngspice error fails the bench."""
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
+                          stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, timeout=1800)
+    output = log.read_text(errors="replace") if log.exists() else ""
+    bad = NGSPICE_ERROR.search(output)
+    if done.returncode != 0 or bad or "Simulation executed" not in output and "No. of Data Rows" not in output:
+        reason = bad[0].strip() if bad else f"exit status {done.returncode}"
+        raise BenchError(f"{name}: ngspice failed ({reason}); see {log}")
+    return {name.lower(): float(value) for name, value in PRINTED.findall(output)}
+
+
+def printed(values, name, deck):
+    if name not in values:
+        raise BenchError(f"{deck}: ngspice printed no {name}")
+    return values[name]
+
+
+def asymmetry_run(folder, environment, tank):
+    """Whole oscillator with the asymmetry capacitor across one tank."""
+    plus, minus = {"i": ("xdut.ip", "xdut.in"), "q": ("xdut.qp", "xdut.qn")}[tank]
+    name = f"osc_{tank}"
+    text = "\n".join([
+        preamble(f"{name}: whole oscillator, asymmetry on tank {tank.upper()}", environment),
+        top_level(),
+        f".param vtune={VTUNE} iref=100u cpl=1 trim1=1 trim0=0 vshift=0 en0=0",
+        f'.include "{ROOT / "benches/fixture.spice"}"',
+        f'.include "{ROOT / "benches/noise_pwl.spice"}"',
+        f"XDC {plus} {minus} {ASYMMETRY_CAP}",
+        f".tran 2p {RUN_STOP * 1e9:g}n 0 4p",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_ip) v(out_in) v(out_qp) v(out_qn)",
+        ".endc",
+    ])
+    run(folder, name, text)
+
+    record = load_record(folder / f"{name}.txt", until=RUN_STOP)
+    time = record["time"]
+    tank_i = record["v(xdut.ip)"] - record["v(xdut.in)"]
+    tank_q = record["v(xdut.qp)"] - record["v(xdut.qn)"]
+    out_i = record["v(out_ip)"] - record["v(out_in)"]
+    out_q = record["v(out_qp)"] - record["v(out_qn)"]
+    hertz = frequency(time, tank_i, RUN_START, RUN_STOP)
+    common = time_average(time, (record["v(xdut.ip)"] + record["v(xdut.in)"]) / 2, RUN_START, RUN_STOP)
+    return {
+        "hertz":      hertz,
+        "swing":      (amplitude(time, tank_i, RUN_START, RUN_STOP, hertz)
+                       + amplitude(time, tank_q, RUN_START, RUN_STOP, hertz)) / 2,
+        "common":     common,
+        "tank_error": phase_lead_deg(time, tank_i, tank_q, RUN_START, RUN_STOP) - 90,
+        "out_error":  phase_lead_deg(time, out_i, out_q, RUN_START, RUN_STOP) - 90,
+    }
+
+
+def coil_admittance(folder, environment, hertz):
+    text = "\n".join([
+        preamble("coil: differential admittance of one coil", environment),
+        "XL a b ct coil",
+        "VCT ct 0 0",
+        "IAC 0 a DC 0 AC 1",
+        "IACN 0 b DC 0 AC -1",
+        ".control",
+        f"ac lin 3 {hertz * (1 - COIL_STEP):.6f} {hertz * (1 + COIL_STEP):.6f}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "let zr = real(v(a,b))",
+        "let zi = imag(v(a,b))",
+        "wrdata coil.txt zr zi",
+        ".endc",
+    ])
+    run(folder, "coil", text)
+    record = load_record(folder / "coil.txt", axis="frequency")
+    y = 1 / (record["zr"] + 1j * record["zi"])
+    slope = (y[2].imag - y[0].imag) / (2 * math.pi * (record["frequency"][2] - record["frequency"][0]))
+    return y[1], slope
+
+
+def tank_and_noise(folder, environment, cm, hertz):
+    """Tank resonance and Q with every tail off, then each block's noise at the I port."""
+    low, high, points = TANK_SWEEP
+    noise = f"noise v(ip,in) IAC lin 1 {hertz:.6f} {hertz:.6f}\nprint onoise_spectrum"
+    impedance = (f"ac lin 1 {hertz:.6f} {hertz:.6f}\n"
+                 "let zr = real(v(ip,in))\nlet zi = imag(v(ip,in))\nprint zr zi")
+
+    # tank, tails off, and the asymmetry capacitor on its own
+    off = "\n".join([
+        preamble("tank: I tank with every tail off", environment),
+        stage_bench("off", cm),
+        f"XCM cm 0 {ASYMMETRY_CAP}",
+        "VCM cm 0 DC 0 AC 1",
+        ".control",
+        f"ac lin {points} {low:g} {high:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "let zr = real(v(ip,in))",
+        "let zi = imag(v(ip,in))",
+        "wrdata tank.txt zr zi",
+        f"ac lin 1 {hertz:.6f} {hertz:.6f}",
+        "let dc_f = -imag(i(vcm))/(2*pi*real(frequency))",
+        "print dc_f",
+        impedance,
+        noise,
+        ".endc",
+    ])
+    values_off = run(folder, "tank", off)
+    record = load_record(folder / "tank.txt", axis="frequency")
+    z = record["zr"] + 1j * record["zi"]
+    f0 = resonance(record["frequency"], z)
+    rp = float(np.interp(f0, record["frequency"], np.abs(z)))
+
+    # pair at balance, shifters off, and a copy of the tail on the real VB line
+    pair = "\n".join([
+        preamble("pair: I stage tails on at balance, shifters off", environment),
+        stage_bench("pair", cm),
+        f"XTC tc vb 0 0 {tail_device()}",
+        "VTC tc 0 0.5",
+        "HTC sense 0 VTC 1",
+        ".control",
+        "op",
+        "let vb_v = v(vb)",
+        "let i_tail = -i(vcti)",
+        "let vtail = v(xcore.xsi.tail)",
+        "print vb_v i_tail vtail",
+        "* the copy's drain sits where the real tail's does",
+        "alter vtc dc = $&vtail",
+        impedance,
+        noise,
+        f"noise v(sense) IAC lin 1 {2 * hertz:.6f} {2 * hertz:.6f}",
+        "let tail_noise = onoise_spectrum",
+        "print tail_noise",
+        ".endc",
+    ])
+    values_pair = run(folder, "pair", pair)
+
+    # shifters on, stage tails off
+    vb = printed(values_pair, "vb_v", "pair")
+    shifter = "\n".join([
+        preamble("shifter: I-port noise of the Q-to-I shifter, stage tails off", environment),
+        stage_bench("shifter", cm, vb),
+        ".control",
+        impedance,
+        noise,
+        ".endc",
+    ])
+    values_shifter = run(folder, "shifter", shifter)
+
+    densities = {}
+    for name, values in (("off", values_off), ("pair", values_pair), ("shifter", values_shifter)):
+        z_port = complex(printed(values, "zr", name), printed(values, "zi", name))
+        densities[name] = (printed(values, "onoise_spectrum", name) / abs(z_port)) ** 2, 1 / z_port
+
+    return {
+        "f0_tank_hz":     f0,
+        "q_tank":         loaded_q(record["frequency"], z),
+        "rp_ohm":         rp,
+        "delta_c_f":      printed(values_off, "dc_f", "tank"),
+        "s_tank_a2hz":    densities["off"][0],
+        "s_pair_a2hz":    densities["pair"][0] - densities["off"][0],
+        "s_shifter_a2hz": densities["shifter"][0] - densities["off"][0],
+        "s_tail_a2hz":    printed(values_pair, "tail_noise", "pair") ** 2,
+        "gm_pair_s":      -2 * (densities["pair"][1].real - densities["off"][1].real),
+        "i_tail_a":       printed(values_pair, "i_tail", "pair"),
+    }
+
+
+def driven(folder, environment, tank, cm, swing, hertz):
+    """First-harmonic port currents with one tank driven at the given swing."""
+    name = f"drive_{tank}_{round(swing * 1e3)}mv"
+    text = "\n".join([
+        preamble(f"{name}: tank {tank.upper()} driven, the other held", environment),
+        driven_bench(tank, cm, swing, hertz),
+        f".tran 2p {DRIVE_STOP * 1e9:g}n 0 2p",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt v(ip) v(in) v(qp) v(qn) i(vip) i(vin) i(vqp) i(vqn)",
+        ".endc",
+    ])
+    run(folder, name, text)
+    return port_admittances(load_record(folder / f"{name}.txt", DRIVE_COLUMNS, until=DRIVE_STOP), tank, hertz)
+
+
+def port_admittances(record, driven_tank, hertz):
+    """Current into each differential port per volt on the driven one, first harmonic.
+
+    The sources' own current flows into their positive node, so the current that
+    they drive into the circuit is the negative of it.
+    """
+    time = record["time"]
+
+    def port(tank):
+        voltage = record[f"v({tank}p)"] - record[f"v({tank}n)"]
+        current = (record[f"i(v{tank}n)"] - record[f"i(v{tank}p)"]) / 2
+        return (phasor(time, voltage, hertz, DRIVE_START, DRIVE_STOP),
+                phasor(time, current, hertz, DRIVE_START, DRIVE_STOP))
+
+    voltage, _ = port(driven_tank)
+    return {tank: port(tank)[1] / voltage for tank in ("i", "q")}
+
+
+# ----------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------
+
+def bench(folder, environment):
+    runs = {tank: asymmetry_run(folder, environment, tank) for tank in ("i", "q")}
+    hertz = (runs["i"]["hertz"] + runs["q"]["hertz"]) / 2
+    swing = (runs["i"]["swing"] + runs["q"]["swing"]) / 2
+    cm = (runs["i"]["common"] + runs["q"]["common"]) / 2
+
+    coil, coil_slope = coil_admittance(folder, environment, hertz)
+    blocks = tank_and_noise(folder, environment, cm, hertz)
+    high = driven(folder, environment, "i", cm, swing, hertz)
+    low = driven(folder, environment, "i", cm, LOW_DRIVE * swing, hertz)
+    reverse = driven(folder, environment, "q", cm, swing, hertz)
+    coupling = (high["q"] - reverse["i"]) / 2
+
+    record = {
+        "temp_c":        float(environment["SIGNOFF_TEMP"]),
+        "drive_hz":      hertz,
+        "coil_g_s":      coil.real,
+        "coil_b_s":      coil.imag,
+        "coil_db_dw":    coil_slope,
+        "amp_high_v":    swing,
+        "amp_low_v":     LOW_DRIVE * swing,
+        "self_g_high_s": high["i"].real,
+        "self_b_high_s": high["i"].imag,
+        "self_g_low_s":  low["i"].real,
+        "self_b_low_s":  low["i"].imag,
+        "coupling_g_s":  coupling.real,
+        "coupling_b_s":  coupling.imag,
+        **blocks,
+    }
+    model.write_record(folder / "parameters.txt", record,
+                       f"written by iriquad/blocks.py at {environment['SIGNOFF_CORNER']}, {environment['SIGNOFF_TEMP']} C")
+    results = model.figures(model.read_record(folder / "parameters.txt"))
+
+    transistors = {"plus": runs["i"]["tank_error"], "minus": runs["q"]["tank_error"]}
+    deltas = {sign: results[f"iq_err_model_{sign}_deg"] - transistors[sign] for sign in transistors}
+    worse = max(deltas.values(), key=abs)
+    return {
+        "pn_1mhz_dbc":              results.pop("pn_1mhz_dbc"),
+        "iq_err_delta_deg":         worse,
+        "iq_err_delta_plus_deg":    deltas["plus"],
+        "iq_err_delta_minus_deg":   deltas["minus"],
+        "iq_err_transistor_plus_deg":  transistors["plus"],
+        "iq_err_transistor_minus_deg": transistors["minus"],
+        "iq_err_out_plus_deg":      runs["i"]["out_error"],
+        "iq_err_out_minus_deg":     runs["q"]["out_error"],
+        "f_transistor_ghz":         hertz / 1e9,
+        "swing_transistor_mv":      swing * 1e3,
+        **results,
+    }
+
+
+def main():
+    try:
+        environment = {name: os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                                            "SIGNOFF_CORNER", "SIGNOFF_TEMP")}
+    except KeyError as error:
+        print(f"blocks: error: {error.args[0]} is not set; signoff runs this bench", file=sys.stderr)
+        return 1
+    folder = Path(environment["SIGNOFF_DIR"])
+    try:
+        figures = bench(folder, environment)
+    except (BenchError, WaveformError, model.ModelError) as error:
+        print(f"blocks: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
