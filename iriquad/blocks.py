@@ -30,9 +30,10 @@ VTUNE         = 0.9
 # kit MIM of 1.6 x 1.6 um, about 0.5% of the tank capacitance at tt
 ASYMMETRY_CAP = "sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6"
 
-# driven runs
-DRIVE_STOP    = 14e-9
-DRIVE_START   = 4e-9
+# driven runs, replaying the last 20 ns of a tank's record
+REPLAY_START  = 100e-9
+DRIVE_STOP    = 20e-9
+DRIVE_START   = 10e-9
 LOW_DRIVE     = 0.85
 
 DRIVE_COLUMNS = ("time", "v(ip)", "v(in)", "v(qp)", "v(qn)", "i(vip)", "i(vin)", "i(vqp)", "i(vqn)")
@@ -118,8 +119,27 @@ IACN 0 in DC 0 AC -1
 """
 
 
-def driven_bench(driven, cm, swing, hertz):
-    """Both tanks on sources, one swinging and one held, everything biased."""
+def replay(record, tank, scale=1.0):
+    """PWL sources that play one tank's recorded nodes from REPLAY_START.
+
+    The tank's own waveform, with its harmonics and common-mode ripple, is played
+    because a pure sine put the stage's susceptance 1% high. scale shrinks the
+    differential part and keeps the common mode.
+    """
+    time = record["time"]
+    keep = (time >= REPLAY_START) & (time <= REPLAY_START + DRIVE_STOP)
+    plus, minus = record[f"v(xdut.{tank}p)"][keep], record[f"v(xdut.{tank}n)"][keep]
+    common = (plus + minus) / 2
+    sources = []
+    for node in (plus, minus):
+        values = common + scale * (node - common)
+        points = " ".join(f"{(t - REPLAY_START) * 1e9:.5f}n {v:.6f}" for t, v in zip(time[keep], values))
+        sources.append(f"PWL({points})")
+    return sources
+
+
+def driven_bench(driven, cm, sources):
+    """Both tanks on sources, one playing its record and one held, everything biased."""
     lines = [sampler_load(),
              "XCORE ip in qp qn vtune vb vbc trim1 trim0 0 qvco_core",
              "XBI ip in oip oin vb vdd 0 cml_buf",
@@ -133,9 +153,9 @@ def driven_bench(driven, cm, swing, hertz):
              f"VT vtune 0 {VTUNE}",
              "VTR1 trim1 0 {vdd}",
              "VTR0 trim0 0 0"]
-    for node, phase in (("p", 0), ("n", 180)):
+    for index, node in enumerate(("p", "n")):
         for tank in ("i", "q"):
-            wave = f"SIN({cm:.6f} {swing / 2:.6f} {hertz:.6f} 0 0 {phase})" if tank == driven else f"{cm:.6f}"
+            wave = sources[index] if tank == driven else f"{cm:.6f}"
             lines += [f"V{tank}{node} s{tank}{node} 0 {wave}", f"R{tank}{node} s{tank}{node} {tank}{node} 1"]
     return "\n".join(lines)
 
@@ -194,6 +214,7 @@ def asymmetry_run(folder, environment, tank):
     hertz = frequency(time, tank_i, RUN_START, RUN_STOP)
     common = time_average(time, (record["v(xdut.ip)"] + record["v(xdut.in)"]) / 2, RUN_START, RUN_STOP)
     return {
+        "record":     record,
         "hertz":      hertz,
         "swing":      (amplitude(time, tank_i, RUN_START, RUN_STOP, hertz)
                        + amplitude(time, tank_q, RUN_START, RUN_STOP, hertz)) / 2,
@@ -314,12 +335,11 @@ def tank_and_noise(folder, environment, cm, hertz):
     }
 
 
-def driven(folder, environment, tank, cm, swing, hertz):
-    """First-harmonic port currents with one tank driven at the given swing."""
-    name = f"drive_{tank}_{round(swing * 1e3)}mv"
+def driven(folder, environment, name, tank, cm, sources, hertz):
+    """First-harmonic port admittances and swing with one tank driven."""
     text = "\n".join([
         preamble(f"{name}: tank {tank.upper()} driven, the other held", environment),
-        driven_bench(tank, cm, swing, hertz),
+        driven_bench(tank, cm, sources),
         f".tran 2p {DRIVE_STOP * 1e9:g}n 0 2p",
         ".control",
         "run",
@@ -347,7 +367,7 @@ def port_admittances(record, driven_tank, hertz):
                 phasor(time, current, hertz, DRIVE_START, DRIVE_STOP))
 
     voltage, _ = port(driven_tank)
-    return {tank: port(tank)[1] / voltage for tank in ("i", "q")}
+    return {tank: port(tank)[1] / voltage for tank in ("i", "q")}, abs(voltage)
 
 
 # ----------------------------------------------------------------------
@@ -362,9 +382,11 @@ def bench(folder, environment):
 
     coil, coil_slope = coil_admittance(folder, environment, hertz)
     blocks = tank_and_noise(folder, environment, cm, hertz)
-    high = driven(folder, environment, "i", cm, swing, hertz)
-    low = driven(folder, environment, "i", cm, LOW_DRIVE * swing, hertz)
-    reverse = driven(folder, environment, "q", cm, swing, hertz)
+    # each tank played from the run whose extra capacitor sits on the other one
+    high, amp_high = driven(folder, environment, "drive_i", "i", cm, replay(runs["q"]["record"], "i"), hertz)
+    low, amp_low = driven(folder, environment, "drive_i_low", "i", cm,
+                          replay(runs["q"]["record"], "i", LOW_DRIVE), hertz)
+    reverse, _ = driven(folder, environment, "drive_q", "q", cm, replay(runs["i"]["record"], "q"), hertz)
     coupling = (high["q"] - reverse["i"]) / 2
 
     record = {
@@ -373,8 +395,8 @@ def bench(folder, environment):
         "coil_g_s":      coil.real,
         "coil_b_s":      coil.imag,
         "coil_db_dw":    coil_slope,
-        "amp_high_v":    swing,
-        "amp_low_v":     LOW_DRIVE * swing,
+        "amp_high_v":    amp_high,
+        "amp_low_v":     amp_low,
         "self_g_high_s": high["i"].real,
         "self_b_high_s": high["i"].imag,
         "self_g_low_s":  low["i"].real,

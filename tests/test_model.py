@@ -79,9 +79,9 @@ def test_tank_alone_has_unit_noise_factor():
 def test_record_of_the_tt_run_gives_its_figures():
     # figures of the model bench at tt that wrote this record
     figures = model.figures(model.read_record(CASES / "model_parameters_tt.txt"))
-    assert figures["pn_1mhz_dbc"] == pytest.approx(-122.98, abs=0.01)
-    assert figures["iq_err_model_plus_deg"] == pytest.approx(-4.165, abs=0.005)
-    assert figures["iq_err_model_minus_deg"] == pytest.approx(4.165, abs=0.005)
+    assert figures["pn_1mhz_dbc"] == pytest.approx(-123.02, abs=0.01)
+    assert figures["iq_err_model_plus_deg"] == pytest.approx(-4.461, abs=0.005)
+    assert figures["iq_err_model_minus_deg"] == pytest.approx(4.461, abs=0.005)
 
 
 def test_missing_record_fails(tmp_path):
