@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +12,7 @@ import numpy as np
 from iriquad.waves import SHORT_COLUMNS, SHORT_STOP, WaveformError, load_record, print_figures, short_figures
 
 TARGET_HZ = 2.5e9
+LEVEL_TOLERANCE = 0.02
 
 
 def crossing(steps, target=TARGET_HZ):
@@ -46,22 +48,73 @@ def tuning_figures(steps):
     }
 
 
+def deck_levels(deck):
+    """VTUNE levels of the tuning deck's foreach loop, in step order."""
+    deck = Path(deck)
+    try:
+        text = deck.read_text()
+    except OSError as error:
+        raise WaveformError(f"{deck}: cannot read the deck ({error.strerror or error})") from None
+    match = re.search(r"^\s*foreach\s+level\s+(.+)$", text, re.MULTILINE)
+    if not match:
+        raise WaveformError(f"{deck}: no 'foreach level' line")
+    try:
+        return [float(level) for level in match.group(1).split()]
+    except ValueError:
+        raise WaveformError(f"{deck}: the levels '{match.group(1).strip()}' are not numbers") from None
+
+
+def step_paths(folder):
+    """tune_1.txt, tune_2.txt, ... of a run folder, refusing a gap in the numbering."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise WaveformError(f"{folder}: no run folder")
+    numbered = {}
+    for path in folder.glob("tune_*.txt"):
+        suffix = path.stem.split("_", 1)[1]
+        if suffix.isdigit():
+            numbered[int(suffix)] = path
+    if len(numbered) < 2:
+        raise WaveformError(f"{folder}: {len(numbered)} step records, at least 2 are needed")
+    gaps = [number for number in range(1, max(numbered) + 1) if number not in numbered]
+    if gaps:
+        raise WaveformError(f"{folder}: no step record tune_{gaps[0]}.txt")
+    return [numbered[number] for number in sorted(numbered)]
+
+
+def read_steps(folder, levels=None):
+    """Figures of every step record of a run folder, in step order.
+
+    With levels, the folder must hold one record for each level, at that VTUNE.
+    """
+    paths = step_paths(folder)
+    if levels is not None and len(paths) != len(levels):
+        raise WaveformError(f"{folder}: {len(paths)} step records, the deck steps {len(levels)} levels")
+    steps = []
+    for index, path in enumerate(paths):
+        record = load_record(path, SHORT_COLUMNS, until=SHORT_STOP)
+        try:
+            step = short_figures(record)
+        except WaveformError as error:
+            raise WaveformError(f"{path}: {error}") from None
+        if levels is not None and abs(step["vtune_v"] - levels[index]) > LEVEL_TOLERANCE:
+            raise WaveformError(
+                f"{path}: VTUNE is {step['vtune_v']:.3f} V, the deck's step {index + 1} is {levels[index]:.3f} V")
+        steps.append(step)
+    return paths, steps
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m iriquad.tuning",
                                      description="Print the tuning bench's figures from its step records.")
     parser.add_argument("folder", type=Path, help="run folder holding tune_1.txt, tune_2.txt, ...")
     args = parser.parse_args(argv)
 
-    paths = sorted(args.folder.glob("tune_*.txt"), key=lambda path: int(path.stem.split("_")[1]))
     try:
-        if len(paths) < 2:
-            raise WaveformError(f"{args.folder}: {len(paths)} step records, at least 2 are needed")
-        steps = []
-        for path in paths:
-            step = short_figures(load_record(path, SHORT_COLUMNS, until=SHORT_STOP))
+        paths, steps = read_steps(args.folder)
+        for path, step in zip(paths, steps):
             print(f"step {path.stem}: vtune {step['vtune_v']:.3f} V, f {step['f_ghz']:.4f} GHz, "
                   f"I leads Q {step['iq_phase_deg']:.2f} deg, swing {step['swing_mv']:.1f} mV")
-            steps.append(step)
         results = tuning_figures(steps)
     except WaveformError as error:
         print(f"tuning: error: {error}", file=sys.stderr)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -85,3 +86,79 @@ def test_figures_take_the_worst_phase_over_the_steps():
 def test_missing_step_records_fail(tmp_path, capsys):
     assert tuning.main([str(tmp_path)]) == 1
     assert "0 step records" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------
+# Run folders
+# ----------------------------------------------------------------------
+
+DECK = """tuning: frequency and quadrature over the tuning range
+.control
+foreach level 0.2 0.4 0.6
+  alterparam vtune = $level
+end
+.endc
+"""
+
+
+def write_step(path, vtune, hertz):
+    columns = step_record(vtune, hertz)
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        np.savetxt(handle, data, fmt="% .10e")
+    return path
+
+
+@pytest.fixture
+def run(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK)
+    for number, (vtune, hertz) in enumerate([(0.2, 2.40e9), (0.4, 2.50e9), (0.6, 2.60e9)], start=1):
+        write_step(tmp_path / f"tune_{number}.txt", vtune, hertz)
+    return tmp_path
+
+
+def test_deck_levels_of_the_bench():
+    root = Path(__file__).resolve().parent.parent
+    assert tuning.deck_levels(root / "benches" / "tuning.sp") == pytest.approx(
+        [0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6])
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(WaveformError, match="cannot read the deck"):
+        tuning.deck_levels(tmp_path / "run.sp")
+
+
+def test_read_steps_in_step_order(run):
+    paths, steps = tuning.read_steps(run, tuning.deck_levels(run / "run.sp"))
+    assert [path.name for path in paths] == ["tune_1.txt", "tune_2.txt", "tune_3.txt"]
+    assert [step["f_ghz"] for step in steps] == pytest.approx([2.40, 2.50, 2.60], rel=1e-5)
+
+
+def test_missing_step_in_the_middle_fails(run, capsys):
+    (run / "tune_2.txt").unlink()
+    with pytest.raises(WaveformError, match="no step record tune_2.txt"):
+        tuning.read_steps(run)
+    assert tuning.main([str(run)]) == 1
+    assert "tune_2.txt" in capsys.readouterr().err
+
+
+def test_missing_last_step_fails_against_the_deck(run):
+    (run / "tune_3.txt").unlink()
+    with pytest.raises(WaveformError, match="2 step records, the deck steps 3 levels"):
+        tuning.read_steps(run, tuning.deck_levels(run / "run.sp"))
+
+
+def test_truncated_step_fails(run):
+    path = run / "tune_3.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(WaveformError, match="ends at"):
+        tuning.read_steps(run)
+
+
+def test_step_at_another_level_fails(run):
+    write_step(run / "tune_2.txt", 0.5, 2.50e9)
+    with pytest.raises(WaveformError, match="VTUNE is 0.500 V, the deck's step 2 is 0.400 V"):
+        tuning.read_steps(run, tuning.deck_levels(run / "run.sp"))
