@@ -9,7 +9,13 @@ BENCH   ?= qvco
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: qvco test bench signoff gds layout noise plots clean
+# datasheet curves: their corners, mismatch samples, cores and run folders
+PLOT_CORNERS := tt,ss_cold,ss_hot,ff_hot
+PLOT_SAMPLES := 30
+PLOT_JOBS    ?= 3
+PLOT_DIR     := build/plots
+
+.PHONY: qvco test bench signoff gds layout noise plots plot-runs plot-tuning plot-mismatch plot-startup clean
 
 # main job: the whole IP at tt over its tuning points, and a plot of the outputs
 qvco:
@@ -41,9 +47,32 @@ layout: gds
 noise:
 	$(PYTHON) -m iriquad.noise
 
-# committed datasheet plots, from the main job's record and the drawn core
-plots: qvco layout
+# datasheet curves, one run set each on the extracted core, drawn into build/plots/NAME.png;
+# a missing or truncated record fails the plot
+plot-tuning: layout
+	signoff sim $(CONFIG) tuning --corner $(PLOT_CORNERS) --samples 0 -j $(PLOT_JOBS) --out $(PLOT_DIR)/tuning
+	$(PYTHON) -m iriquad.plots tuning $(PLOT_DIR)/tuning $(PLOT_DIR)/tuning.png --corners $(PLOT_CORNERS)
+
+# the qvco runs at tt, with the fixed-seed mismatch samples of rows iq_phase_error and
+# iq_amplitude_imbalance at VTUNE 0.9 V
+plot-mismatch: layout
+	signoff sim $(CONFIG) qvco --corner tt --samples $(PLOT_SAMPLES) -j $(PLOT_JOBS) --out $(PLOT_DIR)/mismatch
+	$(PYTHON) -m iriquad.plots mismatch $(PLOT_DIR)/mismatch $(PLOT_DIR)/mismatch.png --samples $(PLOT_SAMPLES)
+
+# VTUNE 0.9 V at every corner: signoff sim then judges the tuning rows at 0.9 V, where they
+# miss, and exits 1, so exit 1 passes here; the plot reads every record it draws and fails
+# on a missing or truncated one
+plot-startup: layout
+	signoff sim $(CONFIG) qvco --corner $(PLOT_CORNERS) --samples 0 --at vtune=0.9 -j $(PLOT_JOBS) --out $(PLOT_DIR)/startup \
+		|| [ $$? -eq 1 ]
+	$(PYTHON) -m iriquad.plots startup $(PLOT_DIR)/startup $(PLOT_DIR)/startup.png --corners $(PLOT_CORNERS)
+
+plot-runs: plot-tuning plot-mismatch plot-startup
+
+# committed datasheet plots, from the main job's record, the run sets above and the drawn core
+plots: layout qvco plot-runs
 	cp build/qvco/qvco_outputs.png doc/plots/qvco_outputs.png
+	cp $(PLOT_DIR)/tuning.png $(PLOT_DIR)/mismatch.png $(PLOT_DIR)/startup.png doc/plots/
 	$(PYTHON_EXE) layout/plot.py build/gds/qvco_core.gds doc/plots/qvco_core_layout.png
 
 clean:
