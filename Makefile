@@ -15,12 +15,16 @@ PLOT_SAMPLES := 30
 PLOT_JOBS    ?= 3
 PLOT_DIR     := build/plots
 
-.PHONY: qvco test bench signoff gds layout noise plots plot-runs plot-tuning plot-mismatch plot-startup clean
+.PHONY: qvco model test bench signoff gds layout noise plots plot-runs plot-tuning plot-mismatch plot-startup plot-noise clean
 
 # main job: the whole IP at tt over its tuning points, and a plot of the outputs
 qvco:
 	signoff sim $(CONFIG) qvco --corner tt --samples 0 -j $(JOBS) --out build/qvco
 	$(PYTHON) -m iriquad.plots qvco build/qvco/spec/qvco/tt_vtune_0.9/waves.txt build/qvco/qvco_outputs.png
+
+# the model bench at tt: block runs, the model and its check against the transistors
+model: layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/model
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -67,12 +71,20 @@ plot-startup: layout
 		|| [ $$? -eq 1 ]
 	$(PYTHON) -m iriquad.plots startup $(PLOT_DIR)/startup $(PLOT_DIR)/startup.png --corners $(PLOT_CORNERS)
 
-plot-runs: plot-tuning plot-mismatch plot-startup
+# the model bench at every corner, its phase noise against offset; signoff sim judges the
+# tt rows at every corner given and exits 1 where model_agreement misses, so exit 1 passes
+# here and the plot fails on a missing or garbled parameter record
+plot-noise: layout
+	signoff sim $(CONFIG) model --corner $(PLOT_CORNERS) --samples 0 -j $(PLOT_JOBS) --out $(PLOT_DIR)/model \
+		|| [ $$? -eq 1 ]
+	$(PYTHON) -m iriquad.plots noise $(PLOT_DIR)/model $(PLOT_DIR)/phase_noise.png --corners $(PLOT_CORNERS)
+
+plot-runs: plot-tuning plot-mismatch plot-startup plot-noise
 
 # committed datasheet plots, from the main job's record, the run sets above and the drawn core
 plots: layout qvco plot-runs
 	cp build/qvco/qvco_outputs.png doc/plots/qvco_outputs.png
-	cp $(PLOT_DIR)/tuning.png $(PLOT_DIR)/mismatch.png $(PLOT_DIR)/startup.png doc/plots/
+	cp $(PLOT_DIR)/tuning.png $(PLOT_DIR)/mismatch.png $(PLOT_DIR)/startup.png $(PLOT_DIR)/phase_noise.png doc/plots/
 	$(PYTHON_EXE) layout/plot.py build/gds/qvco_core.gds doc/plots/qvco_core_layout.png
 
 clean:

@@ -634,3 +634,186 @@ of saturation at ss_hot and the main channel phase falls to 55 degrees against
 code 10 at 95 to 110 degrees on the bench, so the row cannot be met together
 with the trim range under its present drive. It stays in ``signoff/pending``.
 
+
+16 Model
+========
+
+``iriquad/model.py`` holds the linear two-stage model and the Leeson estimate,
+and ``iriquad/blocks.py`` is the model bench, a command bench of
+``signoff/iriquad.toml`` that runs its block decks through the corner's header
+and netlist, writes ``parameters.txt`` and prints the model's figures. At one
+corner it runs, in this order:
+
+1. the whole oscillator at VTUNE 0.9 V for 120 ns, once with a kit MIM of
+   1.6 by 1.6 um (6.1 fF at tt, 0.51% of the tank) across tank I and once across
+   tank Q, read from 90 to 120 ns at the tanks;
+2. the coil alone in AC, for its admittance and slope at that frequency;
+3. the I tank with the Q tank held at its common mode: AC and ``.noise`` with
+   every tail off, with the stage tails on at balance, and with the shifter
+   tails on alone; a copy of the tail device on the real VB line gives the tail
+   noise at twice the frequency;
+4. the core with one tank played from its own transistor record (the other
+   held), at the recorded swing and at 0.85 of it, for the stage's large-signal
+   admittance and the shifters' coupling admittance from the first harmonic.
+
+The bench takes about 80 s on one thread at tt. The model takes one coupling,
+the mean of the two shifters' admittances, as its two node equations have it.
+
+16.1 Figures at the four corners
+--------------------------------
+
+The figures below come from ``signoff sim signoff/iriquad.toml model --corner C
+--samples 0 -j 1 --out build/model/C`` on the extracted core (2026-12-23,
+commit 95a6e18). The transistor errors are at the tanks, with the capacitor on
+tank I (plus) and on tank Q (minus). The row ``model_agreement`` is judged at
+tt alone.
+
+.. list-table:: Model bench at the four corners, extracted core
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - Phase noise at 1 MHz (dBc/Hz)
+     - Noise factor (dB)
+     - Transistors plus / minus (deg)
+     - Model (deg)
+     - Difference plus / minus (deg)
+     - f transistors / model (GHz)
+     - Swing transistors / model (mV)
+   * - tt
+     - -123.0
+     - 7.8
+     - -3.96 / +4.06
+     - -/+4.46
+     - -0.50 / +0.40
+     - 2.5566 / 2.5609
+     - 941 / 960
+   * - ss_cold
+     - -124.1
+     - 8.2
+     - -10.52 / +10.63
+     - -/+6.38
+     - +4.13 / -4.24
+     - 2.5650 / 2.5674
+     - 992 / 1045
+   * - ss_hot
+     - -117.4
+     - 6.5
+     - -4.78 / +4.66
+     - -/+3.57
+     - +1.20 / -1.08
+     - 2.5277 / 2.5342
+     - 571 / 575
+   * - ff_hot
+     - -123.6
+     - 7.7
+     - -3.35 / +3.46
+     - -/+3.33
+     - +0.01 / -0.13
+     - 2.5191 / 2.5245
+     - 1007 / 1018
+
+The capacitor follows the MIM corner, so the asymmetry is 0.51% at tt and 0.38
+to 0.63% elsewhere. At tt the noise factor splits into the tank's own noise
+(1.06 of 4kTG), the pair (1.06), the two shifters' output noise (2.26) and the
+tail near twice the frequency (1.67), with a coupled Q of 13.2 and 0.95 mW of
+signal power. The shifters are the largest part because each side has its own
+tail, so their noise reaches the output differentially. The worst phase noise
+is at ss_hot, where the tank Q falls to 6.2 and the swing to 571 mV.
+
+16.2 Agreement with the transistors
+-----------------------------------
+
+Driven with pure sines, the first version of the bench put the stage's
+susceptance 0.19 mS (1%) high and its conductance 0.09 mS low, so the model's
+oscillation came out 0.6% below the transistors and its swing 8% above them
+(2.5407 GHz and 1018 mV at tt). Playing each tank's recorded waveform, with its
+harmonics and common-mode ripple, brought the model within 0.17% and 2%. The
+same change moved the phase error from the asymmetry from -4.16 to -4.46
+degrees, against the transistors' -3.96 and +4.06.
+
+The agreement is not yet a proof of the model. On the schematic core (``signoff
+sim ... model --corner tt --schematic``, which runs at 2.894 GHz without the
+drawn wiring) the model gives 6.37 degrees against the transistors' 2.96, a miss
+of 3.41 degrees, and at ss_cold on the extracted core it gives 6.38 against
+10.5. At every corner and on both netlists the model's tank with more
+capacitance swings more (+0.07 to +0.24 dB), while the transistors' swings less
+(-0.04 dB on the schematic and -0.14 dB on the extracted core at tt). Through
+the varactors' swing-dependent capacitance this moves the phase error by about
+a fifth. These checks were run at tt on the extracted core:
+
+* The two one-port drives, added, predict the port currents of a drive of both
+  tanks in quadrature within 0.04 mS, and their change over I/Q angles of 85 to
+  95 degrees within 12%. The change of the I port with the I swing, with Q
+  swinging, is 2.47 + j1.57 mS/V against 2.45 + j1.55 from the held drive and
+  the coupling term.
+* Played back on both tanks at once, the transistors' own waveforms of the
+  asymmetric runs give port currents 0.04 mS (real) and 0.06 mS (imaginary)
+  away from what the coils carry in those runs, and the model misses the port of
+  the smaller tank by 0.11 mS (real).
+
+The first harmonic of the port currents therefore depends on the waveform's
+shape by 0.04 to 0.1 mS, which is as large as the in-phase balance that sets the
+amplitude response (2 Re(yc) times the phase error, 0.04 mS at tt). A model that
+takes one describing function a port cannot settle the sign of that response.
+This is recorded as finding M2 of the design review and listed in the
+datasheet as not verified.
+
+The model's resonator phase is -7.6 degrees at tt (shifters lagging at 68.8
+degrees of coupling phase), where the psi bench reads +4.0 degrees. The model
+takes the stage's own susceptance at the oscillation with the shifter tails on,
+and the psi bench a free-running run with them off and a small-signal load
+correction (section 15). Both lie inside the 20 degrees of the row.
+
+16.3 Second circuit fault
+-------------------------
+
+``tests/faults/qi_trim_bits_swapped.patch`` swaps the trim bits of the Q-to-I
+shifter in the layout script and the schematic, so that at the mid code it
+runs one direct-path unit where the I-to-Q shifter runs two. LVS matches the
+patched layout to the patched schematic. The circuit still oscillates at every
+corner (2.511 to 2.558 GHz, 571 to 1010 mV), and the model bench on the patched
+copy (``signoff sim ... model --corner C`` after ``make layout``) gave the
+figures below.
+
+.. list-table:: Model bench with the trim bits of the Q-to-I shifter swapped
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Corner
+     - ``model_agreement`` (deg)
+     - Transistors plus / minus (deg)
+     - Phase noise at 1 MHz (dBc/Hz)
+   * - tt
+     - 6.37
+     - -10.41 / -2.02
+     - -123.1
+   * - ss_cold
+     - 17.88
+     - -23.91 / -2.70
+     - -124.5
+   * - ss_hot
+     - 7.93
+     - -11.34 / -2.43
+     - -117.7
+   * - ff_hot
+     - 6.30
+     - -9.59 / -2.59
+     - -123.8
+
+The unequal shifters add about 6 degrees of I/Q error at tt (the mean of the two
+transistor figures), which the model has no term for. The phase noise moves
+by less than 0.2 dB, so no slip of a single device or wire found here moves it
+past -102 dBc/Hz while the circuit still oscillates. The fault is aimed at
+``model_agreement``.
+
+16.4 What the estimate leaves out
+---------------------------------
+
+ngspice has no periodic noise analysis, so the phase noise is an estimate from
+``.noise`` at the operating point. The pair is taken as hard-switched, with a
+straight transfer up to full steering, and the shifters' noise as stationary.
+Flicker noise and its up-conversion, the conversion of tail noise near DC into
+frequency through the varactors' common-mode sensitivity, the noise of the
+buffers, the sampler load and the supply, and the VTUNE line's noise are not in
+the estimate. It shows the 20 dB a decade of white noise alone.

@@ -75,14 +75,15 @@ The findings of the first review are listed in the table below.
        small-signal Gc from .ac misses the large-signal one by 1.4 to 3.8 degrees.
      - The model takes Gc and its phase from the first harmonic at the operating swing, and
        the imbalance from the two node equations with unequal tanks.
-     - Not built yet: the model and its unit tests (2.87 +- 0.05 degrees at kappa 0.5%, Q 10,
-       Gc/G 0.5) come with the model, listed in ``signoff/pending``.
+     - ``tests/test_model.py``: 2.86 and 2.87 degrees at kappa +-0.5%, Q 10, Gc/G 0.5, of
+       opposite sign, and twice the error at half the coupling. Row ``model_agreement`` at tt
+       in CI.
    * - R6
      - medium
      - Leeson with Qeff = 2Q and one tank's power puts two stages 6 dB below one, where both
        references give 3 dB.
      - Qc = sqrt(2) Q cos(psi) with one stage's power and noise factor.
-     - Not built yet: the unit test (two stages 3.01 +- 0.05 dB below one) comes with the model.
+     - ``tests/test_model.py``: two stages 3.01 dB below one with equal F, Ps and Q.
    * - R7
      - medium
      - The varactor's peak gate-to-channel voltage reaches 1.99 V at ff_hot, VTUNE 0.2 V and
@@ -234,3 +235,70 @@ the extracted core and ``signoff/qvco_core.toml`` on the drawn core alone.
      - ``tests/faults/iq_tracks_swapped.patch``, a [[fault]] of ``signoff/qvco_core.toml``
        aimed at ``lvs`` (check ``faults`` in CI). The circuit fault of R4 now patches the
        layout script and the schematic together, so that it reaches the extracted core.
+
+5 Review of the model
+=====================
+
+The findings below were met while the model and its bench were built and
+checked against the transistors. The runs are ``signoff sim`` of the model bench
+at tt, on the extracted core unless the schematic is named, and design notes
+section 16 gives their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - M1
+     - high
+     - Driven with pure sines, the stage's susceptance came out 0.19 mS (1%) high, so the
+       model put the oscillation 0.6% below the transistors and its swing 8% above them.
+     - Each tank is played from its own transistor record, harmonics and common-mode
+       ripple included, to take the stage and coupling admittances.
+     - The model bench prints ``f_model_ghz`` and ``swing_model_mv`` beside the transistors'
+       figures: 2.5609 against 2.5566 GHz and 960 against 941 mV at tt.
+   * - M2
+     - medium
+     - On the schematic core the model's phase error from the 0.5% asymmetry is 6.37
+       degrees against the transistors' 2.96, a miss of 3.41 degrees, and on both netlists
+       the model's tank with more capacitance swings more (+0.12 to +0.15 dB) where the
+       transistors' swings less (-0.04 to -0.14 dB). Through the varactors' swing-dependent
+       capacitance this sign moves the phase error by about a fifth.
+     - Not found. The one-port drives add up to a quadrature drive within 0.04 mS, and
+       their sum follows 5-degree steps of the I/Q angle within 12%, so the cause lies
+       outside the admittances at the operating point.
+     - Row ``model_agreement`` is met on the extracted core (-0.50 and +0.40 degrees), but
+       this case shows that it does not yet prove the model's amplitude response. Listed as
+       not verified in the datasheet.
+   * - M3
+     - medium
+     - The model reads a resonator phase of -7.6 degrees at tt, the psi bench +4.0 degrees.
+       The model takes the stage's own susceptance at the oscillation with the shifter tails
+       on. The psi bench compares with a free-running run with them off and corrects the
+       loading by a small-signal ratio, one of its two known weaknesses.
+     - Not mended. Both lie inside the 20 degrees of ``resonator_phase``.
+     - ``psi_model_deg`` is printed by the model bench beside row ``resonator_phase``.
+   * - M4
+     - medium
+     - A slip that makes the two couplings differ, such as the trim bits of the Q-to-I
+       shifter swapped, shifts the I/Q phase by about 6 degrees while the circuit still
+       oscillates. The model takes one coupling, the mean of the two shifters', as its two
+       node equations have it, so it has no term for unequal shifters.
+     - Planted as the second circuit fault, in the layout script and the schematic of the core.
+     - ``tests/faults/qi_trim_bits_swapped.patch``, a [[fault]] aimed at ``model_agreement``.
+       At design it missed that row at every corner, by 6.3 (ff_hot) to 17.9 degrees
+       (ss_cold) (design notes, section 16), and it moves ``quadrature_typical`` too.
+   * - M5
+     - high
+     - At ss_cold the transistors' I/Q phase error from 0.5% more capacitance on one tank is
+       10.5 degrees, 2.6 times its 4.0 degrees at tt, because the shifters lag furthest there
+       (coupling phase 61 against 69 degrees at tt). The model reads 6.4 degrees. The
+       mismatch rows are judged at tt alone, so no row covers tank mismatch at ss_cold.
+     - Not mended. The drawn tanks' wiring differs by 0.13%, which is worth about 2.7
+       degrees at ss_cold by the transistors' figure.
+     - Model bench at every corner (design notes, section 16). Listed as not verified in the
+       datasheet.

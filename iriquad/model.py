@@ -300,17 +300,18 @@ def measured_stage(record):
               complex(record["self_g_high_s"], record["self_b_high_s"])))
 
 
-def figures(record):
-    """Oscillation, asymmetry response and phase noise from one parameter record."""
+def oscillation(record):
+    """Stage, coupling and the symmetric solution of one parameter record."""
     stage = measured_stage(record)
     coupling = complex(record["coupling_g_s"], record["coupling_b_s"])
-    hertz, amplitude = record["drive_hz"], record["amp_high_v"]
-    tank_c = record["q_tank"] / (2 * math.pi * record["f0_tank_hz"] * record["rp_ohm"])
+    nominal = solve(stage, stage, coupling, record["drive_hz"], record["amp_high_v"])
+    return stage, coupling, nominal
 
-    nominal = solve(stage, stage, coupling, hertz, amplitude)
+
+def phase_noise(record, offsets_hz):
+    """Leeson estimate over the offsets, with the parts of its noise factor."""
+    stage, _, nominal = oscillation(record)
     psi = math.radians(resonator_phase_deg(stage, nominal))
-    plus = solve(stage, stage, coupling, hertz, amplitude, delta_c=(record["delta_c_f"], 0.0))
-    minus = solve(stage, stage, coupling, hertz, amplitude, delta_c=(0.0, record["delta_c_f"]))
 
     # Signal power at the transistors' own swing, which the driven runs use too.
     swing = record["amp_high_v"]
@@ -318,25 +319,41 @@ def figures(record):
     factor = sum(parts.values())
     power = swing ** 2 / (2 * record["rp_ohm"])
     q_coupled = coupled_q(record["q_tank"], psi)
-    noise = leeson_dbc(OFFSETS_HZ, nominal.hertz, q_coupled, factor, power, record["temp_c"])
+    return {
+        "dbc":      leeson_dbc(offsets_hz, nominal.hertz, q_coupled, factor, power, record["temp_c"]),
+        "parts":    parts,
+        "factor":   factor,
+        "power":    power,
+        "q_coupled": q_coupled,
+    }
+
+
+def figures(record):
+    """Oscillation, asymmetry response and phase noise from one parameter record."""
+    stage, coupling, nominal = oscillation(record)
+    hertz, amplitude = record["drive_hz"], record["amp_high_v"]
+    tank_c = record["q_tank"] / (2 * math.pi * record["f0_tank_hz"] * record["rp_ohm"])
+    plus = solve(stage, stage, coupling, hertz, amplitude, delta_c=(record["delta_c_f"], 0.0))
+    minus = solve(stage, stage, coupling, hertz, amplitude, delta_c=(0.0, record["delta_c_f"]))
+    noise = phase_noise(record, OFFSETS_HZ)
 
     return {
         "f_model_ghz":          nominal.hertz / 1e9,
         "swing_model_mv":       nominal.amplitude_i * 1e3,
-        "psi_model_deg":        math.degrees(psi),
+        "psi_model_deg":        resonator_phase_deg(stage, nominal),
         "gc_over_g":            abs(coupling) * record["rp_ohm"],
         "coupling_phase_deg":   math.degrees(np.angle(coupling)),
         "kappa_pct":            record["delta_c_f"] / tank_c * 100,
         "iq_err_model_plus_deg":  plus.iq_error_deg,
         "iq_err_model_minus_deg": minus.iq_error_deg,
         "amp_imb_model_plus_db":  plus.imbalance_db,
-        "q_coupled":            q_coupled,
-        "signal_power_mw":      power * 1e3,
-        "noise_factor_db":      10 * math.log10(factor),
-        **{f"noise_part_{name}": value for name, value in parts.items()},
-        "pn_100khz_dbc":        float(noise[0]),
-        "pn_1mhz_dbc":          float(noise[1]),
-        "pn_10mhz_dbc":         float(noise[2]),
+        "q_coupled":            noise["q_coupled"],
+        "signal_power_mw":      noise["power"] * 1e3,
+        "noise_factor_db":      10 * math.log10(noise["factor"]),
+        **{f"noise_part_{name}": value for name, value in noise["parts"].items()},
+        "pn_100khz_dbc":        float(noise["dbc"][0]),
+        "pn_1mhz_dbc":          float(noise["dbc"][1]),
+        "pn_10mhz_dbc":         float(noise["dbc"][2]),
     }
 
 

@@ -13,6 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from iriquad import model
 from iriquad.tuning import TARGET_HZ, crossing, deck_levels, read_steps
 from iriquad.waves import (QVCO_COLUMNS, WINDOW_STOP, WaveformError, edge_time, envelope, load_record,
                            qvco_figures)
@@ -26,6 +27,10 @@ TUNING_HIGH_GHZ  = 2.55
 IQ_ERROR_DEG     = 5.0
 IMBALANCE_DB     = 0.5
 TANK_SWING_MV    = 300.0
+
+PHASE_NOISE_DBC  = -102.0
+NOISE_STRETCH_DBC = -108.0
+OFFSETS_HZ       = np.logspace(5, 7, 41)
 
 MISMATCH_SAMPLES = 30
 MID_VTUNE        = 0.9
@@ -102,6 +107,18 @@ def startup_envelopes(out, corners=CORNERS, vtune=MID_VTUNE):
             tanks[tank] = (times - enabled, peaks)
         runs[corner] = (tanks, figures)
     return runs
+
+
+def noise_records(out, corners=CORNERS):
+    """The model's parameter record of each corner's model bench run."""
+    records = {}
+    for corner in corners:
+        path = run_folder(out, "model", corner) / "parameters.txt"
+        try:
+            records[corner] = model.read_record(path)
+        except model.ModelError as error:
+            raise WaveformError(str(error)) from None
+    return records
 
 
 # ----------------------------------------------------------------------
@@ -220,6 +237,26 @@ def startup_plot(runs, path, span=STARTUP_SPAN):
     plt.close(figure)
 
 
+def noise_plot(curves, path):
+    if not curves:
+        raise WaveformError("no phase-noise curve to draw")
+    figure, axes = plt.subplots(figsize=(8, 4), dpi=DPI)
+    for corner, dbc in curves.items():
+        axes.semilogx(OFFSETS_HZ, dbc, label=f"{corner}, {np.interp(6, np.log10(OFFSETS_HZ), dbc):.1f} dBc/Hz at 1 MHz")
+    axes.plot([1e6], [PHASE_NOISE_DBC], marker="v", color="black", linestyle="none",
+              label=f"limit at 1 MHz, {PHASE_NOISE_DBC:g} dBc/Hz (stretch {NOISE_STRETCH_DBC:g})")
+    axes.plot([1e6], [NOISE_STRETCH_DBC], marker="v", color="grey", linestyle="none")
+    axes.set_xlabel("offset from the carrier (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title("Leeson estimate from .noise of each block (model, no periodic noise analysis), "
+                   "extracted core", fontsize=9)
+    axes.legend(loc="upper right", fontsize=8)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 # ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
@@ -260,6 +297,18 @@ def draw_startup(args):
     startup_plot(runs, args.png)
 
 
+def draw_noise(args):
+    curves = {}
+    for corner, record in noise_records(args.out, args.corners).items():
+        try:
+            curves[corner] = model.phase_noise(record, OFFSETS_HZ)["dbc"]
+        except model.ModelError as error:
+            raise WaveformError(f"{corner}: {error}") from None
+        print(f"phase noise {corner}: {curves[corner][0]:.1f} dBc/Hz at 100 kHz, "
+              f"{np.interp(6, np.log10(OFFSETS_HZ), curves[corner]):.1f} at 1 MHz, {curves[corner][-1]:.1f} at 10 MHz")
+    noise_plot(curves, args.png)
+
+
 def corner_list(text):
     corners = [corner for corner in text.split(",") if corner]
     if not corners:
@@ -296,6 +345,12 @@ def main(argv=None):
     startup.add_argument("--corners", type=corner_list, default=list(CORNERS))
     startup.add_argument("--vtune", type=float, default=MID_VTUNE)
     startup.set_defaults(draw=draw_startup)
+
+    noise = commands.add_parser("noise", help="model phase noise against offset at each corner")
+    noise.add_argument("out", type=Path, help="folder of signoff sim ... model --out")
+    noise.add_argument("png", type=Path)
+    noise.add_argument("--corners", type=corner_list, default=list(CORNERS))
+    noise.set_defaults(draw=draw_noise)
 
     args = parser.parse_args(argv)
 

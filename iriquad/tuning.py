@@ -111,7 +111,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        paths, steps = read_steps(args.folder)
+        paths, steps = read_steps(args.folder, deck_levels(args.folder / "run.sp"))
         for path, step in zip(paths, steps):
             print(f"step {path.stem}: vtune {step['vtune_v']:.3f} V, f {step['f_ghz']:.4f} GHz, "
                   f"I leads Q {step['iq_phase_deg']:.2f} deg, swing {step['swing_mv']:.1f} mV")

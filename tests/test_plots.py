@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import shutil
+from pathlib import Path
 
 import matplotlib.image
 import pytest
@@ -11,6 +12,8 @@ from iriquad import plots
 from iriquad.waves import WaveformError
 from test_tuning import DECK, write_step
 from test_waves import quadrature_columns, uneven_grid, write_record
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -141,3 +144,20 @@ def test_startup_truncated_record_fails(tmp_path, qvco_record, capsys):
     png = tmp_path / "startup.png"
     code, out, err = run_main(["startup", tmp_path, png, "--corners", "tt"], capsys)
     assert_failed(code, err, png, "ends at")
+
+
+def test_noise_needs_each_corners_parameter_record(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "parameters.txt").write_text((CASES / "model_parameters_tt.txt").read_text())
+    assert set(plots.noise_records(tmp_path, ["tt"])) == {"tt"}
+    with pytest.raises(WaveformError, match="no run folder"):
+        plots.noise_records(tmp_path, ["tt", "ss_hot"])
+
+
+def test_noise_refuses_a_garbled_parameter_record(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "parameters.txt").write_text("q_tank = nine\n")
+    with pytest.raises(WaveformError, match="not a number"):
+        plots.noise_records(tmp_path, ["tt"])

@@ -84,8 +84,14 @@ def test_figures_take_the_worst_phase_over_the_steps():
 
 
 def test_missing_step_records_fail(tmp_path, capsys):
+    (tmp_path / "run.sp").write_text(DECK)
     assert tuning.main([str(tmp_path)]) == 1
     assert "0 step records" in capsys.readouterr().err
+
+
+def test_run_folder_without_its_deck_fails(tmp_path, capsys):
+    assert tuning.main([str(tmp_path)]) == 1
+    assert "cannot read the deck" in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------
