@@ -9,7 +9,7 @@ BENCH   ?= qvco
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: qvco test bench signoff gds layout noise plots clean
+.PHONY: qvco test bench signoff characteristics gds layout noise plots clean
 
 # main job: the whole IP at tt over its tuning points, and a plot of the outputs
 qvco:
@@ -25,6 +25,10 @@ bench:
 
 signoff:
 	signoff run $(CONFIG) -j $(JOBS)
+
+# characteristics table from the last sign-off run
+characteristics:
+	$(PYTHON) -m iriquad.characteristics build/signoff/iriquad
 
 gds:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/qvco_core.tcl
