@@ -15,7 +15,7 @@ PLOT_SAMPLES := 30
 PLOT_JOBS    ?= 3
 PLOT_DIR     := build/plots
 
-.PHONY: qvco model test bench signoff gds layout noise plots plot-runs plot-tuning plot-mismatch plot-startup plot-noise clean
+.PHONY: qvco model test bench signoff characteristics gds layout noise plots plot-runs plot-tuning plot-mismatch plot-startup plot-noise clean
 
 # main job: the whole IP at tt over its tuning points, and a plot of the outputs
 qvco:
@@ -35,6 +35,10 @@ bench:
 
 signoff:
 	signoff run $(CONFIG) -j $(JOBS)
+
+# characteristics table from the last sign-off run
+characteristics:
+	$(PYTHON) -m iriquad.characteristics build/signoff/iriquad
 
 gds:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/qvco_core.tcl
