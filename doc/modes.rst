@@ -1,12 +1,8 @@
 .. ----------------------------------------------------------------------
-.. modes.rst   Trim codes and the coupling-off test mode
+.. modes.rst   Resonator phase against trim code
 .. ----------------------------------------------------------------------
 
-Modes
-=====
-
-Trim codes
-----------
+.. Included by the datasheet under its own heading.
 
 TRIM1 and TRIM0 set the direct path of both shifters. TRIM0 switches one
 direct unit and TRIM1 switches two, and every unit adds the same current,
@@ -118,16 +114,3 @@ against a reference in another locking mode, and its step from code 10
 should not be read as the step of the trim. At ss_hot every free-running
 run locks at 180 degrees. This weakness of the bench is described in the
 iriquad design notes, section 15.
-
-Coupling-off test mode
-----------------------
-
-With CPL_EN low, the bias block opens the transmission gate from VB to VBC
-and clamps VBC to VSS, so the main and direct-path tails of both shifters
-are off while the stage and buffer tails stay on VB, and each stage runs
-near its own tank's frequency. The psi bench takes its free-running runs
-in this mode, with the supply shifted so that the coil centre taps sit at
-the level of the coupled run, because the shared centre-tap resistor
-otherwise drops less without the shifter current and the varactors
-detune. It also sets IREF so that the free-running swings bracket the
-coupled swing.

@@ -311,7 +311,6 @@ def simple_table(lines):
 
 def document(command, folder, values_path, specification, own):
     made = datetime.date.fromtimestamp(values_path.stat().st_mtime).isoformat()
-    title = "Electrical characteristics"
     introduction = (
         f"The figures below come from the run in ``{folder}`` of {made}. Min and max are taken "
         "over every corner, tuning point and mismatch sample of a row, and typ is the tt figure at "
@@ -326,10 +325,8 @@ def document(command, folder, values_path, specification, own):
         ".. " + "-" * 70,
         f".. Generated from the run folder {folder} by the command",
         f".. {command}",
+        ".. It has no title, so that the datasheet includes it under its own heading.",
         ".. Run the command again rather than editing this file.",
-        "",
-        title,
-        "=" * len(title),
         "",
         *textwrap.wrap(introduction, WIDTH),
     ]
