@@ -19,7 +19,8 @@ import numpy as np
 
 from iriquad import model
 from iriquad.psi import loaded_q, resonance
-from iriquad.waves import WaveformError, amplitude, frequency, load_record, phase_lead_deg, phasor, time_average
+from iriquad.waves import (WaveformError, amplitude, frequency, load_record, phase_lead_deg, phasor, print_figures,
+                           time_average)
 
 ROOT = Path.cwd()
 
@@ -440,8 +441,7 @@ def main():
     except (BenchError, WaveformError, model.ModelError) as error:
         print(f"blocks: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6f}")
+    print_figures(figures)
     return 0
 
 

@@ -32,6 +32,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import fsolve
 
+from iriquad.waves import print_figures
+
 BOLTZMANN = 1.380649e-23
 KELVIN    = 273.15
 
@@ -367,8 +369,7 @@ def main(argv=None):
     except ModelError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6f}")
+    print_figures(results)
     return 0
 
 

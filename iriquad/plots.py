@@ -125,6 +125,12 @@ def noise_records(out, corners=CORNERS):
 # Plots
 # ----------------------------------------------------------------------
 
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def qvco_plot(record, path):
     time = record["time"]
     tank_i = record["v(xdut.ip)"] - record["v(xdut.in)"]
@@ -153,9 +159,7 @@ def qvco_plot(record, path):
     steady.legend(loc="upper right", ncol=2)
     steady.grid(alpha=0.3)
 
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    save(figure, path)
 
 
 def tuning_plot(curves, path):
@@ -174,9 +178,7 @@ def tuning_plot(curves, path):
     axes.set_title("Tuning bench, extracted core, mid trim code", fontsize=10)
     axes.legend(loc="lower right")
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    save(figure, path)
 
 
 def mismatch_plot(samples, nominal, path):
@@ -206,9 +208,7 @@ def mismatch_plot(samples, nominal, path):
     axes.set_title("Quadrature over the fixed-seed mismatch samples, tt, VTUNE 0.9 V, extracted core", fontsize=10)
     axes.legend(loc="upper left", fontsize=8)
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    save(figure, path)
 
 
 def startup_plot(runs, path, span=STARTUP_SPAN):
@@ -232,9 +232,7 @@ def startup_plot(runs, path, span=STARTUP_SPAN):
     axes.set_title("Start-up, VTUNE 0.9 V, extracted core (dot: t90, the later tank at 90%)", fontsize=10)
     axes.legend(loc="lower right", fontsize=8)
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    save(figure, path)
 
 
 def noise_plot(curves, path):
@@ -252,9 +250,7 @@ def noise_plot(curves, path):
                    "extracted core", fontsize=9)
     axes.legend(loc="upper right", fontsize=8)
     axes.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    save(figure, path)
 
 
 # ----------------------------------------------------------------------
