@@ -817,3 +817,44 @@ Flicker noise and its up-conversion, the conversion of tail noise near DC into
 frequency through the varactors' common-mode sensitivity, the noise of the
 buffers, the sampler load and the supply, and the VTUNE line's noise are not in
 the estimate. It shows the 20 dB a decade of white noise alone.
+
+17 Shifter phase, three attempts
+================================
+
+Row ``shifter_phase`` holds the channel phase of one shifter at mid code to 87
+to 93 degrees at every corner, on the shifter bench (0.45 V peak differential
+at 1.6 V of common mode). It has been missed in three forms, listed below.
+
+.. list-table:: Attempts on the shifter phase at mid code
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Attempt
+     - Channel phase (deg)
+     - Run
+   * - Single direct pair, first sizing
+     - 79.4 (ss_hot) to 88.8 (ff_hot)
+     - ``signoff run`` of the closed schematic (section 6)
+   * - Three direct units, sized for the trim range
+     - 96.8 (ss_hot) to 111.8 (ff_hot)
+     - CI run on the extracted core (section 15)
+   * - The same shifter at the oscillator's own swing and common mode
+     - 72.1 (ss_hot), 80.0 (tt), 84.2 (ff_hot)
+     - ``signoff sim signoff/iriquad.toml shifter --corner tt,ss_hot,ff_hot --at vcm=1.41
+       --at vin=0.945``, schematic, 2026-12-23
+
+At a fixed code the channel phase spreads over 9 to 15 degrees across the
+corners, more than the 6 degrees of the row, because the degenerated pair's phase
+follows its transconductance. A static trim can centre the spread but not
+narrow it, and the direct path that the trim-range rows need moves the whole
+spread up by about 20 degrees. The row is therefore out of reach without a
+bias that tracks the corner, and it stays printed as unmet in
+``signoff/pending`` with its best figure, 96.8 to 111.8 degrees on its bench.
+
+The third attempt also shows that at the oscillator's swing, about twice the
+0.45 V of the bench, the main pairs switch fully (peak current 1.04 of the
+tail at tt and 1.14 at ss_hot, against the 0.7 of the plan) and the channel
+phase lags 10 to 18 degrees behind 90. The model bench reads the same lag from
+the first harmonic of the coupling (68.8 degrees of coupling phase at tt,
+which with the pin's lag of about 11 degrees matches the 80 degrees of the
+channel), and its resonator phase of -7.6 degrees follows from it.

@@ -302,3 +302,13 @@ section 16 gives their figures.
        degrees at ss_cold by the transistors' figure.
      - Model bench at every corner (design notes, section 16). Listed as not verified in the
        datasheet.
+   * - M6
+     - medium
+     - The oscillator swings about 945 mV at tt, twice the 0.45 V at which the shifter bench
+       drives the shifter. At that swing and the tanks' 1.41 V of common mode the main pairs
+       switch fully (peak current 1.04 of the tail at tt, 1.14 at ss_hot, against 0.7 in the
+       plan) and the channel phase falls to 72.1 to 84.2 degrees.
+     - Not mended. A larger shifter tail costs power and moves the trim range; the resonator
+       phase stays inside its 20 degrees.
+     - ``signoff sim ... shifter --at vcm=1.41 --at vin=0.945`` (design notes, section 17), and
+       the coupling phase printed by the model bench (68.8 degrees at tt).
