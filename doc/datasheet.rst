@@ -316,6 +316,9 @@ The following were not run or are not covered by any row:
   opposite sign to the transistors' (design review, findings M2 and M5). The
   model's resonator phase (-7.6 degrees at tt) and the resonator phase bench's
   (+4.0 degrees) disagree in sign (finding M3).
+* At the oscillator's own swing the shifters' main pairs switch fully (peak
+  current 1.04 to 1.14 of the tail, against 0.7 in the plan) and lag 6 to 18
+  degrees behind 90. The shifter bench drives them at 0.45 V and misses this.
 * The I/Q phase error from tank asymmetry is 10.5 degrees for 0.5% at ss_cold,
   against 4.0 at tt, and the mismatch rows are judged at tt alone.
 * The free-running runs of the resonator phase bench lock the two tanks to
@@ -345,10 +348,10 @@ and reason, as listed below.
        in the design notes.
    * - ``shifter_phase``
      - 96.8 to 111.8 deg (limit 87 to 93)
-     - The direct path is strong enough for the trim codes to bracket zero
-       resonator phase, which puts the mid code above 93 degrees on the shifter
-       bench, whose 1.6 V input common mode lies above the oscillator's 1.26 to
-       1.53 V.
+     - At a fixed code the phase spreads over 9 to 15 degrees across the
+       corners, more than the 6 degrees of the row, and the direct path that the
+       trim range needs lifts it by about 20 degrees. Three attempts are
+       recorded in the design notes (section 17).
    * - ``trim_range_high``
      - -0.73 deg at ss_hot (at least 0)
      - Three sizings of the direct units, recorded in the design notes, could
