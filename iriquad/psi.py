@@ -13,18 +13,33 @@ from iriquad.waves import (WINDOW_START, WINDOW_STOP, WaveformError, amplitude, 
                            print_figures)
 
 MIN_FREE_SWING = 0.2
-TANK_COLUMNS   = ("time", "v(xdut.ip)", "v(xdut.in)", "v(xdut.qp)", "v(xdut.qn)")
-AC_COLUMNS     = ("frequency", "real(v(xdut.ip,xdut.in))", "imag(v(xdut.ip,xdut.in))")
-FREE_RUNS      = ("free1.txt", "free2.txt", "free3.txt")
+SWEEP_START    = 1.5e9
+SWEEP_STOP     = 3.5e9
+FREE_START     = 100e-9
+FREE_STOP      = 150e-9
+MAX_HELD_SWING = 0.01
+STAGES         = ("i", "q")
+TANK_NODES     = {"i": ("v(xdut.ip)", "v(xdut.in)"), "q": ("v(xdut.qp)", "v(xdut.qn)")}
+TANK_COLUMNS   = ("time", *TANK_NODES["i"], *TANK_NODES["q"])
+AC_COLUMNS     = {"i": ("frequency", "real(v(xdut.ip,xdut.in))", "imag(v(xdut.ip,xdut.in))"),
+                  "q": ("frequency", "real(v(xdut.qp,xdut.qn))", "imag(v(xdut.qp,xdut.qn))")}
+FREE_RUNS      = {stage: tuple(f"free_{stage}_{name}.txt" for name in ("probe", "below", "above"))
+                  for stage in STAGES}
 
 
 # ----------------------------------------------------------------------
 # Tank impedance
 # ----------------------------------------------------------------------
 
-def impedance(path):
-    record = load_record(path, AC_COLUMNS, axis="frequency")
-    return record["frequency"], record[AC_COLUMNS[1]] + 1j * record[AC_COLUMNS[2]]
+def impedance(path, stage="i"):
+    columns = AC_COLUMNS[stage]
+    record = load_record(path, columns, axis="frequency")
+    hertz = record["frequency"]
+    if hertz[0] > SWEEP_START * (1 + 1e-9) or hertz[-1] < SWEEP_STOP * (1 - 1e-9):
+        raise WaveformError(
+            f"{path}: the sweep covers {hertz[0] / 1e9:.3f} to {hertz[-1] / 1e9:.3f} GHz, "
+            f"not {SWEEP_START / 1e9:.1f} to {SWEEP_STOP / 1e9:.1f} GHz")
+    return hertz, record[columns[1]] + 1j * record[columns[2]]
 
 
 def resonance(hertz, z):
@@ -51,16 +66,38 @@ def loaded_q(hertz, z):
 # Free-running frequency at the coupled swing
 # ----------------------------------------------------------------------
 
+def tank_signals(path, until):
+    record = load_record(path, TANK_COLUMNS, until=until)
+    time = record["time"]
+    return time, {stage: record[plus] - record[minus] for stage, (plus, minus) in TANK_NODES.items()}
+
+
 def tank_run(path):
     """Frequency and swing of each tank over the window."""
-    record = load_record(path, TANK_COLUMNS, until=WINDOW_STOP)
-    time = record["time"]
+    time, signals = tank_signals(path, WINDOW_STOP)
     result = {}
-    for stage, (plus, minus) in (("i", ("v(xdut.ip)", "v(xdut.in)")), ("q", ("v(xdut.qp)", "v(xdut.qn)"))):
-        signal = record[plus] - record[minus]
+    for stage, signal in signals.items():
         hertz = frequency(time, signal, WINDOW_START, WINDOW_STOP)
         result[stage] = (hertz, amplitude(time, signal, WINDOW_START, WINDOW_STOP, hertz))
     return result
+
+
+def free_run(path, stage):
+    """Frequency and swing of a free-running stage, and the held tank's peak against that swing."""
+    time, signals = tank_signals(path, FREE_STOP)
+    signal = signals[stage]
+    hertz = frequency(time, signal, FREE_START, FREE_STOP)
+    swing = amplitude(time, signal, FREE_START, FREE_STOP, hertz)
+
+    # Peak rather than fundamental, so the held tank is caught at any frequency.
+    held = next(other for other in STAGES if other != stage)
+    inside = (time >= FREE_START) & (time <= FREE_STOP)
+    held_fraction = float(np.max(np.abs(signals[held][inside]))) / swing
+    if held_fraction > MAX_HELD_SWING:
+        raise WaveformError(
+            f"{path}: held tank {held.upper()} swings {held_fraction * 100:.1f}% of stage {stage.upper()}, "
+            f"more than {MAX_HELD_SWING * 100:.0f}%")
+    return hertz, swing, held_fraction
 
 
 def free_frequency_at(swing, runs):
@@ -91,26 +128,35 @@ def psi_deg(q, coupled_hertz, free_hertz):
 # psi bench
 # ----------------------------------------------------------------------
 
+def load_ratio(folder, stage):
+    on = resonance(*impedance(folder / f"ac_on_{stage}.txt", stage))
+    off = resonance(*impedance(folder / f"ac_off_{stage}.txt", stage))
+    return on / off
+
+
 def psi_figures(folder):
     folder = Path(folder)
     coupled = tank_run(folder / "coupled.txt")
-    free = [tank_run(folder / name) for name in FREE_RUNS]
-
-    # Shifters switched off unload the tank, so scale the free-running
-    # frequency by the small-signal resonance shift that switching them causes.
-    load_ratio = resonance(*impedance(folder / "ac_on.txt")) / resonance(*impedance(folder / "ac_off.txt"))
     q = loaded_q(*impedance(folder / "ac_q.txt"))
 
-    figures = {"q_tank": q, "load_ratio": load_ratio}
+    figures = {"q_tank": q}
     angles = {}
-    for stage in ("i", "q"):
+    for stage in STAGES:
+        free = [free_run(folder / name, stage) for name in FREE_RUNS[stage]]
         hertz, swing = coupled[stage]
-        free_hertz, ratio = free_frequency_at(swing, [run[stage] for run in free])
-        free_hertz *= load_ratio
+        free_hertz, ratio = free_frequency_at(swing, [run[:2] for run in free])
+
+        # The free-running runs hold the other tank, and so do both sweeps of
+        # the ratio, which then carries the shifters' own loading of the tank
+        # from tails off to tails on and none of the coupling.
+        ratio_load = load_ratio(folder, stage)
+        free_hertz *= ratio_load
         angles[stage] = psi_deg(q, hertz, free_hertz)
         figures[f"f_coupled_{stage}_ghz"] = hertz / 1e9
         figures[f"f_free_{stage}_ghz"] = free_hertz / 1e9
+        figures[f"load_ratio_{stage}"] = ratio_load
         figures[f"swing_ratio_{stage}"] = ratio
+        figures[f"held_swing_{stage}_pct"] = max(run[2] for run in free) * 100
         figures[f"psi_{stage}_deg"] = angles[stage]
 
     worse = max(angles.values(), key=abs)
