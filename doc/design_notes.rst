@@ -109,7 +109,9 @@ phase.
 
 Fix: each free-running and AC run shifts the supply so that the centre tap
 sits at the voltage of the coupled run, and the tank resonance is taken with
-the coupling tails on and off to correct for the shifter's own loading. The
+the coupling tails on and off to correct for the shifter's own loading. Both
+sweeps hold the other tank with a resistor of about 10 ohm, so they read the
+loading alone and not the coupling loop through that tank (section 15). The
 free-running frequency is still interpolated to the coupled swing.
 
 5 Tuning range and padding
@@ -151,15 +153,42 @@ diode, fixed both. The bias note gives the runs.
 ==========================================
 
 The ``psi`` bench reads the resonator phase at VTUNE 0.9 V (row
-``resonator_phase``) and at 0.2 V (row ``resonator_phase_low_tuning``). In
-``signoff run`` the two differ by 2.0 degrees at ff_hot and by 4.4 to 8.9
-degrees at the other corners (tt -6.4 and 0.9, ss_cold 6.4 and -2.5, ss_hot
--7.4 and -5.5 degrees). Both rows are met with a margin of more than 12
-degrees. Part of the difference is real, because the shifter lag grows with
-frequency and the two points are 0.4 GHz apart. The rest may be left over from
-the common-mode correction of section 4, and it is not yet separated. The
-Python model's resonator phase, built from the block benches at the same
-corner, will be the cross-check.
+``resonator_phase``) and at 0.2 V (row ``resonator_phase_low_tuning``). The
+two points at code 10 on the extracted core are listed in the table below
+(``signoff sim``, runs ``build/psi_codes`` and ``build/psi_low``, worse
+stage).
+
+.. list-table:: Resonator phase at the two tuning points, code 10, extracted core
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - VTUNE 0.9 V (deg)
+     - VTUNE 0.2 V (deg)
+     - Difference (deg)
+   * - tt
+     - -3.08
+     - -1.42
+     - 1.66
+   * - ss_cold
+     - -5.60
+     - -4.32
+     - 1.28
+   * - ss_hot
+     - -4.64
+     - -1.60
+     - 3.04
+   * - ff_hot
+     - -1.54
+     - -0.57
+     - 0.97
+
+Both rows are met with a margin of more than 14 degrees. Part of the
+difference is real, because the shifter lag grows with frequency and the two
+points are 0.2 to 0.4 GHz apart. Before the free-running runs held the other
+tank (section 15) the two points differed by 2.0 to 8.9 degrees in
+``signoff run``, with free-running runs that locked to each other in modes
+that changed from run to run.
 
 9 Swing margin at ss_hot
 ========================
@@ -600,30 +629,48 @@ listed below (``signoff sim``, psi bench, VTUNE 0.9 V).
      - 4.0
      - 11.2
 
+These figures were taken before the free-running runs held the other tank.
 Rows ``trim_range_low`` (code 00 at most 0) and ``trim_range_high`` (code 11 at
-least 0) hold the range at every corner. On the extracted core code 11 reads
--0.73 degrees at ss_hot (``signoff sim``), so ``trim_range_high`` is missed
-there and stands in ``signoff/pending`` with that figure. Three sizings of the
-units were tried on the schematic first. W 1 um pairs with tails of three
+least 0) hold the range at every corner. On the extracted core, with the
+bench as it is now, code 11 reads -2.49 degrees at ss_cold and -1.69 at
+ss_hot (Modes, Trim codes), so ``trim_range_high`` is missed at both
+slow corners and stands in ``signoff/pending``. Three sizings of the units
+were tried on the schematic first. W 1 um pairs with tails of three
 mirror units went into triode at ss_hot (unit source at 0.18 V) and gave -4.0
 degrees at code 11. W 2 um pairs with 1.5 units gave +0.2 degrees. W 2.5, 4
 and 6 um pairs gave more margin at ss_hot, but the free-running runs of the
 psi bench at ff_hot locked with I and Q in phase, and at W 6 um code 10 reached
 21.3 degrees at ff_hot, past the 20 degrees of ``resonator_phase``.
 
-Two weaknesses of the psi bench were found on the way, and neither is mended
-yet. With the coupling tails off the two tanks still lock through the shifter
-devices, either in quadrature or in phase, and at ff_hot the two modes differ
-by about 1.3% in frequency, about 15 degrees of psi. Which mode a run takes
-can flip with a small change of the circuit. The load ratio, which corrects
-the free-running frequency for the shifter's loading, also moves with the
-trim code (1.0039 to 0.9942 at tt) and supplies most of the step between
-codes. Its small-signal sweep probably reads the coupling itself as well as
-the loading. The upper free-running run of the bench was raised from 1.07 to
-1.35 times the aimed reference current, because the swing grows more slowly
-than the current near the largest swings, and the runs at ff_hot (code 10),
-ss_cold (code 00) and tt (code 11) of the extracted core did not bracket the
-coupled swing before.
+Two weaknesses of the psi bench were found on the way. With the coupling
+tails off the two tanks still locked through the shifter devices, in
+quadrature, in phase or in antiphase, and at ff_hot the modes differed by
+about 1.3% in frequency, about 15 degrees of psi. Which mode a run took could
+flip with a small change of the circuit. The load ratio, which corrects the
+free-running frequency for the shifter's loading, also moved with the trim
+code (1.0039 to 0.9942 at tt) and supplied most of the step between codes,
+because its sweep drove tank I with tank Q and both shifters in the loop.
+
+Both are mended. Each stage now runs free with the other tank held by a
+``res_generic_po`` of about 10 ohm, which is present only in those runs and
+in the load-ratio sweeps, and each stage has its own probe and bracketing
+runs and its own load ratio. In every run of ``build/psi_codes`` the held
+tank swings less than 0.02% of the measured one, and the load ratio no
+longer follows the code (1.0019 at every code at tt). On the extracted core
+code 10 at tt moved from +4.00 to -3.08 degrees, and every code step is now
+2.9 to 3.2 degrees. The wider direct pairs above were judged on the earlier
+bench, so they may be worth trying again on the mended one.
+
+The six free-running runs stop at 150 ns and are read from 100 ns, which
+reads their frequency about 0.2 MHz low (0.1 degree of psi). One point (tt,
+code 10, extracted core) then takes 141 s of ngspice on one thread, against
+102 s for the earlier bench with its three free-running runs of 200 ns.
+
+The upper free-running run of the bench was raised from 1.07 to 1.35 times
+the aimed reference current, because the swing grows more slowly than the
+current near the largest swings, and the runs at ff_hot (code 10), ss_cold
+(code 00) and tt (code 11) of the extracted core did not bracket the coupled
+swing before.
 
 Row ``shifter_phase`` now reads 96.8 (ss_hot) to 111.8 (ff_hot) degrees at
 mid code in the CI run (101.6 to 111.6 at the crossings), above its 87 to 93 degrees. The

@@ -46,12 +46,14 @@ The findings of the first review are listed in the table below.
        varactor's swing-dependent capacitance as phase, 5 to 23 degrees at VTUNE 0.9 V.
      - The ``psi`` bench runs two free-running runs whose reference current brackets the coupled
        swing and interpolates the free-running frequency to it, takes Q from the tank impedance
-       with every tail off, and fails below 200 mV of free-running swing.
+       with every tail off, and fails below 200 mV of free-running swing. Each stage runs free
+       with the other tank held, so the two tanks cannot lock to each other.
      - Rows ``resonator_phase`` (VTUNE 0.9 V) and ``resonator_phase_low_tuning`` (VTUNE 0.2 V)
-       at every corner, with the swing ratios printed. The two tuning points differ by 2 to
-       9 degrees in ``signoff run``, more than the 2 degrees the fix aimed at. Part
-       of that difference is real, since the shifter lag changes with frequency, and it is
-       kept open in the design notes.
+       at every corner, with the swing ratios printed. The two tuning points differ by 1.0 to
+       3.0 degrees at code 10 on the extracted core (``signoff sim``, ``build/psi_codes`` and
+       ``build/psi_low``), against 2 to 9 degrees in ``signoff run`` before the other tank
+       was held. Part of that difference is real, since the shifter lag changes with
+       frequency (design notes, section 8).
    * - R3
      - high
      - A tt tuning target of 2.35 to 2.65 GHz needs 60 to 82% of the tank as MIM, which moves
@@ -179,8 +181,9 @@ the extracted core and ``signoff/qvco_core.toml`` on the drawn core alone.
      - Three identical direct units, each with its own pair, switch and tail (design notes,
        section 15).
      - Rows ``trim_range_low`` and ``trim_range_high`` (psi bench, codes 00 and 11) at every
-       corner in CI. Code 11 reads -0.73 degrees at ss_hot on the extracted core, so
-       ``trim_range_high`` stands in ``signoff/pending``. ``shifter_phase`` is still missed,
+       corner in CI. Code 11 reads -2.49 degrees at ss_cold and -1.69 at ss_hot on the
+       extracted core (``signoff sim``, ``build/psi_codes``), so ``trim_range_high`` stands in
+       ``signoff/pending``. ``shifter_phase`` is still missed,
        now high (95.5 to 109.8 degrees), and stays pending.
    * - T2
      - high
@@ -278,10 +281,16 @@ section 16 gives their figures.
      - medium
      - The model reads a resonator phase of -7.6 degrees at tt, the psi bench +4.0 degrees.
        The model takes the stage's own susceptance at the oscillation with the shifter tails
-       on. The psi bench compares with a free-running run with them off and corrects the
-       loading by a small-signal ratio, one of its two known weaknesses.
-     - Not mended. Both lie inside the 20 degrees of ``resonator_phase``.
+       on. The psi bench compared with free-running runs in which the two tanks locked to
+       each other, and its small-signal load ratio read the coupling as well as the loading.
+     - The psi bench now runs each stage free with the other tank held and takes the load
+       ratio with it held (design notes, section 15). It reads -3.08 degrees at tt, code 10,
+       on the extracted core (``signoff sim``, ``build/psi_codes``), 4.5 degrees from the
+       model. The rest is not explained yet. Both lie inside the 20 degrees of
+       ``resonator_phase``.
      - ``psi_model_deg`` is printed by the model bench beside row ``resonator_phase``.
+       ``tests/test_psi.py`` checks the bench's figures on a synthetic run folder, and that a
+       held tank that starts or a missing or truncated record fails the run.
    * - M4
      - medium
      - A slip that makes the two couplings differ, such as the trim bits of the Q-to-I

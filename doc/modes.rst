@@ -16,118 +16,188 @@ code advances the shifter phase, which raises the coupled frequency and
 the resonator phase.
 
 The figures of each code were taken from the psi bench at VTUNE 0.9 V on
-the extracted core, at tt and ss_hot, on 2026-12-23, by the command below.
-Its runs are in ``build/modes``, one folder for each corner and code (for
+the extracted core, at the four corners, on 2026-12-23, by the command below.
+Its runs are in ``build/psi_codes``, one folder for each corner and code (for
 example ``tt_trim0_1.0_trim1_0.0_vtune_0.9`` for code 01). The command exits
 with status 1, because it also holds rows ``trim_range_low`` and
 ``trim_range_high`` to every code, which is expected.
 
 ::
 
-    signoff sim signoff/iriquad.toml psi --corner tt,ss_hot --at trim1=0,1 --at trim0=0,1 \
-        --at vtune=0.9 --samples 0 -j 3 --out build/modes
+    signoff sim signoff/iriquad.toml psi --corner tt,ss_cold,ss_hot,ff_hot \
+        --at trim1=0,1 --at trim0=0,1 --at vtune=0.9 --samples 0 -j 3 --out build/psi_codes
 
-The coupled frequency, the free-running frequency and the resonator phase
-of each code are listed in the table below, for the stage whose resonator
-phase is the larger in magnitude. The free-running frequency is the one
-the bench reports, interpolated to the coupled swing and scaled by the
-load ratio, which is listed as well. Codes 00, 10 and 11 give the same
-figures in the sign-off run of the same day (``signoff run
-signoff/iriquad.toml``, rows ``trim_range_low``, ``resonator_phase`` and
-``trim_range_high``).
+The coupled frequency, the free-running frequency of each stage and the
+resonator phase of each stage are listed in the table below. The
+free-running frequency is the one the bench reports, interpolated to the
+coupled swing and scaled by the load ratio. The load ratio of stage Q
+equals that of stage I to the four places shown.
 
 .. list-table:: Resonator phase against trim code, VTUNE 0.9 V, extracted core
    :header-rows: 1
-   :widths: 12 10 16 16 12 16 18
+   :widths: 11 8 14 14 14 11 14 14
 
    * - Corner
      - Code
      - Coupled (GHz)
-     - Free-running (GHz)
+     - Free-running I (GHz)
+     - Free-running Q (GHz)
      - Load ratio
-     - Resonator phase (deg)
-     - Stage
+     - Resonator phase I (deg)
+     - Resonator phase Q (deg)
    * - tt
      - 00
      - 2.5275
-     - 2.5530
-     - 1.0076
-     - -10.58
-     - Q
+     - 2.5494
+     - 2.5493
+     - 1.0019
+     - -9.13
+     - -9.10
    * - tt
      - 01
      - 2.5438
-     - 2.5522
-     - 1.0037
-     - -3.52
-     - Q
+     - 2.5585
+     - 2.5585
+     - 1.0019
+     - -6.17
+     - -6.15
    * - tt
      - 10
      - 2.5600
-     - 2.5505
-     - 0.9998
-     - 4.00
-     - I
+     - 2.5674
+     - 2.5674
+     - 1.0019
+     - -3.08
+     - -3.07
    * - tt
      - 11
      - 2.5761
-     - 2.5694
-     - 0.9958
-     - 2.80
-     - Q
+     - 2.5759
+     - 2.5759
+     - 1.0019
+     - 0.07
+     - 0.08
+   * - ss_cold
+     - 00
+     - 2.5421
+     - 2.5695
+     - 2.5693
+     - 1.0005
+     - -11.66
+     - -11.61
+   * - ss_cold
+     - 01
+     - 2.5556
+     - 2.5758
+     - 2.5757
+     - 1.0005
+     - -8.66
+     - -8.62
+   * - ss_cold
+     - 10
+     - 2.5688
+     - 2.5819
+     - 2.5818
+     - 1.0004
+     - -5.60
+     - -5.57
+   * - ss_cold
+     - 11
+     - 2.5818
+     - 2.5876
+     - 2.5876
+     - 1.0004
+     - -2.49
+     - -2.47
    * - ss_hot
      - 00
      - 2.5001
-     - 2.5669
-     - 1.0142
-     - -17.86
-     - Q
+     - 2.5380
+     - 2.5381
+     - 1.0018
+     - -10.47
+     - -10.49
    * - ss_hot
      - 01
      - 2.5164
-     - 2.5615
-     - 1.0096
-     - -12.31
-     - Q
+     - 2.5436
+     - 2.5437
+     - 1.0018
+     - -7.55
+     - -7.58
    * - ss_hot
      - 10
      - 2.5320
-     - 2.5558
-     - 1.0052
-     - -6.58
-     - I
+     - 2.5486
+     - 2.5487
+     - 1.0017
+     - -4.61
+     - -4.64
    * - ss_hot
      - 11
      - 2.5470
-     - 2.5496
-     - 1.0008
-     - -0.73
-     - I
+     - 2.5529
+     - 2.5530
+     - 1.0017
+     - -1.66
+     - -1.69
+   * - ff_hot
+     - 00
+     - 2.4909
+     - 2.5074
+     - 2.5074
+     - 1.0013
+     - -7.66
+     - -7.63
+   * - ff_hot
+     - 01
+     - 2.5063
+     - 2.5163
+     - 2.5162
+     - 1.0015
+     - -4.65
+     - -4.63
+   * - ff_hot
+     - 10
+     - 2.5219
+     - 2.5252
+     - 2.5252
+     - 1.0017
+     - -1.54
+     - -1.52
+   * - ff_hot
+     - 11
+     - 2.5376
+     - 2.5341
+     - 2.5341
+     - 1.0018
+     - 1.61
+     - 1.63
 
-At ss_hot the code moves the resonator phase in even steps of 5.5 to 5.9
-degrees, and code 11 stays 0.73 degrees short of zero, so
-``trim_range_high`` stands in the pending list. At tt code 11 reads below
-code 10. In the records of these runs the two tanks of the free-running
-runs are still locked to each other through the switched-off shifters.
-At tt the probe run (IREF 150 uA) and the lower bracketing run lock with
-I and Q 180 degrees apart at codes 00 to 10, and the upper bracketing run
-locks at 90 degrees. At code 11 the probe run locks at -90 degrees
-instead, and it is one of the two runs between which the free-running
-frequency is interpolated. The figure of code 11 at tt is therefore taken
-against a reference in another locking mode, and its step from code 10
-should not be read as the step of the trim. At ss_hot every free-running
-run locks at 180 degrees. This weakness of the bench is described in the
-iriquad design notes, section 15.
+Each code step raises the resonator phase by 2.9 to 3.2 degrees at every
+corner, and the two stages agree within 0.05 degree. Code 00 lies below zero
+at every corner. Code 11 lies above zero at tt (+0.08 degree) and ff_hot
+(+1.63), but reads -2.49 degrees at ss_cold and -1.69 at ss_hot, so
+``trim_range_high`` is missed at both slow corners. In every free-running
+run the held tank swings less than 0.02% of the measured one, so no run
+locks to the other tank.
 
 Coupling-off test mode
 ----------------------
 
 With CPL_EN low, the bias block opens the transmission gate from VB to VBC
 and clamps VBC to VSS, so the main and direct-path tails of both shifters
-are off while the stage and buffer tails stay on VB, and each stage runs
-near its own tank's frequency. The psi bench takes its free-running runs
-in this mode, with the supply shifted so that the coil centre taps sit at
-the level of the coupled run, because the shared centre-tap resistor
-otherwise drops less without the shifter current and the varactors
-detune. It also sets IREF so that the free-running swings bracket the
+are off while the stage and buffer tails stay on VB. The switched-off
+shifter devices still couple the two tanks, and two free-running stages
+lock to each other in phase, in antiphase or in quadrature.
+
+The psi bench therefore takes each stage's free-running runs in this mode
+with the other tank held by a resistor of about 10 ohm across it
+(``sky130_fd_pr__res_generic_po``, W 20 um, L 4 um), which the held stage
+cannot overcome. The resistor is present only in the free-running runs and
+in the small-signal sweeps of the load ratio, and its length is raised to
+1e8 um in the other runs. The supply is shifted so that the coil centre
+taps sit at the level of the coupled run, because the shared centre-tap
+resistor otherwise drops less without the shifter current and the
+varactors detune. IREF is set so that the free-running swings bracket the
 coupled swing.

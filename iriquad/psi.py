@@ -146,9 +146,9 @@ def psi_figures(folder):
         hertz, swing = coupled[stage]
         free_hertz, ratio = free_frequency_at(swing, [run[:2] for run in free])
 
-        # The free-running runs hold the other tank, and so do both sweeps of
-        # the ratio, which then carries the shifters' own loading of the tank
-        # from tails off to tails on and none of the coupling.
+        # The shifter tails are still off in the free-running runs, so their
+        # loading must still be corrected. Both sweeps of the ratio hold the
+        # other tank as those runs do, so the ratio no longer reads the coupling.
         ratio_load = load_ratio(folder, stage)
         free_hertz *= ratio_load
         angles[stage] = psi_deg(q, hertz, free_hertz)

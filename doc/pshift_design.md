@@ -136,4 +136,4 @@ The shifter bench's code 10 misses 87 to 93 degrees of channel phase because the
 
 The free-running runs of the psi bench are not fully uncoupled. With every tail off, the shifters' floating sources still couple the two tanks, and the runs lock either in quadrature or with I and Q in phase. At ff_hot the in-phase lock runs about 1.3% lower in frequency, which moves psi_deg by about 15 degrees. Which lock a run falls into changes with small edits to the circuit, and the earlier direct path already had one such run at ff_hot (the 150 uA probe). With the chosen sizing the two runs that bracket the coupled swing at ff_hot, code 00, are one of each, and code 00 reads -7.9 degrees. With 2.5 um pairs both were in phase and code 00 read +6.6 degrees.
 
-The load ratio of the psi bench (coupling on against coupling off in the small-signal sweep) moves from 1.0039 at code 00 to 0.9942 at code 11 at tt. The direct devices' gate capacitance, about 5 fF a tank node when switched on, accounts for about 0.1% of that. Most of the rest is likely the coupling itself, because the sweep drives tank I with tank Q and both shifters in the loop. Without the load ratio the resonator phase at code 11 would read 0.0 degrees at tt and -0.2 degrees at ss_hot. The load ratio's method should be reviewed together with the free-running reference.
+The load ratio of the psi bench (coupling on against coupling off in the small-signal sweep) moves from 1.0039 at code 00 to 0.9942 at code 11 at tt. The direct devices' gate capacitance, about 5 fF a tank node when switched on, accounts for about 0.1% of that. Most of the rest is likely the coupling itself, because the sweep drives tank I with tank Q and both shifters in the loop. Without the load ratio the resonator phase at code 11 would read 0.0 degrees at tt and -0.2 degrees at ss_hot. The load ratio's method should be reviewed together with the free-running reference. Both have since been changed. The psi bench now runs each stage free with the other tank held, and takes the load ratio with it held (iriquad design notes, section 15), so the figures of this note are those of the earlier bench.
