@@ -38,12 +38,12 @@ set degen_cap     3.4
 # shifter direct path: three units of crossed pair, switch and mirror
 # tail, the tail drawn as one finger for each mirror unit
 set direct_l            0.15
-set direct_w            2.0
+set direct_w            3.0
 set direct_switch_l     0.15
 set direct_switch_w     6.0
 set direct_tail_l       0.5
 set direct_tail_w       3.0
-set direct_tail_fingers 2
+set direct_tail_fingers 3
 
 # ----------------------------------------------------------------------
 # Floor plan

@@ -22,26 +22,26 @@ XM4  S2   VBC   VSS VSS sky130_fd_pr__nfet_01v8 L=0.5  W=24 nf=8 ad=3.48 as=4.35
 * Direct path
 * ----------------------------------------------------------------------
 * Three identical units with crossed drains, each with its own pair, switch and tail
-* of 2 mirror units. TRIM0 switches unit 0 and TRIM1 switches units 1 and 2, so the
+* of 3 mirror units. TRIM0 switches unit 0 and TRIM1 switches units 1 and 2, so the
 * direct current is linear in the code and no tail shares another's headroom.
-* The pairs are narrow because an off unit's floating source still couples the tanks
-* a little, which moves the psi bench's free-running reference at ff_hot.
+* Three mirror units a tail put code 11 above zero resonator phase at the slow
+* corners; the pairs are 3 um wide so that they still switch fully at that current.
 
 * unit 0, TRIM0
-XM5  OUTN INP   SD0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XM6  OUTP INN   SD0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XM5  OUTN INP   SD0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3  nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
+XM6  OUTP INN   SD0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3  nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
 XM7  SD0  TRIM0 T0  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6  nf=2 ad=0.87 as=1.74 pd=6.58  ps=13.16
-XM8  T0   VBC   VSS VSS sky130_fd_pr__nfet_01v8 L=0.5  W=6  nf=2 ad=0.87 as=1.74 pd=6.58  ps=13.16
+XM8  T0   VBC   VSS VSS sky130_fd_pr__nfet_01v8 L=0.5  W=9  nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
 * unit 1, TRIM1
-XM9  OUTN INP   SD1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XM10 OUTP INN   SD1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XM9  OUTN INP   SD1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3  nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
+XM10 OUTP INN   SD1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3  nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
 XM11 SD1  TRIM1 T1  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6  nf=2 ad=0.87 as=1.74 pd=6.58  ps=13.16
-XM12 T1   VBC   VSS VSS sky130_fd_pr__nfet_01v8 L=0.5  W=6  nf=2 ad=0.87 as=1.74 pd=6.58  ps=13.16
+XM12 T1   VBC   VSS VSS sky130_fd_pr__nfet_01v8 L=0.5  W=9  nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
 * unit 2, TRIM1
-XM13 OUTN INP   SD2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XM14 OUTP INN   SD2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XM13 OUTN INP   SD2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3  nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
+XM14 OUTP INN   SD2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3  nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
 XM15 SD2  TRIM1 T2  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6  nf=2 ad=0.87 as=1.74 pd=6.58  ps=13.16
-XM16 T2   VBC   VSS VSS sky130_fd_pr__nfet_01v8 L=0.5  W=6  nf=2 ad=0.87 as=1.74 pd=6.58  ps=13.16
+XM16 T2   VBC   VSS VSS sky130_fd_pr__nfet_01v8 L=0.5  W=9  nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
 .ends pshift
