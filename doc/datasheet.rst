@@ -24,7 +24,8 @@ The main figures are listed in the table below. Each names its source:
 ``extracted`` is the drawn core, extracted by Magic with capacitance only,
 between the schematics of the coils, bias and buffers; ``schematic`` is a
 block's schematic; ``model`` is the Python model of section 2.3. The run is
-the sign-off run of section 2.2 unless another is named.
+the sign-off run of section 2.2 (``signoff run signoff/iriquad.toml``,
+commit 2995358) unless another is named.
 
 .. list-table:: Main figures
    :header-rows: 1
@@ -35,15 +36,15 @@ the sign-off run of section 2.2 unless another is named.
      - Condition
      - Source
    * - Tuning range
-     - 2.246 to 2.705 GHz
+     - 2.253 to 2.711 GHz
      - tt, VTUNE 0.2 to 1.6 V
      - extracted
    * - Tuning range, worst corner
-     - 2.288 to 2.602 GHz
+     - 2.294 to 2.609 GHz
      - ff_hot low end, ss_hot high end
      - extracted
    * - Phase noise at 1 MHz
-     - -123.0 dBc/Hz
+     - -122.8 dBc/Hz
      - tt, VTUNE 0.9 V (-117.4 at ss_hot)
      - model
    * - I/Q phase error
@@ -51,20 +52,20 @@ the sign-off run of section 2.2 unless another is named.
      - tt, 30 mismatch samples, code 10
      - extracted
    * - Amplitude imbalance
-     - 0.21 dB worst
+     - 0.19 dB worst
      - tt, 30 mismatch samples
      - extracted
    * - Tank swing
-     - 945 mV peak differential
+     - 943 mV peak differential
      - tt, VTUNE 0.9 V (384 mV worst)
      - extracted
    * - Supply power
-     - 19.0 mW
+     - 19.65 mW
      - tt, 1.8 V, VTUNE 0.9 V
      - extracted
    * - Start-up to 90% swing
-     - 21.3 ns
-     - tt, from the EN edge (28.8 ns worst)
+     - 22.1 ns
+     - tt, from the EN edge (29.5 ns worst)
      - extracted
 
 1.1 Block diagram
@@ -184,7 +185,7 @@ equations with the admittances taken from the first harmonic of each tank's
 own recorded waveform, and compares the I/Q phase error that 0.5% more
 capacitance on one tank causes with that of the transistors. The figures at
 the four corners are listed in the table below (``make plot-noise``,
-``build/plots/model``, extracted core, 2026-12-23). Rows ``phase_noise`` and
+``build/plots/model``, extracted core, commit 2995358). Rows ``phase_noise`` and
 ``model_agreement`` are judged at tt alone.
 
 .. list-table:: Model bench at the four corners
@@ -198,33 +199,33 @@ the four corners are listed in the table below (``make plot-noise``,
      - I/Q error, model (deg)
      - Model less transistors (deg)
    * - tt
-     - -123.0
-     - 7.8
-     - -3.96 / +4.06
-     - -/+4.46
-     - -0.50 / +0.40
+     - -122.8
+     - 8.0
+     - -3.57 / +3.68
+     - -/+4.36
+     - -0.79 / +0.68
    * - ss_cold
-     - -124.1
-     - 8.2
-     - -10.52 / +10.63
-     - -/+6.38
-     - +4.13 / -4.24
+     - -124.0
+     - 8.3
+     - -8.74 / +8.88
+     - -/+6.44
+     - +2.30 / -2.44
    * - ss_hot
      - -117.4
-     - 6.5
-     - -4.78 / +4.66
-     - -/+3.57
-     - +1.20 / -1.08
+     - 6.6
+     - -5.11 / +4.99
+     - -/+3.84
+     - +1.27 / -1.15
    * - ff_hot
-     - -123.6
-     - 7.7
-     - -3.35 / +3.46
-     - -/+3.33
-     - +0.01 / -0.13
+     - -123.4
+     - 7.9
+     - -3.09 / +3.23
+     - -/+3.28
+     - -0.18 / +0.05
 
 The two figures of each I/Q column are for the capacitor on tank I and on
-tank Q. At tt the noise factor is made of the tank's own noise (1.06 of 4kTG),
-the pair (1.06), the two shifters (2.26) and the tail near twice the frequency
+tank Q. At tt the noise factor is made of the tank's own noise (1.05 of 4kTG),
+the pair (1.06), the two shifters (2.51) and the tail near twice the frequency
 (1.67).
 
 3 Typical performance curves
@@ -278,10 +279,12 @@ Each curve below is drawn by ``make plots`` from the runs it names, into
 
 With CPL_EN low the bias block opens the transmission gate from VB to VBC and
 clamps VBC to VSS, so the main and direct-path tails of both shifters are off
-while the stage and buffer tails stay on VB. Each stage then runs near its own
-tank's frequency, which is how the resonator phase bench takes its
-free-running reference. The tanks still pull on each other through the
-switched-off shifter devices (section 6).
+while the stage and buffer tails stay on VB. The switched-off shifter devices
+still couple the tanks, so the two stages lock to each other in phase, in
+antiphase or in quadrature. The resonator phase bench therefore takes each
+stage's free-running reference in this mode with the other tank held by a
+bench resistor of about 10 ohm (``sky130_fd_pr__res_generic_po``, W 20 um,
+L 4 um).
 
 4.3 Enable
 ----------
@@ -311,20 +314,20 @@ The following were not run or are not covered by any row:
   frequency through the varactors, and the noise of the buffers, sampler load,
   supply and VTUNE line are left out.
 * The model's agreement with the transistors is met at tt on the extracted
-  core, but on the schematic core it misses by 3.41 degrees, at ss_cold it
-  misses by 4.24 degrees, and its amplitude response to the asymmetry has the
-  opposite sign to the transistors' (design review, findings M2 and M5). The
-  model's resonator phase (-7.6 degrees at tt) and the resonator phase bench's
-  (+4.0 degrees) disagree in sign (finding M3).
+  core, but it misses by 2.44 degrees at ss_cold (table above), with the
+  earlier direct units it missed by 3.41 degrees on the schematic core, and its amplitude response to
+  the asymmetry has the opposite sign to the transistors' (design review,
+  findings M2 and M5). The model's resonator phase (-4.25 degrees at tt) and
+  the resonator phase bench's (+0.04 degrees) differ by 4.3 degrees (finding
+  M3).
 * At the oscillator's own swing the shifters' main pairs switch fully (peak
   current 1.04 to 1.14 of the tail, against 0.7 in the plan) and lag 6 to 18
   degrees behind 90. The shifter bench drives them at 0.45 V and misses this.
-* The I/Q phase error from tank asymmetry is 10.5 degrees for 0.5% at ss_cold,
-  against 4.0 at tt, and the mismatch rows are judged at tt alone.
-* The free-running runs of the resonator phase bench lock the two tanks to
-  each other through the switched-off shifters, so its figures, and those of
-  the trim-range rows, are taken against a mutually locked reference (design
-  notes, sections 15 and 16).
+* The I/Q phase error from tank asymmetry is 8.9 degrees for 0.6% at ss_cold,
+  against 3.6 for 0.5% at tt, and the mismatch rows are judged at tt alone.
+* The resonator phase bench reads each stage free-running with the other tank
+  held by a bench resistor. The coupling-off mode with both stages running,
+  which the user sees, locks the two tanks to each other (section 4.2).
 * The varactors' gate-contact and poly resistance is not in the kit's model;
   a scratch estimate puts the tank swing margin at ss_hot at 14% with it.
 * The bias, buffer and shifter rows are simulated on block schematics; the
@@ -342,18 +345,13 @@ and reason, as listed below.
      - Best figure
      - Reason
    * - ``var_vgs_max_cold``
-     - 2.055 V (limit 1.95 V)
+     - 2.030 V (limit 1.95 V)
      - ff at -40 C and 1.89 V, VTUNE 0.2 V. With a fixed tail current the swing
        cannot meet both this and 300 mV at ss_hot; three attempts are recorded
        in the design notes.
    * - ``shifter_phase``
-     - 96.8 to 111.8 deg (limit 87 to 93)
-     - At a fixed code the phase spreads over 9 to 15 degrees across the
+     - 112.3 to 129.9 deg (limit 87 to 93)
+     - At a fixed code the phase spreads over 9 to 18 degrees across the
        corners, more than the 6 degrees of the row, and the direct path that the
-       trim range needs lifts it by about 20 degrees. Three attempts are
-       recorded in the design notes (section 17).
-   * - ``trim_range_high``
-     - -0.73 deg at ss_hot (at least 0)
-     - Three sizings of the direct units, recorded in the design notes, could
-       not lift ss_hot further without locking the free-running runs of the
-       resonator phase bench at ff_hot in phase.
+       trim range needs lifts it by 20 to 40 degrees. The attempts are recorded
+       in the design notes (section 17).

@@ -154,9 +154,9 @@ diode, fixed both. The bias note gives the runs.
 
 The ``psi`` bench reads the resonator phase at VTUNE 0.9 V (row
 ``resonator_phase``) and at 0.2 V (row ``resonator_phase_low_tuning``). The
-two points at code 10 on the extracted core are listed in the table below
-(``signoff sim``, runs ``build/psi_codes`` and ``build/psi_low``, worse
-stage).
+two points at code 10 on the extracted core, with the direct units of section
+15, are listed in the table below (``signoff run signoff/iriquad.toml``,
+commit 2995358, worse stage).
 
 .. list-table:: Resonator phase at the two tuning points, code 10, extracted core
    :header-rows: 1
@@ -167,23 +167,23 @@ stage).
      - VTUNE 0.2 V (deg)
      - Difference (deg)
    * - tt
-     - -3.08
-     - -1.42
-     - 1.66
+     - 0.04
+     - 1.81
+     - 1.77
    * - ss_cold
-     - -5.60
-     - -4.32
-     - 1.28
+     - -2.50
+     - -1.14
+     - 1.36
    * - ss_hot
-     - -4.64
-     - -1.60
-     - 3.04
+     - -1.72
+     - 1.09
+     - 2.81
    * - ff_hot
-     - -1.54
-     - -0.57
-     - 0.97
+     - 1.58
+     - 2.78
+     - 1.20
 
-Both rows are met with a margin of more than 14 degrees. Part of the
+Both rows are met with a margin of more than 17 degrees. Part of the
 difference is real, because the shifter lag grows with frequency and the two
 points are 0.2 to 0.4 GHz apart. Before the free-running runs held the other
 tank (section 15) the two points differed by 2.0 to 8.9 degrees in
@@ -632,9 +632,9 @@ listed below (``signoff sim``, psi bench, VTUNE 0.9 V).
 These figures were taken before the free-running runs held the other tank.
 Rows ``trim_range_low`` (code 00 at most 0) and ``trim_range_high`` (code 11 at
 least 0) hold the range at every corner. On the extracted core, with the
-bench as it is now, code 11 reads -2.49 degrees at ss_cold and -1.69 at
-ss_hot (Modes, Trim codes), so ``trim_range_high`` is missed at both
-slow corners and stands in ``signoff/pending``. Three sizings of the units
+mended bench below and the units of W 2 um with two mirror units, code 11
+read -2.49 degrees at ss_cold and -1.69 at ss_hot, so ``trim_range_high`` was
+missed at both slow corners. Three sizings of the units
 were tried on the schematic first. W 1 um pairs with tails of three
 mirror units went into triode at ss_hot (unit source at 0.18 V) and gave -4.0
 degrees at code 11. W 2 um pairs with 1.5 units gave +0.2 degrees. W 2.5, 4
@@ -658,8 +658,20 @@ runs and its own load ratio. In every run of ``build/psi_codes`` the held
 tank swings less than 0.02% of the measured one, and the load ratio no
 longer follows the code (1.0019 at every code at tt). On the extracted core
 code 10 at tt moved from +4.00 to -3.08 degrees, and every code step is now
-2.9 to 3.2 degrees. The wider direct pairs above were judged on the earlier
-bench, so they may be worth trying again on the mended one.
+2.9 to 3.2 degrees. The wider direct pairs above had been judged on the
+earlier bench.
+
+A fourth sizing was therefore tried on the mended bench: pairs of W 3 um and
+tails of three mirror units (W 9 um, three fingers), drawn by the same layout
+script with ``direct_w`` 3.0 and ``direct_tail_fingers`` 3. DRC, LVS and the
+core's own row pass (``signoff run signoff/qvco_core.toml``), and the area is
+unchanged. In ``signoff run signoff/iriquad.toml`` (commit 2995358) code 11
+reads +2.44 (ss_cold) to +6.41 degrees (ff_hot) and code 00 -11.69 to -7.68,
+so ``trim_range_high`` and ``trim_range_low`` are met at every corner, and
+``trim_range_high`` has left ``signoff/pending``. Each code step is now 4.4 to
+4.9 degrees, code 10 reads -2.50 to +1.58 degrees, and the supply power at tt
+rose from 19.0 to 19.65 mW. The figures of every code at the four corners are
+in the datasheet (Modes, Trim codes).
 
 The six free-running runs stop at 150 ns and are read from 100 ns, which
 reads their frequency about 0.2 MHz low (0.1 degree of psi). One point (tt,
@@ -767,6 +779,11 @@ tail near twice the frequency (1.67), with a coupled Q of 13.2 and 0.95 mW of
 signal power. The shifters are the largest part because each side has its own
 tail, so their noise reaches the output differentially. The worst phase noise
 is at ss_hot, where the tank Q falls to 6.2 and the swing to 571 mV.
+
+With the direct units of section 15 (commit 2995358) the model bench in
+``signoff run`` gives -122.8 dBc/Hz at tt, and -4.36 degrees against the
+transistors' -3.57 and +3.68, so row ``model_agreement`` reads -0.79 and +0.68
+degrees. The datasheet lists the four corners of that circuit.
 
 16.2 Agreement with the transistors
 -----------------------------------
@@ -890,13 +907,15 @@ at 1.6 V of common mode). It has been missed in three forms, listed below.
      - ``signoff sim signoff/iriquad.toml shifter --corner tt,ss_hot,ff_hot --at vcm=1.41
        --at vin=0.945``, schematic, 2026-12-23
 
-At a fixed code the channel phase spreads over 9 to 15 degrees across the
+At a fixed code the channel phase spreads over 9 to 18 degrees across the
 corners, more than the 6 degrees of the row, because the degenerated pair's phase
 follows its transconductance. A static trim can centre the spread but not
 narrow it, and the direct path that the trim-range rows need moves the whole
-spread up by about 20 degrees. The row is therefore out of reach without a
-bias that tracks the corner, and it stays printed as unmet in
-``signoff/pending`` with its best figure, 96.8 to 111.8 degrees on its bench.
+spread up by 20 to 40 degrees. The row is therefore out of reach without a
+bias that tracks the corner. With the stronger direct units of section 15 it
+reads 112.3 (ss_hot) to 129.9 degrees (ff_hot) in ``signoff run`` (commit
+2995358), and it stays printed as unmet in ``signoff/pending`` with that
+figure.
 
 The third attempt also shows that at the oscillator's swing, about twice the
 0.45 V of the bench, the main pairs switch fully (peak current 1.04 of the

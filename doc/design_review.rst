@@ -181,10 +181,10 @@ the extracted core and ``signoff/qvco_core.toml`` on the drawn core alone.
      - Three identical direct units, each with its own pair, switch and tail (design notes,
        section 15).
      - Rows ``trim_range_low`` and ``trim_range_high`` (psi bench, codes 00 and 11) at every
-       corner in CI. Code 11 reads -2.49 degrees at ss_cold and -1.69 at ss_hot on the
-       extracted core (``signoff sim``, ``build/psi_codes``), so ``trim_range_high`` stands in
-       ``signoff/pending``. ``shifter_phase`` is still missed,
-       now high (95.5 to 109.8 degrees), and stays pending.
+       corner in CI. With units of W 3 um and tails of three mirror units, code 11 reads
+       +2.44 to +6.41 degrees on the extracted core (``signoff run``, commit 2995358), so both
+       rows are met. ``shifter_phase`` is still missed, now high (112.3 to 129.9 degrees),
+       and stays pending.
    * - T2
      - high
      - ``tank_swing`` held by 2% at ss_hot and VTUNE 0.2 V on the schematic, and the drawn
@@ -284,10 +284,10 @@ section 16 gives their figures.
        on. The psi bench compared with free-running runs in which the two tanks locked to
        each other, and its small-signal load ratio read the coupling as well as the loading.
      - The psi bench now runs each stage free with the other tank held and takes the load
-       ratio with it held (design notes, section 15). It reads -3.08 degrees at tt, code 10,
-       on the extracted core (``signoff sim``, ``build/psi_codes``), 4.5 degrees from the
-       model. The rest is not explained yet. Both lie inside the 20 degrees of
-       ``resonator_phase``.
+       ratio with it held (design notes, section 15). With the direct units of M7 it reads
+       +0.04 degrees at tt, code 10, on the extracted core, where the model reads -4.25
+       (``signoff run``, commit 2995358). The remaining 4.3 degrees are not explained. Both
+       lie inside the 20 degrees of ``resonator_phase``.
      - ``psi_model_deg`` is printed by the model bench beside row ``resonator_phase``.
        ``tests/test_psi.py`` checks the bench's figures on a synthetic run folder, and that a
        held tank that starts or a missing or truncated record fails the run.
@@ -303,11 +303,12 @@ section 16 gives their figures.
        (ss_cold) (design notes, section 16), and it moves ``quadrature_typical`` too.
    * - M5
      - high
-     - At ss_cold the transistors' I/Q phase error from 0.5% more capacitance on one tank is
-       10.5 degrees, 2.6 times its 4.0 degrees at tt, because the shifters lag furthest there
-       (coupling phase 61 against 69 degrees at tt). The model reads 6.4 degrees. The
-       mismatch rows are judged at tt alone, so no row covers tank mismatch at ss_cold.
-     - Not mended. The drawn tanks' wiring differs by 0.13%, which is worth about 2.7
+     - At ss_cold the transistors' I/Q phase error from 0.6% more capacitance on one tank is
+       8.9 degrees, 2.5 times its 3.6 degrees for 0.5% at tt, because the shifters lag
+       furthest there. The model reads 6.4 degrees. The mismatch rows are judged at tt
+       alone, so no row covers tank mismatch at ss_cold (model bench, ``build/plots/model``,
+       commit 2995358; 10.5 degrees with the earlier direct units).
+     - Not mended. The drawn tanks' wiring differs by 0.13%, which is worth about 2
        degrees at ss_cold by the transistors' figure.
      - Model bench at every corner (design notes, section 16). Listed as not verified in the
        datasheet.
@@ -321,3 +322,15 @@ section 16 gives their figures.
        phase stays inside its 20 degrees.
      - ``signoff sim ... shifter --at vcm=1.41 --at vin=0.945`` (design notes, section 17), and
        the coupling phase printed by the model bench (68.8 degrees at tt).
+   * - M7
+     - high
+     - With the coupling tails off, the psi bench's two free-running stages locked to each
+       other through the switched-off shifters, in modes that changed from run to run, so the
+       resonator phase and the trim-range rows were read against a mutually locked reference.
+       Three earlier sizings of the direct units had been turned down on that bench.
+     - Each stage runs free with the other tank held by a kit resistor of about 10 ohm, only
+       in those runs. On the mended bench the direct units were sized again, to W 3 um pairs
+       with tails of three mirror units.
+     - ``tests/test_psi.py``. In every free-running run the held tank swings less than 0.02%
+       of the measured one. Rows ``trim_range_low`` and ``trim_range_high`` are met at every
+       corner in CI (-11.69 to -7.68 and +2.44 to +6.41 degrees).

@@ -12,7 +12,7 @@ code advances the shifter phase, which raises the coupled frequency and
 the resonator phase.
 
 The figures of each code were taken from the psi bench at VTUNE 0.9 V on
-the extracted core, at the four corners, on 2026-12-23, by the command below.
+the extracted core, at the four corners, on 2026-12-23 (commit 2995358), by the command below.
 Its runs are in ``build/psi_codes``, one folder for each corner and code (for
 example ``tt_trim0_1.0_trim1_0.0_vtune_0.9`` for code 01). The command exits
 with status 1, because it also holds rows ``trim_range_low`` and
@@ -43,137 +43,136 @@ equals that of stage I to the four places shown.
      - Resonator phase Q (deg)
    * - tt
      - 00
-     - 2.5275
-     - 2.5494
+     - 2.5250
+     - 2.5470
+     - 2.5470
+     - 1.0019
+     - -9.18
+     - -9.15
+   * - tt
+     - 01
      - 2.5493
+     - 2.5605
+     - 2.5605
      - 1.0019
-     - -9.13
-     - -9.10
-   * - tt
-     - 01
-     - 2.5438
-     - 2.5585
-     - 2.5585
-     - 1.0019
-     - -6.17
-     - -6.15
+     - -4.70
+     - -4.68
    * - tt
      - 10
-     - 2.5600
-     - 2.5674
-     - 2.5674
+     - 2.5734
+     - 2.5734
+     - 2.5733
      - 1.0019
-     - -3.08
-     - -3.07
+     - 0.03
+     - 0.04
    * - tt
      - 11
-     - 2.5761
-     - 2.5759
-     - 2.5759
-     - 1.0019
-     - 0.07
-     - 0.08
-   * - ss_cold
-     - 00
-     - 2.5421
-     - 2.5695
-     - 2.5693
-     - 1.0005
-     - -11.66
-     - -11.61
-   * - ss_cold
-     - 01
-     - 2.5556
-     - 2.5758
-     - 2.5757
-     - 1.0005
-     - -8.66
-     - -8.62
-   * - ss_cold
-     - 10
-     - 2.5688
-     - 2.5819
-     - 2.5818
-     - 1.0004
-     - -5.60
-     - -5.57
-   * - ss_cold
-     - 11
-     - 2.5818
-     - 2.5876
-     - 2.5876
-     - 1.0004
-     - -2.49
-     - -2.47
-   * - ss_hot
-     - 00
-     - 2.5001
-     - 2.5380
-     - 2.5381
+     - 2.5973
+     - 2.5855
+     - 2.5855
      - 1.0018
+     - 4.92
+     - 4.91
+   * - ss_cold
+     - 00
+     - 2.5396
+     - 2.5670
+     - 2.5669
+     - 1.0005
+     - -11.69
+     - -11.64
+   * - ss_cold
+     - 01
+     - 2.5596
+     - 2.5763
+     - 2.5762
+     - 1.0004
+     - -7.18
+     - -7.14
+   * - ss_cold
+     - 10
+     - 2.5792
+     - 2.5851
+     - 2.5850
+     - 1.0004
+     - -2.50
+     - -2.47
+   * - ss_cold
+     - 11
+     - 2.5985
+     - 2.5928
+     - 2.5928
+     - 1.0004
+     - 2.44
+     - 2.44
+   * - ss_hot
+     - 00
+     - 2.4977
+     - 2.5355
+     - 2.5356
+     - 1.0018
+     - -10.45
      - -10.47
-     - -10.49
    * - ss_hot
      - 01
-     - 2.5164
+     - 2.5217
      - 2.5436
      - 2.5437
      - 1.0018
-     - -7.55
-     - -7.58
+     - -6.09
+     - -6.12
    * - ss_hot
      - 10
-     - 2.5320
-     - 2.5486
-     - 2.5487
+     - 2.5442
+     - 2.5503
+     - 2.5504
      - 1.0017
-     - -4.61
-     - -4.64
+     - -1.69
+     - -1.72
    * - ss_hot
      - 11
-     - 2.5470
-     - 2.5529
-     - 2.5530
-     - 1.0017
-     - -1.66
-     - -1.69
+     - 2.5653
+     - 2.5558
+     - 2.5559
+     - 1.0016
+     - 2.66
+     - 2.63
    * - ff_hot
      - 00
-     - 2.4909
-     - 2.5074
-     - 2.5074
+     - 2.4887
+     - 2.5053
+     - 2.5052
      - 1.0013
+     - -7.68
      - -7.66
-     - -7.63
    * - ff_hot
      - 01
-     - 2.5063
-     - 2.5163
-     - 2.5162
-     - 1.0015
-     - -4.65
-     - -4.63
+     - 2.5117
+     - 2.5185
+     - 2.5184
+     - 1.0016
+     - -3.17
+     - -3.14
    * - ff_hot
      - 10
-     - 2.5219
-     - 2.5252
-     - 2.5252
-     - 1.0017
-     - -1.54
-     - -1.52
+     - 2.5351
+     - 2.5318
+     - 2.5317
+     - 1.0018
+     - 1.56
+     - 1.58
    * - ff_hot
      - 11
-     - 2.5376
-     - 2.5341
-     - 2.5341
-     - 1.0018
-     - 1.61
-     - 1.63
+     - 2.5588
+     - 2.5450
+     - 2.5450
+     - 1.0021
+     - 6.40
+     - 6.41
 
-Each code step raises the resonator phase by 2.9 to 3.2 degrees at every
+Each code step raises the resonator phase by 4.4 to 4.9 degrees at every
 corner, and the two stages agree within 0.05 degree. Code 00 lies below zero
-at every corner. Code 11 lies above zero at tt (+0.08 degree) and ff_hot
-(+1.63), but reads -2.49 degrees at ss_cold and -1.69 at ss_hot, so
-``trim_range_high`` is missed at both slow corners. In every free-running
-run the held tank swings less than 0.02% of the measured one, so no run
-locks to the other tank.
+at every corner and code 11 above it (+2.44 degrees at ss_cold is the least),
+so the trim brackets zero resonator phase everywhere. In every free-running
+run the held tank swings less than 0.02% of the measured one, so no run locks
+to the other tank.

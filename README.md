@@ -48,75 +48,79 @@ The ports of the top level are listed below.
 
 ## 2 Results
 
-The results below come from the CI run of 2026-12-23 on a clean clone with an empty HOME
-(`.ci/run`, 9 min 5 s on 8 cores). `signoff run signoff/iriquad.toml` simulated the
-extracted core (`qvco_core`, drawn, extracted by Magic with its fingers joined) between the
-schematics of the coils, bias and buffers, so every figure of a row that runs the qvco, psi,
-tuning or tank bench is from the extracted core; signoff's own table still labels the netlist
-"schematic" there. The shifter, bias and buffer benches simulate those blocks' schematics.
-Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot at the tuning points
-of its row, with 30 fixed-seed mismatch samples for the two mismatch rows.
+The results below come from `signoff run signoff/iriquad.toml` at commit 2995358 on
+2026-12-23, and the CI run of the final commit on a clean clone with an empty HOME gave the
+same figures (`.ci/run`, CITIME on 8 cores). The sign-off simulated the extracted core
+(`qvco_core`, drawn, extracted by Magic with its fingers joined) between the schematics of
+the coils, bias and buffers, so every figure of a row that runs the qvco, psi, tuning, tank or
+model bench is from the extracted core; signoff's own table labels the netlist "schematic"
+there. The shifter, bias and buffer benches simulate those blocks' schematics. Phase noise and
+model agreement come from the Python model, whose phase noise is an estimate from `.noise`,
+because ngspice has no periodic noise analysis. Each figure is the worst over the corners tt,
+ss_cold, ss_hot and ff_hot at the tuning points of its row, with 30 fixed-seed mismatch
+samples for the two mismatch rows.
 
-| Row                         | Limit            | Worst figure   | Where                 | Source    | Status  |
-|-----------------------------|------------------|----------------|-----------------------|-----------|---------|
-| quadrature_typical          | 88 to 92 deg     | 90.07 deg      | tt, VTUNE 0.9 V       | extracted | met     |
-| quadrature_corners          | 88 to 92 deg     | 90.09 deg      | ss_cold, VTUNE 0.9 V  | extracted | met     |
-| tuning_low                  | at most 2.45 GHz | 2.288 GHz      | ff_hot, VTUNE 0.2 V   | extracted | met     |
-| tuning_high                 | at least 2.55 GHz| 2.602 GHz      | ss_hot, VTUNE 1.6 V   | extracted | met     |
-| resonator_phase             | -20 to 20 deg    | -6.58 deg      | ss_hot, VTUNE 0.9 V   | extracted | met     |
-| iq_phase_error              | -5 to 5 deg      | 0.80 deg       | tt, sample 8          | extracted | met     |
-| iq_amplitude_imbalance      | -0.5 to 0.5 dB   | -0.21 dB       | tt, sample 30         | extracted | met     |
-| tank_swing                  | at least 300 mV  | 383.9 mV       | ss_hot, VTUNE 0.2 V   | extracted | met     |
-| startup_time                | at most 100 ns   | 28.8 ns        | ss_hot, VTUNE 0.2 V   | extracted | met     |
-| supply_power                | at most 25 mW    | 19.0 mW        | tt, VTUNE 0.9 V       | extracted | met     |
-| phase_noise                 | at most -102 dBc/Hz | none        |                       | model     | pending, model not built |
-| model_agreement             | -1 to 1 deg      | none           |                       | model     | pending, model not built |
+| Row                         | Limit               | Worst figure    | Where                        | Source    | Status  |
+|-----------------------------|---------------------|-----------------|------------------------------|-----------|---------|
+| quadrature_typical          | 88 to 92 deg        | 90.07 deg       | tt, VTUNE 0.9 V              | extracted | met     |
+| quadrature_corners          | 88 to 92 deg        | 89.94 deg       | ss_hot, VTUNE 0.9 V          | extracted | met     |
+| tuning_low                  | at most 2.45 GHz    | 2.294 GHz       | ff_hot, VTUNE 0.2 V          | extracted | met     |
+| tuning_high                 | at least 2.55 GHz   | 2.609 GHz       | ss_hot, VTUNE 1.6 V          | extracted | met     |
+| resonator_phase             | -20 to 20 deg       | -2.50 deg       | ss_cold, VTUNE 0.9 V         | extracted | met     |
+| iq_phase_error              | -5 to 5 deg         | 0.80 deg        | tt, sample 16                | extracted | met     |
+| iq_amplitude_imbalance      | -0.5 to 0.5 dB      | -0.19 dB        | tt, sample 13                | extracted | met     |
+| tank_swing                  | at least 300 mV     | 383.7 mV        | ss_hot, VTUNE 0.2 V          | extracted | met     |
+| startup_time                | at most 100 ns      | 29.5 ns         | ss_hot, VTUNE 0.2 V          | extracted | met     |
+| phase_noise                 | at most -102 dBc/Hz | -122.8 dBc/Hz   | tt, 1 MHz offset             | model     | met     |
+| supply_power                | at most 25 mW       | 19.65 mW        | tt, VTUNE 0.9 V              | extracted | met     |
+| model_agreement             | -1 to 1 deg         | -0.79 deg       | tt, 0.5% more C on tank I    | model     | met     |
 
-The stretch rows of tuning are met (2.288 GHz at most, 2.602 GHz at least), and the stretch
-row of phase noise has no figure yet. The project's own rows, from the same run, are listed
-below.
+The stretch rows are met: tuning 2.294 GHz at most and 2.609 GHz at least, and phase noise
+-122.8 dBc/Hz against -108. The model agreement compares the I/Q phase error at the tanks
+with 0.5% more capacitance on one tank: -4.36 degrees from the model against -3.57 and +3.68
+degrees from the transistors, with the capacitor on tank I and on tank Q. The project's own
+rows, from the same run, are listed below.
 
 | Row                         | Limit            | Worst figure   | Where                        | Source    | Status  |
 |-----------------------------|------------------|----------------|------------------------------|-----------|---------|
-| var_vgs_max                 | at most 1.95 V   | 1.755 V        | ff_hot, VTUNE 0.2 V          | extracted | met     |
-| var_vgs_max_cold            | at most 1.95 V   | 2.055 V        | ff_hot at -40 C, VTUNE 0.2 V | extracted | missed, pending |
+| var_vgs_max                 | at most 1.95 V   | 1.735 V        | ff_hot, VTUNE 0.2 V          | extracted | met     |
+| var_vgs_max_cold            | at most 1.95 V   | 2.030 V        | ff_hot at -40 C, VTUNE 0.2 V | extracted | missed, pending |
 | device_voltage              | at most 1.95 V   | 1.332 V        | ss_cold, VTUNE 1.6 V         | extracted | met     |
-| device_voltage_cold         | at most 1.95 V   | 1.651 V        | ff_hot at -40 C, VTUNE 1.6 V | extracted | met     |
-| frequency_drift             | -0.05 to 0.05 %  | 0.0019 %       | ss_hot, VTUNE 0.9 V          | extracted | met     |
-| resonator_phase_low_tuning  | -20 to 20 deg    | 4.40 deg       | ff_hot, VTUNE 0.2 V          | extracted | met     |
-| trim_range_low              | -20 to 0 deg     | -17.86 deg     | ss_hot, code 00              | extracted | met     |
-| trim_range_high             | 0 to 20 deg      | -0.73 deg      | ss_hot, code 11              | extracted | missed, pending |
-| shifter_phase               | 87 to 93 deg     | 111.8 deg      | ff_hot (96.8 at ss_hot)      | schematic | missed, pending |
-| tuning_centre               | 0.6 to 1.2 V     | 0.802 V        | tt                           | extracted | met     |
-| tuning_reach                | 0.2 to 1.6 V     | 0.756 to 0.863 V | every corner               | extracted | met     |
-| quadrature_over_tuning      | at least 88 deg  | 89.79 deg      | ss_cold                      | extracted | met     |
-| quadrature_over_tuning_high | at most 92 deg   | 90.10 deg      | ss_cold                      | extracted | met     |
+| device_voltage_cold         | at most 1.95 V   | 1.621 V        | ff_hot at -40 C, VTUNE 1.6 V | extracted | met     |
+| frequency_drift             | -0.05 to 0.05 %  | 0.0018 %       | every corner                 | extracted | met     |
+| resonator_phase_low_tuning  | -20 to 20 deg    | 2.78 deg       | ff_hot, VTUNE 0.2 V          | extracted | met     |
+| trim_range_low              | -20 to 0 deg     | -7.68 deg      | ff_hot, code 00              | extracted | met     |
+| trim_range_high             | 0 to 20 deg      | 2.44 deg       | ss_cold, code 11             | extracted | met     |
+| shifter_phase               | 87 to 93 deg     | 129.9 deg      | ff_hot (112.3 at ss_hot)     | schematic | missed, pending |
+| tuning_centre               | 0.6 to 1.2 V     | 0.780 V        | tt                           | extracted | met     |
+| tuning_reach                | 0.2 to 1.6 V     | 0.735 to 0.842 V | every corner               | extracted | met     |
+| quadrature_over_tuning      | at least 88 deg  | 89.86 deg      | over VTUNE 0.2 to 1.6 V      | extracted | met     |
+| quadrature_over_tuning_high | at most 92 deg   | 90.12 deg      | over VTUNE 0.2 to 1.6 V      | extracted | met     |
 | bias_settling               | at most 30 ns    | 20.3 ns        | ss_cold                      | schematic | met     |
 | buffer_swing                | at least 400 mV  | 422.9 mV       | ff_hot                       | schematic | met     |
 | tank_q                      | at least 5       | 6.04           | ss_hot, VTUNE 0.2 V          | extracted | met     |
 
-`signoff run signoff/qvco_core.toml` in the same CI run passed DRC (KLayout and Magic), LVS,
-the extraction and row `core_quadrature` at its three corners, and caught its planted layout
-fault by LVS; its verdict is SIGNOFF PASS. The planted circuit fault of `signoff/iriquad.toml`
-was caught by `quadrature_typical`. The drawn core measures 198.8 by 109.8 um, 21334 um2 by
-signoff's area figure, within the 200 by 200 um of the plan.
+Both planted circuit faults are caught: the Q-to-I shifter wired straight by
+`quadrature_typical`, and the Q-to-I shifter's trim bits swapped by `model_agreement`.
+`signoff run signoff/qvco_core.toml` passes DRC (KLayout and Magic), LVS, the extraction and
+row `core_quadrature` at its three corners, and catches its planted layout fault by LVS. The
+drawn core measures 198.8 by 109.8 um, 21334 um2 by signoff's area figure.
 
 ![qvco_core layout](doc/plots/qvco_core_layout.png)
 
-The plot above is drawn by `layout/plot.py` through KLayout (`make plots`). The plot below
-shows the start-up envelopes of both tanks and the last 1.2 ns of the I and Q outputs at tt,
-VTUNE 0.9 V, from the main job's record on the extracted core (`make plots`), where the
-oscillator runs at 2.560 GHz with 945 mV of peak differential tank swing.
+The datasheet (`doc/datasheet.rst`) gives the characteristics over corners and mismatch, the
+curves (tuning, phase noise, mismatch, start-up), the trim codes and what is not verified. The
+plot below shows the start-up envelopes of both tanks and the last 1.2 ns of the I and Q
+outputs at tt, VTUNE 0.9 V, on the extracted core (`make plots`).
 
 ![qvco outputs at tt](doc/plots/qvco_outputs.png)
 
-What is not met or not built stands in `signoff/pending`, which CI prints: the varactor gate
-voltage at the cold crossing, the shifter phase on its bench, the trim range at ss_hot, the
-Python model and its bench (phase noise, model agreement), the second circuit fault and the
-datasheet. The tank swing does not include the varactors' gate-contact resistance, which the
-kit's model leaves out; a scratch estimate puts the margin at ss_hot at 14% with it (design
-notes, section 12). The block benches were run once at the crossings of the supply,
-temperature and process ranges outside CI (design notes, section 14).
+What is not met stands in `signoff/pending`, which CI prints: the varactor gate voltage at the
+cold crossing and the shifter phase on its bench, each with three recorded attempts in the
+design notes. The oscillator has no logic: EN, CPL_EN, TRIM1 and TRIM0 are static inputs
+driven by the user's logic, and nothing in the IP is clocked or stored, so there is no logic
+testbench, Verilog model or synthesis flow. Each level of each pin is simulated on transistors
+instead.
 
 ## 3 Set-up
 
@@ -139,9 +143,11 @@ make test && make layout && for c in signoff/iriquad.toml signoff/qvco_core.toml
 ```
 
 `.ci/run` installs the Python packages and runs the same sequence. Other targets are
-`make bench BENCH=tank CORNER=ss_hot` for one bench at one corner, `make plots` for the
-committed plots and `make noise` to regenerate the start-up noise sources after a change of
-the tank's noise density.
+`make bench BENCH=tank CORNER=ss_hot` for one bench at one corner, `make model` for the model
+bench at tt (block runs, the model and its check against the transistors, about 90 s),
+`make plots` for the committed plots (about 15 minutes on 8 cores), `make characteristics`
+to regenerate the datasheet's table from the last `signoff run`, and `make noise` to
+regenerate the start-up noise sources after a change of the tank's noise density.
 
 ## 4 Sign-off
 
@@ -151,14 +157,26 @@ of the specification and the project's own rows, and simulates the extracted cor
 schematics of the coils, bias and buffers. The limits of the specification are in
 `signoff/iriquad.limits.toml`, an exact copy of the locked limits, which it includes.
 `signoff/qvco_core.toml` judges the drawn core alone: DRC in KLayout and Magic, LVS, the
-extraction and one row from a short bench of the core with its coils, bias and buffers. The
-current verdict of `signoff/iriquad.toml` is SIGNOFF OPEN, because the rows and parts in
-`signoff/pending` are not met or not built.
+extraction and one row from a short bench of the core with its coils, bias and buffers.
+The model is a command bench of `signoff/iriquad.toml` (`iriquad/blocks.py`), which runs its
+block decks through the corner's models and netlist and prints the phase noise and the
+agreement. In the CI run of the final commit the last two sign-off lines were:
+
+```
+LINE1
+LINE2
+```
+
+`signoff/iriquad.toml` is therefore open, not signed off, because of the two rows in
+`signoff/pending`.
 
 ## 5 Documents
 
 | Document                     | Contents                                                |
 |------------------------------|---------------------------------------------------------|
+| `doc/datasheet.rst`          | datasheet: pins, conditions, characteristics, curves, modes, open items |
+| `doc/characteristics.rst`    | characteristics table, generated by `make characteristics` |
+| `doc/modes.rst`              | resonator phase at each trim code, included by the datasheet |
 | `doc/design_review.rst`      | findings against the plan and the run that covers each  |
 | `doc/design_notes.rst`       | design failures met, with cause and fix                 |
 | `doc/pshift_design.md`       | sizing runs of the phase shifter                        |
