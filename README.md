@@ -50,7 +50,7 @@ The ports of the top level are listed below.
 
 The results below come from `signoff run signoff/iriquad.toml` at commit 2995358 on
 2026-12-23, and the CI run of the final commit on a clean clone with an empty HOME gave the
-same figures (`.ci/run`, CITIME on 8 cores). The sign-off simulated the extracted core
+same figures (`.ci/run`, 12 min 35 s on 8 cores). The sign-off simulated the extracted core
 (`qvco_core`, drawn, extracted by Magic with its fingers joined) between the schematics of
 the coils, bias and buffers, so every figure of a row that runs the qvco, psi, tuning, tank or
 model bench is from the extracted core; signoff's own table labels the netlist "schematic"
@@ -163,12 +163,13 @@ block decks through the corner's models and netlist and prints the phase noise a
 agreement. In the CI run of the final commit the last two sign-off lines were:
 
 ```
-LINE1
-LINE2
+SIGNOFF OPEN iriquad (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS qvco_core: 5 passed; not applicable: lock, lef, rebuilt, goals
 ```
 
 `signoff/iriquad.toml` is therefore open, not signed off, because of the two rows in
-`signoff/pending`.
+`signoff/pending`; only SIGNOFF PASS is signed off. The lock check is not applicable in a
+clean clone, which has no copy of the locked limits beside it to compare.
 
 ## 5 Documents
 
