@@ -88,6 +88,27 @@ def preamble(title, environment):
     ])
 
 
+def loaded_core():
+    """The core with both buffers on their sampler loads, supply, VTUNE and mid code."""
+    return "\n".join([
+        sampler_load(),
+        "XCORE ip in qp qn vtune vb vbc trim1 trim0 0 qvco_core",
+        "XBI ip in oip oin vb vdd 0 cml_buf",
+        "XBQ qp qn oqp oqn vb vdd 0 cml_buf",
+        "XSI oip oin 0 sampler_load",
+        "XSQ oqp oqn 0 sampler_load",
+        "VDD vdd 0 {vdd}",
+        f"VT vtune 0 {VTUNE}",
+        "VTR1 trim1 0 {vdd}",
+        "VTR0 trim0 0 0",
+    ])
+
+
+def bias_block(coupling):
+    """The bias cell fed as at the top level, enabled, with CPL_EN on the given node."""
+    return f"XBIAS iref vdd {coupling} vb vbc vdd 0 bias\nIREF vdd iref 100u\nRIREF vdd iref 1meg"
+
+
 def stage_bench(mode, cm, vb=0.0):
     """The core with the I tank on its coil and the Q tank held at its common mode.
 
@@ -96,24 +117,15 @@ def stage_bench(mode, cm, vb=0.0):
     """
     bias = {
         "off":     "VVB vb 0 0\nVVBC vbc 0 0",
-        "pair":    "XBIAS iref vdd 0 vb vbc vdd 0 bias\nIREF vdd iref 100u\nRIREF vdd iref 1meg",
+        "pair":    bias_block("0"),
         "shifter": f"VVB vb 0 0\nVVBC vbc 0 {vb:.6f}",
     }[mode]
     return f"""
-{sampler_load()}
-XCORE ip in qp qn vtune vb vbc trim1 trim0 0 qvco_core
-XBI ip in oip oin vb vdd 0 cml_buf
-XBQ qp qn oqp oqn vb vdd 0 cml_buf
-XSI oip oin 0 sampler_load
-XSQ oqp oqn 0 sampler_load
+{loaded_core()}
 XL ip in cti coil
 VCTI cti 0 {cm:.6f}
 VQP qp 0 {cm:.6f}
 VQN qn 0 {cm:.6f}
-VDD vdd 0 {{vdd}}
-VT vtune 0 {VTUNE}
-VTR1 trim1 0 {{vdd}}
-VTR0 trim0 0 0
 {bias}
 IAC 0 ip DC 0 AC 1
 IACN 0 in DC 0 AC -1
@@ -141,19 +153,7 @@ def replay(record, tank, scale=1.0):
 
 def driven_bench(driven, cm, sources):
     """Both tanks on sources, one playing its record and one held, everything biased."""
-    lines = [sampler_load(),
-             "XCORE ip in qp qn vtune vb vbc trim1 trim0 0 qvco_core",
-             "XBI ip in oip oin vb vdd 0 cml_buf",
-             "XBQ qp qn oqp oqn vb vdd 0 cml_buf",
-             "XSI oip oin 0 sampler_load",
-             "XSQ oqp oqn 0 sampler_load",
-             "XBIAS iref vdd vdd vb vbc vdd 0 bias",
-             "IREF vdd iref 100u",
-             "RIREF vdd iref 1meg",
-             "VDD vdd 0 {vdd}",
-             f"VT vtune 0 {VTUNE}",
-             "VTR1 trim1 0 {vdd}",
-             "VTR0 trim0 0 0"]
+    lines = [loaded_core(), bias_block("vdd")]
     for index, node in enumerate(("p", "n")):
         for tank in ("i", "q"):
             wave = sources[index] if tank == driven else f"{cm:.6f}"
@@ -367,8 +367,9 @@ def port_admittances(record, driven_tank, hertz):
         return (phasor(time, voltage, hertz, DRIVE_START, DRIVE_STOP),
                 phasor(time, current, hertz, DRIVE_START, DRIVE_STOP))
 
-    voltage, _ = port(driven_tank)
-    return {tank: port(tank)[1] / voltage for tank in ("i", "q")}, abs(voltage)
+    ports = {tank: port(tank) for tank in ("i", "q")}
+    voltage = ports[driven_tank][0]
+    return {tank: current / voltage for tank, (_, current) in ports.items()}, abs(voltage)
 
 
 # ----------------------------------------------------------------------

@@ -310,9 +310,12 @@ def oscillation(record):
     return stage, coupling, nominal
 
 
-def phase_noise(record, offsets_hz):
-    """Leeson estimate over the offsets, with the parts of its noise factor."""
-    stage, _, nominal = oscillation(record)
+def phase_noise(record, offsets_hz, solved=None):
+    """Leeson estimate over the offsets, with the parts of its noise factor.
+
+    solved is the record's oscillation() where the caller has it already.
+    """
+    stage, _, nominal = solved or oscillation(record)
     psi = math.radians(resonator_phase_deg(stage, nominal))
 
     # Signal power at the transistors' own swing, which the driven runs use too.
@@ -332,12 +335,13 @@ def phase_noise(record, offsets_hz):
 
 def figures(record):
     """Oscillation, asymmetry response and phase noise from one parameter record."""
-    stage, coupling, nominal = oscillation(record)
+    solved = oscillation(record)
+    stage, coupling, nominal = solved
     hertz, amplitude = record["drive_hz"], record["amp_high_v"]
     tank_c = record["q_tank"] / (2 * math.pi * record["f0_tank_hz"] * record["rp_ohm"])
     plus = solve(stage, stage, coupling, hertz, amplitude, delta_c=(record["delta_c_f"], 0.0))
     minus = solve(stage, stage, coupling, hertz, amplitude, delta_c=(0.0, record["delta_c_f"]))
-    noise = phase_noise(record, OFFSETS_HZ)
+    noise = phase_noise(record, OFFSETS_HZ, solved)
 
     return {
         "f_model_ghz":          nominal.hertz / 1e9,
