@@ -9,20 +9,16 @@ $SIGNOFF_NETLIST. Every deck and log is left in $SIGNOFF_DIR.
 """
 
 import math
-import os
 import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from iriquad import model
+from iriquad import lowfreq, model
+from iriquad.decks import ROOT, BenchError, command_main, device_line, preamble, printed, run, sampler_load, top_level
 from iriquad.psi import loaded_q, resonance
-from iriquad.waves import (WaveformError, amplitude, frequency, load_record, phase_lead_deg, phasor, print_figures,
+from iriquad.waves import (WaveformError, amplitude, frequency, load_record, phase_lead_deg, phasor,
                            time_average)
-
-ROOT = Path.cwd()
 
 # asymmetry runs
 RUN_STOP      = 120e-9
@@ -42,51 +38,9 @@ DRIVE_COLUMNS = ("time", "v(ip)", "v(in)", "v(qp)", "v(qn)", "i(vip)", "i(vin)",
 TANK_SWEEP    = (1.8e9, 3.4e9, 321)
 COIL_STEP     = 0.01
 
-NGSPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                           r"unable to open|undefined parameter|no such vector|can't find|not available or has zero length",
-                           re.I | re.M)
-PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I | re.M)
-
-
-class BenchError(Exception):
-    pass
-
-
 # ----------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------
-
-def top_level():
-    """The iriquad subcircuit without its includes, whose cells come from the netlist."""
-    text = (ROOT / "netlist/iriquad.spice").read_text()
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
-
-
-def sampler_load():
-    text = (ROOT / "benches/fixture.spice").read_text()
-    found = re.search(r"(?ims)^\.subckt sampler_load.*?^\.ends sampler_load", text)
-    if not found:
-        raise BenchError("benches/fixture.spice holds no sampler_load")
-    return found[0]
-
-
-def tail_device():
-    """The stage's tail mirror device line, so its copy keeps the drawn size."""
-    text = (ROOT / "netlist/lc_stage.spice").read_text()
-    found = re.search(r"(?im)^XM3\s+\S+\s+\S+\s+\S+\s+\S+\s+(.*)$", text)
-    if not found:
-        raise BenchError("netlist/lc_stage.spice holds no tail device XM3")
-    return found[1]
-
-
-def preamble(title, environment):
-    return "\n".join([
-        title,
-        f'.include "{environment["SIGNOFF_HEADER"]}"',
-        f'.include "{environment["SIGNOFF_NETLIST"]}"',
-        f'.include "{ROOT / "netlist/coil.spice"}"',
-    ])
-
 
 def loaded_core():
     """The core with both buffers on their sampler loads, supply, VTUNE and mid code."""
@@ -164,26 +118,6 @@ def driven_bench(driven, cm, sources):
 # ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------
-
-def run(folder, name, text):
-    """Run one deck in batch mode; any ngspice error fails the bench."""
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
-    deck.write_text(text + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
-                          stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, timeout=1800)
-    output = log.read_text(errors="replace") if log.exists() else ""
-    bad = NGSPICE_ERROR.search(output)
-    if done.returncode != 0 or bad or "Simulation executed" not in output and "No. of Data Rows" not in output:
-        reason = bad[0].strip() if bad else f"exit status {done.returncode}"
-        raise BenchError(f"{name}: ngspice failed ({reason}); see {log}")
-    return {name.lower(): float(value) for name, value in PRINTED.findall(output)}
-
-
-def printed(values, name, deck):
-    if name not in values:
-        raise BenchError(f"{deck}: ngspice printed no {name}")
-    return values[name]
-
 
 def asymmetry_run(folder, environment, tank):
     """Whole oscillator with the asymmetry capacitor across one tank."""
@@ -285,7 +219,7 @@ def tank_and_noise(folder, environment, cm, hertz):
     pair = "\n".join([
         preamble("pair: I stage tails on at balance, shifters off", environment),
         stage_bench("pair", cm),
-        f"XTC tc vb 0 0 {tail_device()}",
+        f"XTC tc vb 0 0 {device_line('netlist/lc_stage.spice', 'XM3')}",
         "VTC tc 0 0.5",
         "HTC sense 0 VTC 1",
         ".control",
@@ -407,9 +341,13 @@ def bench(folder, environment):
         "coupling_b_s":  coupling.imag,
         **blocks,
     }
-    model.write_record(folder / "parameters.txt", record,
-                       f"written by iriquad/blocks.py at {environment['SIGNOFF_CORNER']}, {environment['SIGNOFF_TEMP']} C")
-    results = model.figures(model.read_record(folder / "parameters.txt"))
+    origin = f"written by iriquad/blocks.py at {environment['SIGNOFF_CORNER']}, {environment['SIGNOFF_TEMP']} C"
+    model.write_record(folder / "parameters.txt", record, origin)
+
+    sources, low_figures = lowfreq.bench(folder / "lowfreq", environment)
+    model.write_low_frequency(folder / "lowfreq.txt", lowfreq.OFFSETS_HZ, sources, origin)
+    results = model.figures(model.read_record(folder / "parameters.txt"),
+                            model.read_low_frequency(folder / "lowfreq.txt"))
 
     transistors = {"plus": runs["i"]["tank_error"], "minus": runs["q"]["tank_error"]}
     deltas = {sign: results[f"iq_err_model_{sign}_deg"] - transistors[sign] for sign in transistors}
@@ -426,24 +364,13 @@ def bench(folder, environment):
         "f_transistor_ghz":         hertz / 1e9,
         "swing_transistor_mv":      swing * 1e3,
         **results,
+        **low_figures,
     }
 
 
 def main():
-    try:
-        environment = {name: os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
-                                                            "SIGNOFF_CORNER", "SIGNOFF_TEMP")}
-    except KeyError as error:
-        print(f"blocks: error: {error.args[0]} is not set; signoff runs this bench", file=sys.stderr)
-        return 1
-    folder = Path(environment["SIGNOFF_DIR"])
-    try:
-        figures = bench(folder, environment)
-    except (BenchError, WaveformError, model.ModelError) as error:
-        print(f"blocks: error: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return command_main("blocks", bench, ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+                                          "SIGNOFF_TEMP"), (WaveformError, model.ModelError))
 
 
 if __name__ == "__main__":

@@ -30,10 +30,16 @@ SOURCES = {
     "psi":     "extracted",
     "tuning":  "extracted",
     "tank":    "extracted",
+    "toggle":  "extracted",
     "shifter": "schematic",
     "bias":    "schematic",
     "buffer":  "schematic",
     "model":   "model",
+}
+
+# figures of a command bench that come from its transistor runs, not its model
+FIGURE_SOURCES = {
+    "model.coupling_phase_deg": "extracted",
 }
 
 HEADINGS = ("Row", "Limit", "Unit", "Min", "Typ", "Max", "Points", "Source", "Status")
@@ -273,7 +279,7 @@ def table_line(row, points, corners, pending, path):
         raise CharacteristicsError(f"row {row.name}: bench {row.bench} has no known source")
     status = "pending" if pending else ""
     head = [row.name, limit_text(row), row.unit]
-    tail = [SOURCES[row.bench], status]
+    tail = [FIGURE_SOURCES.get(row.figure, SOURCES[row.bench]), status]
 
     if not points:
         if not status:

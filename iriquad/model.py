@@ -16,8 +16,12 @@ cross-coupled pair, and the stages are coupled by the shifters' admittance yc:
     (Y_I(w, A_I) + j w dC_I) V_I  -  yc V_Q = 0          (Q to I, crossed)
     yc V_I  +  (Y_Q(w, A_Q) + j w dC_Q) V_Q = 0          (I to Q, straight)
 
-yc is the current the I-to-Q shifter drives into the Q tank per volt on the I tank,
-so yc = j Gc is the ideal shifter that leaves both tanks at zero resonator phase.
+yc is the first-harmonic current that the I-to-Q shifter draws out of the Q tank
+(into its drains) per volt on the I tank, as the model bench reads it at the Q port
+with I driven. With Q lagging I by 90 degrees, yc = j Gc draws -j Gc V_I = -Gc V_Q,
+that is it drives Gc V_Q into the Q tank, in phase with V_Q: the ideal shifter,
+which leaves both tanks at zero resonator phase. The angle of yc is the coupling
+phase, 90 degrees for the ideal shifter and less for one that lags.
 The two equations are solved as they stand, for unequal tanks too, rather than
 through the small-asymmetry expansion of [B] equations 7 and 8, which diverges at a
 loop gain of 2.
@@ -223,13 +227,22 @@ def solve(stage_i, stage_q, coupling, hertz, amplitude, delta_c=(0.0, 0.0)):
 
 
 def resonator_phase_deg(stage, result):
-    """Phase of the I tank's impedance at the oscillation, positive above resonance ([B] eq. 1).
+    """atan(B/G) of the I stage at the oscillation ([B] eq. 1).
 
-    The stage's susceptance is what the coupling current must supply, against the
-    tank's own loss.
+    B is the imaginary part of the stage's admittance (tank, pair and loads) at the
+    solved frequency and swing, and G the tank's conductance. It is positive when the
+    oscillation sits above the loaded resonance, where the tank is capacitive and
+    its impedance's phase is -atan(B/G). The coupling current must supply B.
     """
     w = 2 * math.pi * result.hertz
     return math.degrees(math.atan(stage.admittance(w, result.amplitude_i).imag / stage.g))
+
+
+def driven_phase_deg(stage, record):
+    """atan(B/G) of the I stage at the transistors' own frequency and swing, from the
+    driven run itself, so that the model's solution plays no part."""
+    w = 2 * math.pi * record["drive_hz"]
+    return math.degrees(math.atan(stage.admittance(w, record["amp_high_v"]).imag / stage.g))
 
 
 def imbalance(q, coupling_ratio, kappa, coupling_phase_deg=90.0, f0=1e9):
@@ -285,6 +298,115 @@ def noise_factor(record, swing_v):
 
 
 # ----------------------------------------------------------------------
+# Low-frequency noise turned into frequency
+# ----------------------------------------------------------------------
+
+# sources of the low-frequency record, each with the unit of its sensitivity
+LOW_FREQUENCY_SOURCES = {
+    "gate_line":      "Hz/V",
+    "centre_tap":     "Hz/V",
+    "stage_tail_i":   "Hz/A",
+    "stage_tail_q":   "Hz/A",
+    "main_tail_iq":   "Hz/A",
+    "main_tail_qi":   "Hz/A",
+    "direct_tail_iq": "Hz/A",
+    "direct_tail_qi": "Hz/A",
+}
+
+
+@dataclass
+class LowFrequencySource:
+    """A noise source below the carrier, its static frequency sensitivity and its density.
+
+    count is the number of uncorrelated copies of the source, each with this
+    sensitivity and density (both sides of a shifter, the units of a direct path).
+    """
+    name: str
+    count: int
+    sensitivity: float
+    density: np.ndarray
+
+
+def write_low_frequency(path, offsets, sources, origin):
+    lines = [f"# {origin}",
+             "# source, copies, sensitivity (Hz/V or Hz/A), then its density (V^2/Hz or A^2/Hz) at each offset",
+             "offsets_hz - - " + " ".join(f"{offset:.6e}" for offset in offsets)]
+    lines += [f"{source.name} {source.count} {source.sensitivity:.9e} "
+              + " ".join(f"{value:.9e}" for value in source.density) for source in sources]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_low_frequency(path):
+    """Offsets and sources of a low-frequency record, every source once, every figure finite."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"{path}: cannot read the low-frequency record ({error.strerror or error})") from None
+
+    rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1)
+            if line.strip() and not line.startswith("#")]
+    if not rows or rows[0][1][0] != "offsets_hz":
+        raise ModelError(f"{path}: the record does not begin with its offsets")
+    try:
+        offsets = np.array([float(word) for word in rows[0][1][3:]])
+    except ValueError:
+        raise ModelError(f"{path}: line {rows[0][0]}, an offset is not a number") from None
+    if len(offsets) < 2 or not np.all(np.isfinite(offsets)) or np.any(np.diff(offsets) <= 0) or offsets[0] <= 0:
+        raise ModelError(f"{path}: the offsets must be positive and rise")
+
+    sources = {}
+    for number, words in rows[1:]:
+        name = words[0]
+        if name not in LOW_FREQUENCY_SOURCES:
+            raise ModelError(f"{path}: line {number}, unknown source '{name}'")
+        if name in sources:
+            raise ModelError(f"{path}: {name} is given twice")
+        if len(words) != 3 + len(offsets):
+            raise ModelError(f"{path}: line {number} has {len(words) - 3} densities for {len(offsets)} offsets")
+        try:
+            count = int(words[1])
+            values = np.array([float(word) for word in words[2:]])
+        except ValueError:
+            raise ModelError(f"{path}: line {number} is not a count and numbers") from None
+        if count < 1 or not np.all(np.isfinite(values)) or np.any(values[1:] < 0):
+            raise ModelError(f"{path}: line {number} has a bad count, a figure that is not finite or a negative density")
+        sources[name] = LowFrequencySource(name, count, float(values[0]), values[1:])
+
+    missing = [name for name in LOW_FREQUENCY_SOURCES if name not in sources]
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(missing)}")
+    return offsets, list(sources.values())
+
+
+def frequency_noise(offsets, sources, at_hz):
+    """Each source's frequency noise density (Hz^2/Hz) at the offsets asked for.
+
+    Sources are uncorrelated with each other, so their densities add. Densities are
+    read log-log between the record's offsets, never beyond them.
+    """
+    at_hz = np.atleast_1d(np.asarray(at_hz, dtype=float))
+    if np.any(at_hz < offsets[0] * (1 - 1e-9)) or np.any(at_hz > offsets[-1] * (1 + 1e-9)):
+        raise ModelError(f"offsets outside the record's {offsets[0]:g} to {offsets[-1]:g} Hz")
+    parts = {}
+    for source in sources:
+        density = np.exp(np.interp(np.log(at_hz), np.log(offsets), np.log(np.maximum(source.density, 1e-300))))
+        parts[source.name] = source.count * source.sensitivity ** 2 * density
+    return parts
+
+
+def fm_dbc(offset_hz, frequency_density):
+    """Phase noise of a small frequency modulation, L(fm) = S_f(fm) / (2 fm^2)."""
+    offset_hz = np.asarray(offset_hz, dtype=float)
+    return 10 * np.log10(np.maximum(frequency_density, 1e-300) / (2 * offset_hz ** 2))
+
+
+def add_dbc(*levels):
+    """Sum of uncorrelated noise levels in dBc/Hz."""
+    return 10 * np.log10(sum(10 ** (np.asarray(level, dtype=float) / 10) for level in levels))
+
+
+# ----------------------------------------------------------------------
 # The model at one corner
 # ----------------------------------------------------------------------
 
@@ -310,10 +432,12 @@ def oscillation(record):
     return stage, coupling, nominal
 
 
-def phase_noise(record, offsets_hz, solved=None):
-    """Leeson estimate over the offsets, with the parts of its noise factor.
+def phase_noise(record, offsets_hz, solved=None, low_frequency=None):
+    """Leeson estimate over the offsets, with the parts of its noise factor, and the
+    low-frequency FM part where its record is given.
 
-    solved is the record's oscillation() where the caller has it already.
+    solved is the record's oscillation() where the caller has it already, and
+    low_frequency the offsets and sources of read_low_frequency().
     """
     stage, _, nominal = solved or oscillation(record)
     psi = math.radians(resonator_phase_deg(stage, nominal))
@@ -324,8 +448,18 @@ def phase_noise(record, offsets_hz, solved=None):
     factor = sum(parts.values())
     power = swing ** 2 / (2 * record["rp_ohm"])
     q_coupled = coupled_q(record["q_tank"], psi)
+    white = leeson_dbc(offsets_hz, nominal.hertz, q_coupled, factor, power, record["temp_c"])
+    if low_frequency is None:
+        sources, modulation = {}, np.full(np.shape(white), -np.inf)
+    else:
+        sources = {name: fm_dbc(offsets_hz, density)
+                   for name, density in frequency_noise(*low_frequency, offsets_hz).items()}
+        modulation = add_dbc(*sources.values())
     return {
-        "dbc":      leeson_dbc(offsets_hz, nominal.hertz, q_coupled, factor, power, record["temp_c"]),
+        "dbc":      add_dbc(white, modulation) if sources else white,
+        "white":    white,
+        "modulation": modulation,
+        "sources":  sources,
         "parts":    parts,
         "factor":   factor,
         "power":    power,
@@ -333,20 +467,27 @@ def phase_noise(record, offsets_hz, solved=None):
     }
 
 
-def figures(record):
-    """Oscillation, asymmetry response and phase noise from one parameter record."""
+def figures(record, low_frequency=None):
+    """Oscillation, asymmetry response and phase noise from one parameter record and,
+    where given, the low-frequency record."""
     solved = oscillation(record)
     stage, coupling, nominal = solved
     hertz, amplitude = record["drive_hz"], record["amp_high_v"]
     tank_c = record["q_tank"] / (2 * math.pi * record["f0_tank_hz"] * record["rp_ohm"])
     plus = solve(stage, stage, coupling, hertz, amplitude, delta_c=(record["delta_c_f"], 0.0))
     minus = solve(stage, stage, coupling, hertz, amplitude, delta_c=(0.0, record["delta_c_f"]))
-    noise = phase_noise(record, OFFSETS_HZ, solved)
+    noise = phase_noise(record, OFFSETS_HZ, solved, low_frequency)
+    modulation = {}
+    if low_frequency is not None:
+        modulation = {"pn_white_1mhz_dbc": float(noise["white"][1]),
+                      "pn_fm_1mhz_dbc":    float(noise["modulation"][1]),
+                      **{f"pn_fm_{name}_1mhz_dbc": float(level[1]) for name, level in noise["sources"].items()}}
 
     return {
         "f_model_ghz":          nominal.hertz / 1e9,
         "swing_model_mv":       nominal.amplitude_i * 1e3,
         "psi_model_deg":        resonator_phase_deg(stage, nominal),
+        "psi_driven_deg":       driven_phase_deg(stage, record),
         "gc_over_g":            abs(coupling) * record["rp_ohm"],
         "coupling_phase_deg":   math.degrees(np.angle(coupling)),
         "kappa_pct":            record["delta_c_f"] / tank_c * 100,
@@ -360,6 +501,7 @@ def figures(record):
         "pn_100khz_dbc":        float(noise["dbc"][0]),
         "pn_1mhz_dbc":          float(noise["dbc"][1]),
         "pn_10mhz_dbc":         float(noise["dbc"][2]),
+        **modulation,
     }
 
 
@@ -367,9 +509,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m iriquad.model",
                                      description="Print the model's figures from a parameter record.")
     parser.add_argument("record", type=Path)
+    parser.add_argument("--low-frequency", type=Path, help="low-frequency record beside the parameters")
     args = parser.parse_args(argv)
     try:
-        results = figures(read_record(args.record))
+        low_frequency = read_low_frequency(args.low_frequency) if args.low_frequency else None
+        results = figures(read_record(args.record), low_frequency)
     except ModelError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

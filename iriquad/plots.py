@@ -110,12 +110,13 @@ def startup_envelopes(out, corners=CORNERS, vtune=MID_VTUNE):
 
 
 def noise_records(out, corners=CORNERS):
-    """The model's parameter record of each corner's model bench run."""
+    """The model's parameter and low-frequency records of each corner's model bench run."""
     records = {}
     for corner in corners:
-        path = run_folder(out, "model", corner) / "parameters.txt"
+        folder = run_folder(out, "model", corner)
         try:
-            records[corner] = model.read_record(path)
+            records[corner] = (model.read_record(folder / "parameters.txt"),
+                               model.read_low_frequency(folder / "lowfreq.txt"))
         except model.ModelError as error:
             raise WaveformError(str(error)) from None
     return records
@@ -236,18 +237,23 @@ def startup_plot(runs, path, span=STARTUP_SPAN):
 
 
 def noise_plot(curves, path):
+    """Total of each corner, solid, with its white and FM parts dashed and dotted."""
     if not curves:
         raise WaveformError("no phase-noise curve to draw")
-    figure, axes = plt.subplots(figsize=(8, 4), dpi=DPI)
-    for corner, dbc in curves.items():
-        axes.semilogx(OFFSETS_HZ, dbc, label=f"{corner}, {np.interp(6, np.log10(OFFSETS_HZ), dbc):.1f} dBc/Hz at 1 MHz")
+    figure, axes = plt.subplots(figsize=(8, 4.5), dpi=DPI)
+    for corner, noise in curves.items():
+        total = noise["dbc"]
+        line, = axes.semilogx(OFFSETS_HZ, total,
+                              label=f"{corner}, {np.interp(6, np.log10(OFFSETS_HZ), total):.1f} dBc/Hz at 1 MHz")
+        axes.semilogx(OFFSETS_HZ, noise["white"], color=line.get_color(), linestyle="--", linewidth=0.8)
+        axes.semilogx(OFFSETS_HZ, noise["modulation"], color=line.get_color(), linestyle=":", linewidth=0.8)
     axes.plot([1e6], [PHASE_NOISE_DBC], marker="v", color="black", linestyle="none",
               label=f"limit at 1 MHz, {PHASE_NOISE_DBC:g} dBc/Hz (stretch {NOISE_STRETCH_DBC:g})")
     axes.plot([1e6], [NOISE_STRETCH_DBC], marker="v", color="grey", linestyle="none")
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title("Leeson estimate from .noise of each block (model, no periodic noise analysis), "
-                   "extracted core", fontsize=9)
+    axes.set_title("Model estimate from .noise (no periodic noise analysis), extracted core\n"
+                   "solid: total, dashed: white part (Leeson), dotted: low-frequency FM part", fontsize=9)
     axes.legend(loc="upper right", fontsize=8)
     axes.grid(alpha=0.3, which="both")
     save(figure, path)
@@ -295,13 +301,14 @@ def draw_startup(args):
 
 def draw_noise(args):
     curves = {}
-    for corner, record in noise_records(args.out, args.corners).items():
+    for corner, (record, low_frequency) in noise_records(args.out, args.corners).items():
         try:
-            curves[corner] = model.phase_noise(record, OFFSETS_HZ)["dbc"]
+            curves[corner] = model.phase_noise(record, OFFSETS_HZ, low_frequency=low_frequency)
         except model.ModelError as error:
             raise WaveformError(f"{corner}: {error}") from None
-        print(f"phase noise {corner}: {curves[corner][0]:.1f} dBc/Hz at 100 kHz, "
-              f"{np.interp(6, np.log10(OFFSETS_HZ), curves[corner]):.1f} at 1 MHz, {curves[corner][-1]:.1f} at 10 MHz")
+        total = curves[corner]["dbc"]
+        print(f"phase noise {corner}: {total[0]:.1f} dBc/Hz at 100 kHz, "
+              f"{np.interp(6, np.log10(OFFSETS_HZ), total):.1f} at 1 MHz, {total[-1]:.1f} at 10 MHz")
     noise_plot(curves, args.png)
 
 

@@ -150,6 +150,7 @@ def test_noise_needs_each_corners_parameter_record(tmp_path):
     folder = tmp_path / "spec" / "model" / "tt"
     folder.mkdir(parents=True)
     (folder / "parameters.txt").write_text((CASES / "model_parameters_tt.txt").read_text())
+    (folder / "lowfreq.txt").write_text((CASES / "model_lowfreq_tt.txt").read_text())
     assert set(plots.noise_records(tmp_path, ["tt"])) == {"tt"}
     with pytest.raises(WaveformError, match="no run folder"):
         plots.noise_records(tmp_path, ["tt", "ss_hot"])
@@ -160,4 +161,12 @@ def test_noise_refuses_a_garbled_parameter_record(tmp_path):
     folder.mkdir(parents=True)
     (folder / "parameters.txt").write_text("q_tank = nine\n")
     with pytest.raises(WaveformError, match="not a number"):
+        plots.noise_records(tmp_path, ["tt"])
+
+
+def test_noise_refuses_a_missing_low_frequency_record(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "parameters.txt").write_text((CASES / "model_parameters_tt.txt").read_text())
+    with pytest.raises(WaveformError, match="low-frequency"):
         plots.noise_records(tmp_path, ["tt"])
