@@ -24,8 +24,10 @@ RDD vdd_src vdd 0.5
 IREF vdd iref {iref}
 RIREF vdd iref 1meg
 
-* enable edge at 5 ns, 100 ps, through 1 kohm; en0=1 holds it high from the start
-VEN en_src 0 PWL(0 {en0*vdd} 5n {en0*vdd} 5.1n {vdd})
+* enable edge at 5 ns, 100 ps, through 1 kohm; en0=1 holds it high from the start.
+* EN falls again at toff and rises at ton, both past any run unless a deck sets them.
+.param toff=1 ton=2
+VEN en_src 0 PWL(0 {en0*vdd} 5n {en0*vdd} 5.1n {vdd} {toff} {vdd} {toff+100p} 0 {ton} 0 {ton+100p} {vdd})
 REN en_src en 1k
 
 * static pins through 1 kohm
