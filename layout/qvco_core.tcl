@@ -698,7 +698,7 @@ proc draw_pshift {} {
 
     set shifter [dict create x_vss $x_vss x_in $x_in x_edge $x_edge x_vbc $x_vbc \
         y_low $y_low y_high $y_high y_out $y_out y_in [sy $a1 1 1.6] \
-        controls [dict get $direct controls]]
+        controls [dict get $direct controls] inner [dict get $direct inner]]
 }
 
 # ----------------------------------------------------------------------
@@ -806,6 +806,7 @@ proc draw_direct_path {x0 a2 x_vss x_edge x_vbc} {
         vwire m3 $x 0.4 [expr {-$y_out - 1.5}] [expr {$y + 0.37}]
         via2_at $x $y [expr {$y + 0.32}]
         dict set tracks $net $y
+        dict set inner $net [list m2 $x_track1 $y $x_track2 [expr {$y + 0.32}]]
         incr n
     }
 
@@ -835,6 +836,7 @@ proc draw_direct_path {x0 a2 x_vss x_edge x_vbc} {
         set xt [xc $sw 1]
         via2_at $xt [expr {$y_sw + 0.3}] [expr {$y_sw + $sh - 0.2}]
         vwire m3 $xt 0.4 [expr {$y_sw + 0.25}] [expr {$y_tail - 0.25}]
+        dict set inner $node [list m3 [expr {$xt - 0.2}] [expr {$y_sw + 0.25}] [expr {$xt + 0.2}] [expr {$y_tail - 0.25}]]
 
         # tail: node below, VSS above, with tied dummies at both ends
         set tail [strip $x $y_tail $direct_tail_l $direct_tail_w $tail_nf]
@@ -872,7 +874,8 @@ proc draw_direct_path {x0 a2 x_vss x_edge x_vbc} {
     dict set controls VBC [list [sy $last_tail 1 0.13] [sy $last_tail 1 0.45]]
 
     set y_top [expr {$y_tail + $th + 0.87 + 0.6}]
-    return [dict create x_far $x_far y_top $y_top y_vbc [expr {[sy $last_tail 1 0.45] + 0.1}] controls $controls]
+    return [dict create x_far $x_far y_top $y_top y_vbc [expr {[sy $last_tail 1 0.45] + 0.1}] controls $controls \
+        inner $inner]
 }
 
 # Ports of the shifter alone, for its own LVS while drawing
@@ -999,6 +1002,18 @@ proc draw_core {} {
     }
     lassign [dict get $band VSS] y1 y2
     label_at VSS m3 [expr {-$x_outer}] [expr {-$y2}] [expr {-$x_outer + 1}] [expr {-$y1}]
+
+    # direct-unit sources and tail drains
+    # Units 1 and 2 are alike, so the extraction can name their nets only from
+    # these labels. Benches probe them as xdut.xcore.xpiq.t1 and the like.
+    foreach {instance sx} {xpiq -1 xpqi 1} {
+        dict for {net shape} [dict get $shifter inner] {
+            lassign $shape layer x1 y1 x2 y2
+            set xa [expr {$sx * ($xs - $x1)}]
+            set xb [expr {$sx * ($xs - $x2)}]
+            label_at ${instance}_[string tolower $net] $layer [expr {min($xa, $xb)}] $y1 [expr {max($xa, $xb)}] $y2
+        }
+    }
 }
 
 # ----------------------------------------------------------------------

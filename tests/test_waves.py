@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------
 
 import math
+import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -28,6 +30,41 @@ SUPPLY    = 1.8
 CURRENT   = 8.5e-3
 TAIL      = 0.45
 SOURCE    = 0.70
+GATE_LINE = 1.0
+UNIT_TAIL = 0.35
+VDSAT     = 0.28
+MAIN_MEAN = 0.75e-3
+MAIN_PEAK = 1.1
+UNIT_MEAN = 0.14e-3
+UNIT_PEAK = 1.25
+
+# each shifter pair's sides as pshift wires them, OUTP side first
+SIDES = {
+    "peak_ratio_main_iq":   (("xpiq_xm1",), ("xpiq_xm2",)),
+    "peak_ratio_main_qi":   (("xpqi_xm1",), ("xpqi_xm2",)),
+    "peak_ratio_direct_iq": (("xpiq_xm10", "xpiq_xm14"), ("xpiq_xm9", "xpiq_xm13")),
+    "peak_ratio_direct_qi": (("xpqi_xm10", "xpqi_xm14"), ("xpqi_xm9", "xpqi_xm13")),
+}
+
+# every tail copy under its figure, with its drain and that drain's level in copy_columns
+TAILS = {
+    "tail_headroom_stage_v":  {"xsi_xm3": ("xsi_tail", TAIL), "xsq_xm3": ("xsq_tail", TAIL)},
+    "tail_headroom_main_v":   {f"{shifter}_{device}": (f"{shifter}_{node}", SOURCE)
+                               for shifter in ("xpiq", "xpqi") for device, node in (("xm3", "s1"), ("xm4", "s2"))},
+    "tail_headroom_direct_v": {f"{shifter}_{device}": (f"{shifter}_{node}", UNIT_TAIL)
+                               for shifter in ("xpiq", "xpqi") for device, node in (("xm12", "t1"), ("xm16", "t2"))},
+}
+
+# signoff's start-up file and the head of its run deck at tt
+START_UP = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
+KIT_PARAMETERS = (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
+                  ("mismatch_factor", 1))
+KIT_FILES = (
+    "continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice", "continuous/models_global.spice", "continuous/models_fet.spice",
+    "continuous/models_resistors.spice", "continuous/models_capacitors.spice", "corners/tt.spice",
+    "rescap/res_typical__cap_typical.spice", "rescap/res_typical__cap_typical__lin.spice",
+)
 
 
 # ----------------------------------------------------------------------
@@ -77,7 +114,50 @@ def quadrature_columns(time, hertz=HERTZ, lead_deg=90.0, swing_i=0.58, swing_q=0
         "v(xdut.xcore.xpqi.s2)":  np.full_like(time, SOURCE),
         "v(xdut.xcore.xpiq.sd0)": np.full_like(time, SOURCE),
         "v(xdut.xcore.xpqi.sd0)": np.full_like(time, SOURCE),
+        "v(xdut.vb)":             np.full_like(time, GATE_LINE),
+        "v(xdut.vbc)":            np.full_like(time, GATE_LINE),
+        **{f"v(xdut.xcore.{shifter}.{node})": np.full_like(time, SOURCE)
+           for shifter in ("xpiq", "xpqi") for node in ("sd1", "sd2")},
+        **{f"v(xdut.xcore.{shifter}.{node})": np.full_like(time, UNIT_TAIL)
+           for shifter in ("xpiq", "xpqi") for node in ("t1", "t2")},
     }
+
+
+def side_current(time, mean, peak, shift=0.0):
+    return mean * (1 + peak * np.cos(2 * np.pi * HERTZ * time + shift))
+
+
+def copy_columns(time):
+    """A copies record: each side at its peak ratio, every tail at its level against VDSAT."""
+    columns = {"time": time}
+    for name, (outp, outn) in SIDES.items():
+        mean, peak = (MAIN_MEAN, MAIN_PEAK) if "main" in name else (UNIT_MEAN, UNIT_PEAK)
+        lag = math.pi / 2 if name.endswith("qi") else 0.0
+        for side, shift in ((outp, 0.0), (outn, math.pi)):
+            for copy in side:
+                columns[f"id_{copy}"] = side_current(time, mean, peak, shift - lag)
+    for tails in TAILS.values():
+        for copy, (drain, level) in tails.items():
+            columns[f"vdsat_{copy}"] = np.full_like(time, VDSAT)
+            columns[f"v({drain})"] = np.full_like(time, level)
+    return columns
+
+
+def copy_figures(columns):
+    return waves.shifter_figures(columns, HERTZ, 150e-9, 200e-9)
+
+
+def write_run_folder(root, record):
+    """A signoff run folder: the record, its deck's model header and signoff's start-up file."""
+    folder = root / "spec" / "qvco" / "tt_vtune_0.9"
+    folder.mkdir(parents=True)
+    (root / "spice").mkdir()
+    (root / "spice" / ".spiceinit").write_text(START_UP)
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
+    header = [f".param {name}={value}" for name, value in KIT_PARAMETERS]
+    header += [f".include {kit / name}" for name in KIT_FILES]
+    (folder / "run.sp").write_text("\n".join(["* run at tt", *header, ".temp 27", ".include cells.spice", ""]))
+    return write_record(folder / "waves.txt", record)
 
 
 def write_record(path, columns):
@@ -102,7 +182,7 @@ def grid():
 
 @pytest.fixture(scope="module")
 def nominal(grid, tmp_path_factory):
-    return write_record(tmp_path_factory.mktemp("nominal") / "waves.txt", quadrature_columns(grid))
+    return write_run_folder(tmp_path_factory.mktemp("nominal"), quadrature_columns(grid))
 
 
 # ----------------------------------------------------------------------
@@ -264,6 +344,178 @@ def test_dead_tank_is_refused(grid):
 
 
 # ----------------------------------------------------------------------
+# Shifter peak ratio and tail headroom
+# ----------------------------------------------------------------------
+
+def test_peak_ratio_of_a_known_current(grid):
+    current = side_current(grid, 0.5e-3, 0.7, 0.3) + 0.1e-3 * np.cos(4 * np.pi * HERTZ * grid)
+    assert waves.peak_ratio(grid, current, HERTZ, 150e-9, 200e-9) == pytest.approx(0.7, rel=1e-4)
+
+
+@pytest.mark.parametrize("mean", [0.0, -0.5e-3])
+def test_peak_ratio_without_current_is_refused(grid, mean):
+    current = mean + 0.1e-3 * np.cos(2 * np.pi * HERTZ * grid)
+    with pytest.raises(WaveformError, match="no peak ratio"):
+        waves.peak_ratio(grid, current, HERTZ, 150e-9, 200e-9)
+
+
+def test_shifter_figures(grid):
+    figures = copy_figures(copy_columns(grid))
+    assert figures["peak_ratio_main_iq"] == pytest.approx(MAIN_PEAK, rel=1e-4)
+    assert figures["peak_ratio_main_qi"] == pytest.approx(MAIN_PEAK, rel=1e-4)
+    assert figures["peak_ratio_direct_iq"] == pytest.approx(UNIT_PEAK, rel=1e-4)
+    assert figures["peak_ratio_direct_qi"] == pytest.approx(UNIT_PEAK, rel=1e-4)
+    assert figures["tail_headroom_stage_v"] == pytest.approx(TAIL - VDSAT, abs=1e-9)
+    assert figures["tail_headroom_main_v"] == pytest.approx(SOURCE - VDSAT, abs=1e-9)
+    assert figures["tail_headroom_direct_v"] == pytest.approx(UNIT_TAIL - VDSAT, abs=1e-9)
+    assert figures["tail_headroom_v"] == pytest.approx(UNIT_TAIL - VDSAT, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", list(SIDES))
+@pytest.mark.parametrize("outp_peak, outn_peak", [(0.8, 1.3), (1.3, 0.8)])
+def test_peak_ratio_takes_the_worse_side(grid, name, outp_peak, outn_peak):
+    columns = copy_columns(grid)
+    for side, peak in zip(SIDES[name], (outp_peak, outn_peak)):
+        for copy in side:
+            columns[f"id_{copy}"] = side_current(grid, 0.2e-3, peak)
+    assert copy_figures(columns)[name] == pytest.approx(1.3, rel=1e-4)
+
+
+@pytest.mark.parametrize("shifter", ["iq", "qi"])
+def test_direct_side_sums_both_units(grid, shifter):
+    columns = copy_columns(grid)
+    outp, outn = SIDES[f"peak_ratio_direct_{shifter}"]
+    for copy, peak in zip(outp, (1.0, 1.4)):
+        columns[f"id_{copy}"] = side_current(grid, UNIT_MEAN, peak)
+    for copy in outn:
+        columns[f"id_{copy}"] = side_current(grid, UNIT_MEAN, 0.5, math.pi)
+    assert copy_figures(columns)[f"peak_ratio_direct_{shifter}"] == pytest.approx(1.2, rel=1e-4)
+
+
+@pytest.mark.parametrize("shifter", ["xpiq", "xpqi"])
+def test_direct_units_that_are_off_fail(grid, shifter):
+    columns = copy_columns(grid)
+    for device in (9, 10, 13, 14):
+        columns[f"id_{shifter}_xm{device}"] = np.zeros_like(grid)
+    with pytest.raises(WaveformError, match=f"{shifter}_xm10 \\+ {shifter}_xm14 averages 0 uA"):
+        copy_figures(columns)
+
+
+@pytest.mark.parametrize("name, copy", [(name, copy) for name, tails in TAILS.items() for copy in tails])
+def test_headroom_takes_the_lowest_tail(grid, name, copy):
+    columns = copy_columns(grid)
+    drain, _ = TAILS[name][copy]
+    columns[f"v({drain})"] = 0.30 + 0.08 * np.sin(2 * np.pi * HERTZ * grid)
+    figures = copy_figures(columns)
+    assert figures[name] == pytest.approx(0.22 - VDSAT, abs=2e-3)
+    assert figures["tail_headroom_v"] == pytest.approx(0.22 - VDSAT, abs=2e-3)
+
+
+def test_headroom_follows_vdsat_in_time(grid):
+    columns = copy_columns(grid)
+    columns["vdsat_xpqi_xm16"] = np.interp(grid, [150e-9, 200e-9], [0.26, 0.30])
+    assert copy_figures(columns)["tail_headroom_direct_v"] == pytest.approx(UNIT_TAIL - 0.30, abs=1e-6)
+
+
+def test_headroom_leaves_out_the_start_up(grid):
+    columns = copy_columns(grid)
+    for tails in TAILS.values():
+        for drain, _ in tails.values():
+            columns[f"v({drain})"] = np.where(grid < 149e-9, 0.0, columns[f"v({drain})"])
+    assert copy_figures(columns)["tail_headroom_v"] == pytest.approx(UNIT_TAIL - VDSAT, abs=1e-9)
+
+
+# ----------------------------------------------------------------------
+# Device copies
+# ----------------------------------------------------------------------
+
+# drain, gate and source of each copy, from pshift's ports: XPIQ takes IP, IN to QP, QN
+# and XPQI takes QP, QN to IN, IP
+WIRING = {
+    "xsi_xm3":   ("xsi_tail", "vb", "0"),       "xsq_xm3":   ("xsq_tail", "vb", "0"),
+    "xpiq_xm1":  ("qp", "ip", "xpiq_s1"),       "xpqi_xm1":  ("in", "qp", "xpqi_s1"),
+    "xpiq_xm2":  ("qn", "in", "xpiq_s2"),       "xpqi_xm2":  ("ip", "qn", "xpqi_s2"),
+    "xpiq_xm3":  ("xpiq_s1", "vbc", "0"),       "xpqi_xm3":  ("xpqi_s1", "vbc", "0"),
+    "xpiq_xm4":  ("xpiq_s2", "vbc", "0"),       "xpqi_xm4":  ("xpqi_s2", "vbc", "0"),
+    "xpiq_xm9":  ("qn", "ip", "xpiq_sd1"),      "xpqi_xm9":  ("ip", "qp", "xpqi_sd1"),
+    "xpiq_xm10": ("qp", "in", "xpiq_sd1"),      "xpqi_xm10": ("in", "qn", "xpqi_sd1"),
+    "xpiq_xm12": ("xpiq_t1", "vbc", "0"),       "xpqi_xm12": ("xpqi_t1", "vbc", "0"),
+    "xpiq_xm13": ("qn", "ip", "xpiq_sd2"),      "xpqi_xm13": ("ip", "qp", "xpqi_sd2"),
+    "xpiq_xm14": ("qp", "in", "xpiq_sd2"),      "xpqi_xm14": ("in", "qn", "xpqi_sd2"),
+    "xpiq_xm16": ("xpiq_t2", "vbc", "0"),       "xpqi_xm16": ("xpqi_t2", "vbc", "0"),
+}
+
+
+def test_copies_follow_the_schematic():
+    devices = waves.copied_devices()
+    assert {name: nodes[:3] for name, nodes in devices.items()} == WIRING
+    assert devices["xpiq_xm1"][3].split()[:3] == ["L=0.15", "W=32", "nf=8"]
+    assert devices["xsq_xm3"][3].split()[:3] == ["L=0.5", "W=66", "nf=22"]
+    assert devices["xpqi_xm12"][3].split()[:3] == ["L=0.5", "W=9", "nf=3"]
+    assert devices["xpqi_xm14"][3].split()[:3] == ["L=0.15", "W=3", "nf=1"]
+
+
+def test_copies_are_nominal_devices(grid):
+    header = [".param MC_MM_SWITCH=1", ".include models.spice"]
+    record = quadrature_columns(grid)
+    deck = waves.copies_deck(header, record, np.linspace(150e-9, 151e-9, 5), waves.copied_devices())
+    assert re.findall(r"(?m)^\.param MC_MM_SWITCH=(\d)", deck) == ["1", "0"]
+
+
+def test_schematic_without_a_copied_device_fails(tmp_path):
+    for name in ("lc_stage.spice", "pshift.spice"):
+        (tmp_path / name).write_text((waves.NETLIST / name).read_text())
+    text = (tmp_path / "pshift.spice").read_text()
+    (tmp_path / "pshift.spice").write_text("\n".join(line for line in text.splitlines() if not line.startswith("XM16")))
+    with pytest.raises(WaveformError, match="no XM16"):
+        waves.copied_devices(tmp_path)
+
+
+def test_copies_run_on_the_record(nominal):
+    record = waves.load_record(nominal, waves.QVCO_COLUMNS, until=200e-9)
+    copies = waves.run_copies(nominal.parent, record, HERTZ)
+    time = copies["time"]
+    assert time[0] == pytest.approx(150e-9) and np.all(np.diff(time) > 0)
+    assert np.allclose(copies["v(xpiq_s1)"], SOURCE) and np.allclose(copies["v(xpqi_t2)"], UNIT_TAIL)
+    assert np.allclose(copies["v(qp)"], np.interp(time, record["time"], record["v(xdut.qp)"]), atol=1e-6)
+
+    # Half a period later XM2 sees what XM1 saw, if both are wired as pshift. The
+    # tolerance covers the linear interpolation of this record's 15 ps grid.
+    half = waves.COPY_POINTS // 2
+    first, second = copies["id_xpiq_xm1"][:-half], copies["id_xpiq_xm2"][half:]
+    assert np.allclose(first, second, rtol=0, atol=0.02 * np.max(first))
+    assert np.all(copies["id_xpiq_xm1"] > 0)
+    assert np.all((copies["vdsat_xsi_xm3"] > 0.05) & (copies["vdsat_xsi_xm3"] < 0.6))
+
+
+@pytest.mark.parametrize("deck, message", [
+    (None, "cannot read the run deck"),
+    ("* run\n.temp 27\n", "models of the run are unknown"),
+    ("* run\n.include /nonexistent/models.spice\n.include cells.spice\n", "ngspice failed"),
+])
+def test_copies_without_a_sound_run_deck_fail(nominal, tmp_path, capsys, deck, message):
+    path = write_run_folder(tmp_path, waves.load_record(nominal))
+    if deck is None:
+        (path.parent / "run.sp").unlink()
+    else:
+        (path.parent / "run.sp").write_text(deck)
+    with pytest.raises(WaveformError, match=message):
+        waves.run_copies(path.parent, waves.load_record(path), HERTZ)
+    code, out, err = run_main(["qvco", str(path)], capsys)
+    assert code != 0 and out == "" and err.startswith("waves: error:")
+
+
+@pytest.mark.parametrize("column", ["v(xdut.vbc)", "v(xdut.xcore.xpiq.sd2)", "v(xdut.xcore.xpqi.t1)"])
+def test_record_without_a_copied_node_fails(grid, tmp_path, capsys, column):
+    columns = quadrature_columns(grid)
+    del columns[column]
+    path = write_run_folder(tmp_path, columns)
+    code, out, err = run_main(["qvco", str(path)], capsys)
+    assert code != 0 and out == ""
+    assert err.startswith("waves: error:") and f"no column {column}" in err
+
+
+# ----------------------------------------------------------------------
 # Record loading and command line
 # ----------------------------------------------------------------------
 
@@ -281,7 +533,9 @@ def test_command_prints_every_figure(nominal, capsys):
     assert names == ["f_ghz", "f_first_ghz", "f_second_ghz", "f_drift_pct", "iq_phase_deg", "iq_err_deg",
                      "amp_imb_db", "swing_mv", "swing_i_mv", "swing_q_mv", "t90_ns",
                      "power_mw", "var_vgs_max_v", "vds_max_v", "vgs_max_v", "vgd_max_v",
-                     "device_v_max_v"]
+                     "device_v_max_v", "peak_ratio_main_iq", "peak_ratio_main_qi",
+                     "peak_ratio_direct_iq", "peak_ratio_direct_qi", "tail_headroom_stage_v",
+                     "tail_headroom_main_v", "tail_headroom_direct_v", "tail_headroom_v"]
     assert all(math.isfinite(value) for value in values)
 
 
@@ -312,7 +566,7 @@ def damage_time(lines):
 
 DAMAGE = [
     (damage_truncated, "ends at"),
-    (damage_column, "no column v\\(xdut.xcore.xpqi.sd0\\)"),
+    (damage_column, f"no column {re.escape(waves.QVCO_COLUMNS[-1])}"),
     (damage_garbled, "not numeric"),
     (damage_short_row, "fields"),
     (damage_time, "does not increase"),
