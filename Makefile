@@ -15,10 +15,10 @@ PLOT_SAMPLES := 30
 PLOT_JOBS    ?= 3
 PLOT_DIR     := build/plots
 
-.PHONY: qvco model test bench signoff characteristics gds layout noise plots plot-runs plot-tuning plot-mismatch plot-startup plot-noise clean
+.PHONY: qvco model fm-check test bench signoff characteristics gds layout noise plots plot-runs plot-tuning plot-mismatch plot-startup plot-noise clean
 
 # main job: the whole IP at tt over its tuning points, and a plot of the outputs
-qvco:
+qvco: layout
 	signoff sim $(CONFIG) qvco --corner tt --samples 0 -j $(JOBS) --out build/qvco
 	$(PYTHON) -m iriquad.plots qvco build/qvco/spec/qvco/tt_vtune_0.9/waves.txt build/qvco/qvco_outputs.png
 
@@ -29,11 +29,16 @@ model: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
+# FM from a 1% sine at 1 MHz on IREF against the model's gate-line path, at tt
+# (a 2.2 us transient, about ten minutes)
+fm-check: layout
+	signoff sim $(CONFIG) fm --corner tt --samples 0 -j 1 --out build/fm
+
 # one bench at one corner, e.g. make bench BENCH=tank CORNER=ss_hot
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 -j $(JOBS) --out build/bench/$(BENCH)
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG) -j $(JOBS)
 
 # characteristics table from the last sign-off run

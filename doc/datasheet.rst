@@ -18,14 +18,15 @@ effective Q is highest ("Analysis and Design of an Optimally Coupled 5-GHz
 Quadrature LC Oscillator", sections III and IV). The core (both stages and
 both shifters) is drawn as hard IP, 198.8 by 109.8 um. The coils are outside
 the core, and the bias block and the output buffers are delivered as
-schematics.
+schematics. The bias filters its reference's noise with a 27 kHz gate-line
+low-pass and keeps start-up fast through an enable sequence (section 4.3).
 
 The main figures are listed in the table below. Each names its source:
 ``extracted`` is the drawn core, extracted by Magic with capacitance only,
 between the schematics of the coils, bias and buffers; ``schematic`` is a
 block's schematic; ``model`` is the Python model of section 2.3. The run is
-the sign-off run of section 2.2 (``signoff run signoff/iriquad.toml``,
-commit 2995358) unless another is named.
+the sign-off run of section 2.2 (``signoff run signoff/iriquad.toml`` of the
+quiet-bias design, 2026-12-23) unless another is named.
 
 .. list-table:: Main figures
    :header-rows: 1
@@ -36,7 +37,7 @@ commit 2995358) unless another is named.
      - Condition
      - Source
    * - Tuning range
-     - 2.253 to 2.711 GHz
+     - 2.253 to 2.712 GHz
      - tt, VTUNE 0.2 to 1.6 V
      - extracted
    * - Tuning range, worst corner
@@ -44,28 +45,36 @@ commit 2995358) unless another is named.
      - ff_hot low end, ss_hot high end
      - extracted
    * - Phase noise at 1 MHz
-     - -122.8 dBc/Hz
-     - tt, VTUNE 0.9 V (-117.4 at ss_hot)
+     - -112.8 dBc/Hz
+     - tt, VTUNE 0.9 V, every path counted (-111.1 at ff_hot)
      - model
    * - I/Q phase error
-     - 0.80 deg worst
+     - 0.77 deg worst
      - tt, 30 mismatch samples, code 10
      - extracted
    * - Amplitude imbalance
-     - 0.19 dB worst
+     - 0.24 dB worst
      - tt, 30 mismatch samples
      - extracted
    * - Tank swing
-     - 943 mV peak differential
-     - tt, VTUNE 0.9 V (384 mV worst)
+     - 935 mV peak differential
+     - tt, VTUNE 0.9 V (382 mV worst)
      - extracted
    * - Supply power
-     - 19.65 mW
+     - 19.48 mW
      - tt, 1.8 V, VTUNE 0.9 V
      - extracted
    * - Start-up to 90% swing
-     - 22.1 ns
-     - tt, from the EN edge (29.5 ns worst)
+     - 26.0 ns
+     - tt, from the EN edge (36.3 ns worst)
+     - extracted
+   * - Frequency against IREF
+     - +70.7 MHz per unit dI/I
+     - tt, static, VTUNE 0.9 V
+     - extracted
+   * - Supply pushing
+     - -449 and -383 MHz/V
+     - tt, 1.80 to 1.89 V and 1.71 to 1.80 V
      - extracted
 
 1.1 Block diagram
@@ -151,7 +160,7 @@ ff_hot (fast, 1.89 V, 85 C, low resistance and capacitance).
      -
    * - IREF
      - 100 uA
-     - from a source of 1 Mohm output resistance
+     - from a source of 1 Mohm output resistance, present at least 2 us before EN rises
    * - VTUNE
      - 0.2 to 1.6 V
      - through 1 kohm, 20 pF of loop filter at the pin
@@ -175,58 +184,110 @@ ff_hot (fast, 1.89 V, 85 C, low resistance and capacitance).
 
 The phase noise is an estimate of the Python model (``iriquad/model.py``),
 because ngspice has no periodic noise analysis and its devices are silent in
-transient. The model bench runs ``.noise`` of each block at its operating point
-on the extracted core (the tank with its coil and route, the pair at balance,
-the shifters, and the tail mirror with its reference and filter, read near
-twice the frequency) and puts them into Leeson's formula with the coupled Q of
-"Trade-Off Between Phase-Noise and Signal Quadrature in Unilaterally Coupled
-Oscillators", equation 10. The same bench solves the two stages' node
-equations with the admittances taken from the first harmonic of each tank's
-own recorded waveform, and compares the I/Q phase error that 0.5% more
-capacitance on one tank causes with that of the transistors. The figures at
-the four corners are listed in the table below (``make plot-noise``,
-``build/plots/model``, extracted core, commit 2995358). Rows ``phase_noise`` and
-``model_agreement`` are judged at tt alone.
+transient. It has two parts, which add as powers. The white part near the
+carrier is Leeson's formula with the coupled Q of "Trade-Off Between
+Phase-Noise and Signal Quadrature in Unilaterally Coupled Oscillators",
+equation 10, and a noise factor from ``.noise`` of each block at its operating
+point on the extracted core (the tank with its coil and route, the pair at
+balance, the shifters, and the tail near twice the frequency). The
+low-frequency part is the noise of every tail current, of the gate lines and
+of the centre tap, from ``.noise`` of the whole IP at its balanced DC point
+with flicker included, turned into frequency by static sensitivities from
+short whole-oscillator runs, and L(fm) = S_f(fm) / (2 fm^2). The same bench
+solves the two stages' node equations with the admittances taken from the
+first harmonic of each tank's own recorded waveform, and compares the I/Q phase
+error that 0.5% more capacitance on one tank causes with that of the
+transistors. The figures at the four corners are listed in the table below
+(``make plot-noise``, ``build/plots/model``, extracted core, 2026-12-23). Rows
+``phase_noise`` and ``model_agreement`` are judged at tt alone.
 
 .. list-table:: Model bench at the four corners
    :header-rows: 1
-   :widths: 14 16 14 18 18 20
+   :widths: 12 14 13 13 12 18 18
 
    * - Corner
-     - Phase noise at 1 MHz (dBc/Hz)
+     - Phase noise at 1 MHz, total (dBc/Hz)
+     - White part (dBc/Hz)
+     - Low-frequency part (dBc/Hz)
      - Noise factor (dB)
-     - I/Q error, transistors (deg)
-     - I/Q error, model (deg)
+     - I/Q error, transistors / model (deg)
      - Model less transistors (deg)
    * - tt
+     - -112.8
      - -122.8
+     - -113.3
      - 8.0
-     - -3.57 / +3.68
-     - -/+4.36
-     - -0.79 / +0.68
+     - -3.60 / +3.71, -/+4.29
+     - -0.69 / +0.58
    * - ss_cold
+     - -116.0
      - -124.0
+     - -116.7
      - 8.3
-     - -8.74 / +8.88
-     - -/+6.44
-     - +2.30 / -2.44
+     - -8.72 / +8.85, -/+6.31
+     - +2.40 / -2.54
    * - ss_hot
-     - -117.4
+     - -114.2
+     - -117.3
+     - -117.2
      - 6.6
-     - -5.11 / +4.99
-     - -/+3.84
-     - +1.27 / -1.15
+     - -5.11 / +4.99, -/+3.82
+     - +1.28 / -1.17
    * - ff_hot
-     - -123.4
+     - -111.1
+     - -123.3
+     - -111.4
      - 7.9
-     - -3.09 / +3.23
-     - -/+3.28
-     - -0.18 / +0.05
+     - -3.12 / +3.26, -/+3.23
+     - -0.11 / -0.02
 
 The two figures of each I/Q column are for the capacitor on tank I and on
-tank Q. At tt the noise factor is made of the tank's own noise (1.05 of 4kTG),
-the pair (1.06), the two shifters (2.51) and the tail near twice the frequency
-(1.67).
+tank Q. The sensitivity to IREF changes sign over the corners (+70.7 MHz per
+unit dI/I at tt, -4.4 at ss_cold, +50.5 at ss_hot, +119.4 at ff_hot), because
+the centre-tap path and the swing path nearly cancel at ss_cold. At tt the largest low-frequency sources at 1 MHz are the direct-path
+tails of the two shifters (-117.3 dBc/Hz each), the gate line with the
+reference, filter and switches (-121.8), the shifters' main tails (-130.5
+each), the centre tap's own feed (-131.6) and the stage tails (-132.5 each).
+
+2.4 Sensitivities
+-----------------
+
+The sensitivities of the frequency to the pins and inner nodes, from the model
+bench at tt, VTUNE 0.9 V (``signoff run``), are listed in the table below. They
+set what the user's reference, supply and loop filter may add.
+
+.. list-table:: Frequency sensitivities at tt
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Source
+     - Sensitivity
+     - Note
+   * - IREF
+     - +70.7 MHz per unit dI/I
+     - static; at 1 MHz the gate-line filter divides it by about 41
+   * - Supply VDD
+     - -449 MHz/V (up), -383 MHz/V (down)
+     - 90 mV steps from 1.80 V, through the centre-tap drop
+   * - Centre tap CT
+     - -451 MHz/V
+     - inner node
+   * - Gate line VB and VBC together
+     - +344 MHz/V
+     - inner node
+   * - One stage tail's current
+     - +3.8 MHz/mA
+     - inner node
+   * - One shifter main tail's current
+     - +5.7 MHz/mA
+     - inner node
+   * - One shifter's direct-path current
+     - +42.4 MHz/mA
+     - inner node
+
+A 1% sine at 1 MHz on IREF gives 17.19 kHz of FM deviation in a 2.2 us
+transient at tt, against 17.27 kHz from the model's sensitivity and the gate
+line's response (``make fm-check``, -0.04 dB).
 
 3 Typical performance curves
 ============================
@@ -242,8 +303,9 @@ Each curve below is drawn by ``make plots`` from the runs it names, into
 .. figure:: plots/phase_noise.png
 
    Phase noise against offset at the four corners, VTUNE 0.9 V (model bench,
-   ``build/plots/model``, model on the extracted core). The estimate shows the
-   white-noise slope alone.
+   ``build/plots/model``, model on the extracted core). The solid curve is the
+   total, the dashed one the white part and the dotted one the low-frequency FM
+   part, whose 1/f^3 slope dominates below about 2 MHz.
 
 .. figure:: plots/mismatch.png
 
@@ -289,40 +351,63 @@ L 4 um).
 4.3 Enable
 ----------
 
-With EN low the bias block pulls VB and VBC to VSS and shunts IREF at its
-diode, so every tail of the stages, shifters and buffers is off. With EN high
-the oscillator reaches 90% of its swing within the start-up figures of the
-electrical characteristics. The current drawn while disabled is not simulated.
+With EN low the bias block pulls VB and VBC to VSS, so every tail of the
+stages, shifters and buffers is off. The reference diode stays on and the
+gate-line filter stays charged, so IREF keeps flowing into the IP while it is
+disabled. IREF must be present for at least 2 us before EN rises, because the
+filter capacitor follows the diode through a bypass switch that is closed only
+while EN is low. On EN rising the tail gates charge from the diode directly and
+settle within 1% in 22 to 27 ns (bias bench). The filtered path takes over 45 to
+59 ns after the edge and the direct path opens 18 to 32 ns later. The filter
+node then sits 1.4 to 2.4 mV (0.2%) below the diode and recovers with the
+filter's time constant of about 6 us, which moves the frequency by about 0.7 MHz
+at tt for the first microseconds. The oscillator reaches 90% of its swing
+within the start-up figures of the electrical characteristics, and after EN
+has been low for 100 ns within the figures of row ``startup_after_toggle``.
+The supply current drawn while disabled is not simulated.
 
 5 Logic
 =======
 
 The oscillator has no logic. EN, CPL_EN, TRIM1 and TRIM0 are static inputs
-driven by the user's logic, and nothing in the IP is clocked, stored or
-sequenced, so there is no Verilog model, logic testbench or synthesis flow.
-Each level of each pin is simulated on transistors instead: EN by the start-up
-rows, CPL_EN by the free-running runs of the resonator phase bench, and the
-four trim codes by the trim-range rows and section 4.1.
+driven by the user's logic, and nothing in the IP is clocked or stored, so
+there is no Verilog model, logic testbench or synthesis flow. The bias block's
+enable sequence is two RC ramps and five inverters, analog timing that is
+simulated on transistors with the gate line it drives (bias bench at every
+corner). Each level of each pin is simulated on transistors: EN by the
+start-up, toggle and bias rows, CPL_EN by the free-running runs of the
+resonator phase bench, and the four trim codes by the trim-range rows and
+section 4.1.
 
 6 Not verified, and open items
 ==============================
 
 The following were not run or are not covered by any row:
 
-* Phase noise is an estimate from ``.noise`` at the operating point. Flicker
-  noise and its up-conversion, the conversion of tail noise near DC into
-  frequency through the varactors, and the noise of the buffers, sampler load,
-  supply and VTUNE line are left out.
+* Phase noise is an estimate from ``.noise`` at the operating point and static
+  sensitivities. It leaves out the flicker of the cross-coupled and shifter
+  pairs and its up-conversion through the waveform's asymmetry, the buffers'
+  tails, and the noise of the sampler load, the supply, IREF's source and the
+  VTUNE line, which the sensitivities of section 2.4 cover for the user. The
+  sensitivity of the direct-path units 1 and 2 is read at unit 0's node,
+  because their nets have no name in the extracted core.
 * The model's agreement with the transistors is met at tt on the extracted
   core, but it misses by 2.44 degrees at ss_cold (table above), with the
   earlier direct units it missed by 3.41 degrees on the schematic core, and its amplitude response to
   the asymmetry has the opposite sign to the transistors' (design review,
-  findings M2 and M5). The model's resonator phase (-4.25 degrees at tt) and
-  the resonator phase bench's (+0.04 degrees) differ by 4.3 degrees (finding
-  M3).
+  findings M2 and M5). The model's resonator phase (-4.18 degrees at tt), the
+  driven run's at the transistors' own operating point (-6.64 degrees) and the
+  resonator phase bench's (between -2.8 and +1.1 degrees over the corners)
+  disagree, and the cause is not found (finding L7).
 * At the oscillator's own swing the shifters' main pairs switch fully (peak
-  current 1.04 to 1.14 of the tail, against 0.7 in the plan) and lag 6 to 18
-  degrees behind 90. The shifter bench drives them at 0.45 V and misses this.
+  current 0.99 to 1.30 of the tail at VTUNE 0.9 V, against 0.7 in the plan) and
+  the coupling phase is 78.0 degrees at tt. Every main tail leaves saturation at
+  the bottom of each cycle, and the direct-path tails are in triode at ss_hot
+  (design notes, section 19).
+* After EN rises the gate-line filter sits 0.2% below the reference for a few
+  microseconds, so the frequency is about 0.7 MHz off at tt until it recovers.
+  Power-up with EN already high (IREF less than 2 us before EN) is outside the
+  conditions; the bias bench shows the 2 us case only.
 * The I/Q phase error from tank asymmetry is 8.9 degrees for 0.6% at ss_cold,
   against 3.6 for 0.5% at tt, and the mismatch rows are judged at tt alone.
 * The resonator phase bench reads each stage free-running with the other tank
@@ -331,8 +416,10 @@ The following were not run or are not covered by any row:
 * The varactors' gate-contact and poly resistance is not in the kit's model;
   a scratch estimate puts the tank swing margin at ss_hot at 14% with it.
 * The bias, buffer and shifter rows are simulated on block schematics; the
-  extraction is capacitance only; antenna, density and LEF checks are not run
-  for the core.
+  bias, centre-tap feed and buffers are not drawn; the extraction is
+  capacitance only; antenna, density and LEF checks are not run for the core.
+* The model's figures at corners other than tt and the FM check come from
+  make targets outside CI (``make plot-noise``, ``make fm-check``).
 
 Every row that is not met stands in ``signoff/pending``, with its best figure
 and reason, as listed below.
@@ -345,13 +432,13 @@ and reason, as listed below.
      - Best figure
      - Reason
    * - ``var_vgs_max_cold``
-     - 2.030 V (limit 1.95 V)
+     - 2.027 V (limit 1.95 V)
      - ff at -40 C and 1.89 V, VTUNE 0.2 V. With a fixed tail current the swing
        cannot meet both this and 300 mV at ss_hot; three attempts are recorded
        in the design notes.
    * - ``shifter_phase``
-     - 112.3 to 129.9 deg (limit 87 to 93)
-     - At a fixed code the phase spreads over 9 to 18 degrees across the
-       corners, more than the 6 degrees of the row, and the direct path that the
-       trim range needs lifts it by 20 to 40 degrees. The attempts are recorded
-       in the design notes (section 17).
+     - 78.0 deg at tt (limit 87 to 93)
+     - Coupling phase in the oscillator. The main pairs switch fully at the
+       operating swing and lag, and the drawn shifters were not resized; three
+       attempts on the shifter bench are recorded in the design notes
+       (section 17).

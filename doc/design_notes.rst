@@ -924,3 +924,337 @@ phase lags 10 to 18 degrees behind 90. The model bench reads the same lag from
 the first harmonic of the coupling (68.8 degrees of coupling phase at tt,
 which with the pin's lag of about 11 degrees matches the 80 degrees of the
 channel), and its resonator phase of -7.6 degrees follows from it.
+
+18 Bias noise through the tail currents
+=======================================
+
+The model's first phase-noise estimate counted only white noise near the
+carrier (tank, pair, shifters and the tail at twice the frequency) and read
+-122.8 dBc/Hz at 1 MHz at tt. It left out the bias's low-frequency noise, which
+moves every tail current together. The tail currents set the swing and, through
+the centre-tap resistor, the tanks' common mode, and both move the frequency.
+
+18.1 Failing case
+-----------------
+
+The design as landed at commit ba1be50 was run with the low-frequency part of
+the model bench (section 18.3) at tt, VTUNE 0.9 V, on the extracted core
+(``signoff sim signoff/iriquad.toml model --corner tt --samples 0 -j 1`` in a
+checkout of that commit with the bench and model files of this change copied
+in, 2026-12-23). The figures are listed in the table below.
+
+.. list-table:: Low-frequency path of the landed design, tt, extracted core
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - How
+   * - Noise at VB at 100 kHz, 1 MHz and 10 MHz
+     - 110, 42.4 and 17.2 nV/rtHz
+     - ``.noise`` at the balanced DC point, EN high
+   * - Noise at CT at the same offsets
+     - 191, 74.0 and 30.0 nV/rtHz
+     - same
+   * - Largest part of both
+     - reference diode XM1 of ``bias``, flicker (22.6 of 23.0 uV in a 100 kHz band at CT)
+     - per-device contributions of ``.noise``
+   * - Frequency against IREF
+     - +71.3 MHz per unit dI/I (static, 1% steps)
+     - whole oscillator, 120 ns runs
+   * - Frequency against IREF at 1 MHz
+     - 712.9 kHz deviation for a 1% sine, against 712.6 kHz predicted (0.003 dB)
+     - ``make fm-check`` (section 18.4)
+   * - Frequency against CT
+     - -452 MHz/V
+     - whole oscillator, 0.2 mA pushed into and out of CT
+   * - CT against VB for an IREF step
+     - -1.70 V/V
+     - same runs
+   * - Supply pushing, 1.80 to 1.89 V and 1.71 to 1.80 V
+     - -450 and -384 MHz/V
+     - whole oscillator, supply stepped by 90 mV
+   * - Phase noise at 1 MHz, gate-line path alone
+     - -99.6 dBc/Hz
+     - model bench
+   * - Phase noise at 1 MHz, every path
+     - -99.5 dBc/Hz, against -102 (limit) and -122.8 (white part alone)
+     - model bench
+
+The centre-tap path and the amplitude path partly cancel: CT moves by -1.70
+times VB, so of the gate line's +347 MHz/V about -770 MHz/V comes through the
+centre tap and the rest through the swing. The total misses the limit by
+2.5 dB, so the headline figure of the landed design did not stand.
+
+18.2 Quiet bias
+---------------
+
+The tail current was made quiet at its source rather than at the centre tap,
+because a quiet centre tap alone would leave the swing path. ``netlist/bias.spice``
+now holds the reference diode on whatever EN is and passes its voltage to the
+tail gates through a 200 kohm high-resistance poly resistor into 30 pF of MOS
+capacitance, a pole near 27 kHz. The tail gates are switched between two
+paths by EN and two RC delays. For the first 45 to 60 ns after EN rises they
+charge from the diode directly (the fast path), so the filter capacitor never
+charges them. Then the filtered path closes, and 25 to 30 ns later the fast
+path opens, so the gate line is never left floating. While EN is low the
+filter resistor is bypassed, so the capacitor follows the diode within about a
+microsecond of IREF. Every switch that passes the gate line's 1 V is a
+low-threshold PMOS in an n-well tied to the filtered node.
+
+Per-device ``.noise`` at VB in a band of 0.95 to 1.05 MHz at tt (the model
+bench's DC-point deck with the VB analysis narrowed, run under the sign-off's
+compatibility mode, 2026-12-23) gives 2.9 nV/rtHz in all: the two switches of
+the filtered path 1.6 nV/rtHz each, the filter resistor 1.4 (its body's thermal
+noise, so the kit's poly resistor does make noise in ngspice), the diode 1.0.
+At 1 MHz VBC carries 15% more than VB, the transmission gate's own part.
+
+The change was read by one reviewer given only the specification, the plan
+and the proposal, before it was built. Its six findings (Q1 to Q6 of the design
+review) were all taken into the netlist above: the first proposal used
+standard PMOS switches, which have no overdrive at -40 C, it handed over
+break-before-make, which left the line floating and kicked it by 15 mV, it had
+no way to charge the filter quickly after IREF appears, and its switches and
+transmission gate were too resistive for the noise budget.
+
+18.3 Low-frequency part of the model
+------------------------------------
+
+``iriquad/lowfreq.py`` adds to the model bench, at the same corner and on the
+same netlist:
+
+1. ``.noise`` of the whole IP at its balanced DC point, EN high and VTUNE held
+   at the pin: the density at VB and VBC over 100 kHz to 10 MHz, five points a
+   decade, and the centre tap's own noise (every device outside the bias, the
+   core and the buffers, from the per-device contributions in bands 10% wide);
+2. ``.noise`` of a copy of each tail kind (stage, shifter main, direct unit)
+   with its gate on a quiet source at the IP's own gate-line voltage and its
+   drain at the IP's own tail voltage, for the device's own drain noise;
+3. thirteen whole-oscillator runs of 120 ns, four at a time, read from 80 to
+   120 ns: nominal, IREF up and down by 1% (frequency against the gate line),
+   0.2 mA into and out of CT, the supply up and down by 90 mV, and 2% of each
+   tail's current added at the stage tails, at the first main tail of each
+   shifter and at the common source of each shifter's direct unit 0.
+
+Each source's frequency noise is its sensitivity squared times its density,
+counted once for every uncorrelated copy (two main tails and two direct units
+that are on at the mid code, per shifter), and L(fm) = S_f(fm) / (2 fm^2).
+``pn_1mhz_dbc`` is the power sum of this part and the white Leeson part. The
+sensitivities are static because every node concerned settles within
+nanoseconds, far faster than 10 MHz, and section 18.4 checks this at 1 MHz.
+
+The direct units 1 and 2, which are on at the mid code, have no named nets in
+the extracted core, so their sensitivity is read by adding current at the
+common source of unit 0, which is off: a fully switched pair drives the same
+fundamental per ampere whatever its own current. The code step from 00 to 01
+at tt (24.3 MHz for 0.3 mA in each shifter, section 15) agrees with the
+42.4 MHz/mA read this way.
+
+Sources not counted, each sized:
+
+* the cross-coupled pairs' and shifter pairs' own flicker, which reaches the
+  phase only through the waveform's asymmetry (not estimated here);
+* the buffers' tails, which load the tanks only through the buffers' input
+  capacitance;
+* the loop filter's noise on VTUNE and the user's IREF and supply noise, which
+  belong to the system: the datasheet gives the sensitivities instead;
+* the VB-to-VBC transmission gate's own noise reaches VBC alone, so it moves
+  only the shifter tails. The gate line is counted with the larger of the two
+  lines' densities at each offset, which bounds that part from above (VBC is
+  15% above VB at 1 MHz with the quiet bias, and 0.3% above with the landed
+  one).
+
+18.4 Check of the sensitivity in a transient
+--------------------------------------------
+
+``make fm-check`` runs the command bench ``fm`` at tt: the same IREF steps and
+DC point as the model, then a whole-oscillator transient of 2.2 us with a 1%
+sine at 1 MHz on IREF. The rising zero crossings of tank I from 200 ns are
+fitted with a quadratic drift and a sine and cosine at 1 MHz, and the
+deviation is 1 MHz times 2 pi f0 times the fitted time amplitude. The
+prediction is the gate line's static sensitivity times the gate line's
+response to IREF at 1 MHz from ``.ac``.
+
+.. list-table:: FM check at tt, extracted core
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Design
+     - Predicted (kHz)
+     - Measured (kHz)
+     - Difference (dB)
+     - Run
+   * - Landed (commit ba1be50)
+     - 712.6
+     - 712.9
+     - +0.003
+     - ``signoff sim signoff/iriquad.toml fm --corner tt`` in the same checkout of ba1be50, 2026-12-23
+   * - Quiet bias
+     - 17.27
+     - 17.19
+     - -0.038
+     - the same command (``make fm-check``) on this change, 2026-12-23
+
+Both agree within the 1 dB asked for. No quiet centre-tap feed was built, so
+there is no second source to check.
+
+18.5 Resonator phase from the driven run
+----------------------------------------
+
+The model's resonator phase at tt (-4.2 degrees) and the psi bench's (between
+0.0 and -2.5 degrees over the corners) differed by about 4 degrees with no
+reason given. The model bench now prints ``psi_driven_deg``, atan(B/G) of the
+I stage from the driven run itself, at the transistors' own frequency and
+swing, so that the model's solution plays no part. It reads -6.6 degrees at
+tt (model bench, quiet bias). The gap therefore does not come from the model's
+solution of the node equations, which moves the figure by 2.5 degrees towards
+the bench. It lies between the driven run's stage admittance, whose
+susceptance includes the pair's and the loads' large-signal part at the
+coupled frequency, and the psi bench, which takes each stage's free-running
+frequency with the other tank held by a resistor. The cause was not found in
+this change and the gap is listed in the datasheet.
+
+18.6 Quiet bias at the four corners
+-----------------------------------
+
+The model bench at every corner (``make plot-noise``, ``build/plots/model``,
+2026-12-23, extracted core) gives the figures below at 1 MHz. Row
+``phase_noise`` is judged at tt alone, where the sign-off read -112.8 dBc/Hz.
+
+.. list-table:: Phase noise with every path counted, quiet bias
+   :header-rows: 1
+   :widths: 14 14 14 14 14 14 16
+
+   * - Corner
+     - Total (dBc/Hz)
+     - White (dBc/Hz)
+     - Low-frequency (dBc/Hz)
+     - Gate line (dBc/Hz)
+     - One shifter's direct tails (dBc/Hz)
+     - IREF (MHz per unit)
+   * - tt
+     - -112.8
+     - -122.8
+     - -113.3
+     - -121.8
+     - -117.3
+     - +70.7
+   * - ss_cold
+     - -116.0
+     - -124.0
+     - -116.7
+     - -145.5
+     - -120.5
+     - -4.4
+   * - ss_hot
+     - -114.2
+     - -117.3
+     - -117.2
+     - -125.0
+     - -122.0
+     - +50.5
+   * - ff_hot
+     - -111.1
+     - -123.3
+     - -111.4
+     - -117.5
+     - -117.3
+     - +119.4
+
+Every corner meets the limit of -102 dBc/Hz and the stretch of -108. At tt the
+total is 2.8 dB inside the target of -110 dBc/Hz set for the quiet bias, and
+ff_hot is 1.1 dB short of that target, where the stronger IREF sensitivity
+lifts the gate line's part. The quiet bias took one design, reviewed before it
+was built. With the landed bias the same bench read -99.5 dBc/Hz at tt.
+
+18.7 Failures met on the way
+----------------------------
+
+The first low-frequency runs were plain ngspice decks run by hand against the
+sign-off's header and netlist. They read +53.5 MHz per unit dI/I and a carrier
+of 2.585 GHz at tt, against +71.3 MHz and 2.574 GHz through the sign-off.
+Cause: the sign-off runs ngspice with the kit's compatibility mode (``set
+ngbehavior=hsa`` in the ``.spiceinit`` that it provides), and without it the
+kit's resistors and their scaling are read differently; the centre tap sat
+29 mV away. Fix: every low-frequency deck runs inside the model bench or the
+``fm`` bench, under the sign-off, and the hand runs were discarded.
+
+The first proposal of the quiet bias failed its review in six places (design
+review, findings Q1 to Q6), the worst being standard PMOS switches with no
+overdrive at -40 C. Each was mended before the netlist was written.
+
+With the quiet bias the direct-path tails of the shifters are the largest
+low-frequency source (-117.3 dBc/Hz each at 1 MHz at tt). Their tails are three
+mirror units of W 3 um and L 0.5 um each, and a direct unit's current moves the
+frequency seven times more per ampere than a main tail's, because it turns the
+coupling's phase rather than its size. Longer and wider direct tails, drawn with
+the tail-gate switch of finding L4, are the next step for margin.
+
+19 Shifter linearity and tail headroom
+======================================
+
+The qvco bench prints two kinds of figure that no row judges. The first is the
+peak ratio of each shifter pair, the fundamental peak of a side's drain
+current over its mean current, which in steady state is its tail's current. A
+fully switched side reads 4/pi, about 1.27. The second is the least Vds - Vdsat
+of every tail over 150 to 200 ns, for the stage tails, the main tails and the
+direct-unit tails that are on at the mid code. The extracted core's devices are
+renumbered, so the post (``iriquad/waves.py``) solves copies of the schematic
+devices at DC on the recorded node voltages, 32 points a cycle, with the run's
+own models. The direct units' sources and tail drains carry labels in the
+layout for this. The copies are nominal devices and hold channel current only,
+and the post fails at a trim code other than 10.
+
+The figures below were taken from the committed design with these benches
+added, before the quiet bias (``signoff sim signoff/iriquad.toml qvco --corner C
+--samples 0``, 2026-12-23). They are the worse of the two shifters, at VTUNE
+0.2, 0.9 and 1.6 V.
+
+.. list-table:: Peak ratio and tail headroom, extracted core
+   :header-rows: 1
+   :widths: 14 17 17 17 17 18
+
+   * - Corner
+     - Main pair ratio
+     - Direct pair ratio
+     - Stage tail (V)
+     - Main tail (V)
+     - Direct tail (V)
+   * - tt
+     - 1.06 / 1.17 / 1.41
+     - 1.35 / 1.31 / 1.52
+     - +0.28 / +0.39 / +0.28
+     - -0.07 / -0.09 / -0.10
+     - +0.12 / +0.19 / +0.13
+   * - ss_cold
+     - 1.20 / 1.31 / 1.49
+     - 1.38 / 1.40 / 1.56
+     - +0.19 / +0.25 / +0.17
+     - -0.13 / -0.13 / -0.14
+     - +0.04 / +0.09 / +0.05
+   * - ss_hot
+     - 0.63 / 0.99 / 1.08
+     - 1.07 / 1.22 / 1.29
+     - +0.06 / +0.11 / +0.08
+     - -0.12 / -0.18 / -0.18
+     - -0.09 / -0.07 / -0.08
+   * - ff_hot
+     - 1.05 / 1.14 / 1.38
+     - 1.38 / 1.32 / 1.53
+     - +0.41 / +0.49 / +0.40
+     - -0.00 / -0.04 / -0.03
+     - +0.22 / +0.28 / +0.24
+
+The main pairs switch fully at the operating swing, against the 0.7 of the
+plan, which is the nonlinearity that sets the coupling's AM-PM conversion
+("Trade-Off Between Phase-Noise and Signal Quadrature in Unilaterally Coupled
+Oscillators", sections III and IV). Every main tail leaves saturation at the
+bottom of each cycle at all four corners, by up to 0.18 V at ss_hot. The
+direct-unit tails are in triode at ss_hot (0.27 V of Vds against 0.34 V of
+Vdsat at VTUNE 0.9 V) but keep 0.04 to 0.09 V at ss_cold, so the ss_cold case
+of the review (finding L4) was not reproduced on this bench, and the slow hot
+corner is the one to mend. The circuit was not changed. The sign-off run of
+this change (``signoff run signoff/iriquad.toml``, 2026-12-23) prints them with
+the quiet bias at VTUNE 0.9 V within 0.02 of the table: main pairs 1.17 (tt),
+1.30 (ss_cold), 0.99 (ss_hot) and 1.13 (ff_hot), main tails -0.09, -0.12, -0.18
+and -0.04 V, direct tails +0.19, +0.10, -0.07 and +0.29 V.

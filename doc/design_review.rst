@@ -334,3 +334,161 @@ section 16 gives their figures.
      - ``tests/test_psi.py``. In every free-running run the held tank swings less than 0.02%
        of the measured one. Rows ``trim_range_low`` and ``trim_range_high`` are met at every
        corner in CI (-11.69 to -7.68 and +2.44 to +6.41 degrees).
+
+6 Review of the landed design: bias noise
+=========================================
+
+The design as landed after the model was read as a designer would and measured
+on the extracted core. The findings below were reproduced with the project's
+own benches (design notes, section 18.1) before anything was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - high
+     - Bias flicker reaches the frequency through the centre-tap drop and the swing. VB
+       carries 42.4 nV/rtHz at 1 MHz, almost all the reference diode's flicker, and the
+       frequency moves by +71.3 MHz per unit dI/I. That path alone gives -99.6 dBc/Hz at
+       1 MHz at tt, and every path together -99.5, against the limit of -102 and the
+       model's earlier -122.8.
+     - Quiet bias: the reference stays on, a 200 kohm, 30 pF gate-line filter with a fast
+       path for start-up, low-threshold switches (design notes, section 18.2). The model
+       counts the low-frequency path (section 18.3).
+     - Model bench at every corner, rows ``phase_noise`` and ``phase_noise_stretch``.
+       ``make fm-check``: 1 MHz IREF sine against the model's sensitivity, within 0.003 dB
+       (landed) and -0.04 dB (quiet bias).
+   * - L2
+     - medium
+     - Supply pushing is about -0.4 GHz/V (-450 MHz/V from 1.80 to 1.89 V, -384 from 1.71 to
+       1.80 V, model bench at tt), so 1 mV of supply ripple is 0.4 MHz of FM.
+     - Not mended. The centre tap is still fed from VDD through one resistor, and a quiet
+       low-impedance feed was not built, because the bias alone met the target.
+     - The model bench prints ``supply_pushing_up_mhz_per_v`` and
+       ``supply_pushing_down_mhz_per_v`` at every corner. No row, because it is not within
+       150 MHz/V.
+   * - L3
+     - medium
+     - Row ``shifter_phase`` was judged on its bench at 0.45 V and 1.6 V of common mode,
+       where the oscillator never runs, and at every corner, where the plan budgets it at
+       tt at the operating swing.
+     - The row now reads the coupling phase in the oscillator from the first harmonic of
+       the shifters' current at tt (model bench, limit unchanged). The bench figure stays
+       a characteristic of the shifter alone.
+     - Row ``shifter_phase``: 78.0 degrees at tt, missed and pending, the drawn shifters
+       not resized.
+   * - L4
+     - medium
+     - At ss_cold the direct units' tails sit in triode (about 0.20 V against a Vdsat of
+       0.28 V), because the trim switch is in their stack.
+     - Printed at every corner by the qvco bench (least Vds - Vdsat of every tail group).
+       On that bench the direct-unit tails keep 0.04 to 0.09 V at ss_cold but are in triode
+       at ss_hot (0.27 V against a Vdsat of 0.34 V), and every main tail leaves saturation at
+       the bottom of each cycle. The fix, switching the tail gate, goes with the next change
+       to the drawn core.
+     - qvco bench at every corner (design notes, section 19).
+   * - L5
+     - low
+     - The model's tests caught a factor of 2 only through a record written by the same
+       code, and a sign flip of the amplitude imbalance passed every test.
+     - Known-answer tests: Leeson -128.88 dBc/Hz at F 1, Q 10, 1 mW, 2.5 GHz, 1 MHz, 27 C;
+       imbalance +0.098 and -0.100 dB at coupling phases of 70 and 110 degrees; FM of
+       1 Hz/rtHz at 1 MHz is -123.01 dBc/Hz; flicker FM falls 30 dB a decade.
+     - ``tests/test_model.py``, ``tests/test_lowfreq.py``.
+   * - L6
+     - medium
+     - The README's main job failed on a fresh clone: ``make qvco`` ran the sign-off
+       configuration, whose core is the extracted netlist, without drawing it first.
+     - Every target that simulates depends on ``layout``, and ``.ci/run`` runs ``make qvco``
+       on its clean checkout before the sign-off.
+     - ``.ci/run``.
+   * - L7
+     - low
+     - The model's resonator phase (-4.2 degrees at tt) and the psi bench's (+0.0 to
+       -2.5 degrees) differ by about 4 degrees with no reason given.
+     - The model bench prints ``psi_driven_deg``, atan(B/G) from the driven run at the
+       transistors' own frequency and swing. It reads -6.6 degrees at tt, so the gap is not
+       the model's solution but lies between the driven run's stage admittance and the
+       psi bench's free-running reference. The cause is not found, and it is listed.
+     - Model bench at tt (design notes, section 18.5).
+
+7 Review of the quiet bias
+==========================
+
+The quiet bias was a change of architecture, so one reviewer who had no part in
+it was given the specification, the plan and the proposal, and asked to break
+it by hand calculation and small runs of the kit's models before it was built.
+Its findings and their fixes are listed below. The bias bench (``bias``) runs
+at every corner in ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - Q1
+     - high
+     - Standard PMOS switches cannot pass the diode's 1.0 V at -40 C: their threshold is
+       0.97 to 1.05 V there. VB reached only 44% of its value 30 ns after EN at ss_cold,
+       so the tails stayed off for about 60 ns.
+     - Every switch that passes the gate line is a pfet_01v8_lvt, W 40 L 0.35 in four
+       fingers, in an n-well tied to the filtered node.
+     - Row ``bias_settling`` at every corner: 22.4 to 26.6 ns (bias bench, schematic).
+   * - Q2
+     - medium
+     - The hand-over was break-before-make: the 1.4 pF gate line floated between the fast
+       and the filtered path and was kicked by 15 mV, and the settling read 47 to 78 ns.
+     - Two RC delays from EN, the second 1.6 times the first: the filtered path closes
+       after 45 to 59 ns and the fast path opens 18 to 32 ns later, so the line is never
+       floating.
+     - Bias bench: settling is the last exit from the 1% band up to 200 ns, and the
+       bench prints both delays and the filter node's step (-1.4 to -2.4 mV after the
+       hand-over, 0.2% of VB, recovering with R C of about 6 us).
+   * - Q3
+     - medium
+     - With EN high when IREF appears, the hand-over met an empty filter capacitor: VB fell
+       to 0.3 to 0.7 V and the oscillator stopped for about 25 us.
+     - A low-threshold PMOS bypasses the filter resistor while EN is low, so the capacitor
+       follows the diode within a microsecond of IREF. The datasheet asks for IREF at least
+       2 us before EN rises.
+     - Bias bench, power-up copy: IREF at 10 ns, EN at 2.01 us, VB settled 22.3 to 26.4 ns
+       after EN at every corner.
+   * - Q4
+     - low
+     - The filtered path's two standard PMOS in series have 1.42 kohm, which puts 4.2 nV/rtHz
+       on VB at 1 MHz.
+     - Low-threshold W 40 L 0.35 switches. VB carries 2.9 nV/rtHz at 1 MHz at tt, of which
+       the two switches 1.6 nV each, the filter resistor 1.4 and the diode 1.0.
+     - Model bench ``vb_noise_1mhz_nv``, per-device ``.noise`` at VB (design notes,
+       section 18.2).
+   * - Q5
+     - low
+     - The VB-to-VBC transmission gate's thermal noise reaches the shifter tails
+       unfiltered and was not counted.
+     - Gate widened (NMOS W 8, low-threshold PMOS W 40). The model counts the gate line
+       with the larger of the VB and VBC densities, which bounds this part (VBC is 15%
+       above VB at 1 MHz).
+     - Model bench ``.noise`` at VB and VBC.
+   * - Q6
+     - low
+     - The delay was shorter than stated (43 to 73 ns, not 60 to 120 ns), because the MOS
+       capacitor has a third of its value below threshold.
+     - Delays sized from the bias bench: first 45.6 to 58.7 ns, second 67.3 to 90.8 ns,
+       both above the 30 ns of settling at every corner.
+     - Bias bench ``hold_ns`` and ``fast_ns`` at every corner.
+
+Cases the reviewer worked and found sound: no feedback loop is formed, leakage
+at 85 C moves the filter node by microvolts, EN falling opens both paths
+before the gate line is grounded, the filter capacitor moves by a few
+millivolts while disabled, the 2f0 ripple on the gate line is unchanged, no
+oxide sees more than 1.89 V, and the filter capacitor needs about 3950 um2.

@@ -3,35 +3,50 @@
 ## 1 Bias
 
 The bias block mirrors the 100 uA reference into every tail of the IP. IREF feeds one
-diode-connected mirror unit (nfet_01v8 W=3 L=0.5), and its gate voltage reaches the VB line
-through a small res_high_po filter. VB drives the stage and buffer tails directly, and VBC
-drives the shifter tails through a transmission gate. There is no loop, so the line settles
-as a plain RC charged by IREF. The diode transconductance and the filter resistance set the
-time constant against the whole tail gate load. The inverters draw no static current.
+diode-connected mirror unit (nfet_01v8 W=3 L=0.5), which stays on whatever EN is. Its gate
+voltage reaches the tail gates through a low-pass of 200 kohm (res_high_po W=0.35 L=199) into
+30 pF (ten nfet_01v8 gates of 20 x 20 um), whose pole near 27 kHz keeps the diode's flicker
+off the tails at the offsets that matter for phase noise (design notes, section 18). VB drives
+the stage and buffer tails, and VBC drives the shifter tails through a transmission gate.
+There is no loop.
 
-EN low shunts IREF to VSS at the diode and pulls VB to VSS. The shunt at the diode matters
-because the 100 uA would otherwise flow through the filter into the VB pull-down. CPL_EN low
-opens the transmission gate and clamps VBC to VSS while VB stays up (free-running mode). The
-PMOS half of the gate has its n-well tied to VB to remove its body effect, and that well must
-be drawn apart from the VDD well.
+The tail gates would take microseconds to charge from the filter capacitor, so EN switches
+them between two paths. EN rising opens the pull-down and connects the tail gates straight to
+the diode (the fast path). An RC ramp from EN (100 kohm into a 10 x 12 um MOS gate) closes the
+filtered path 45 to 59 ns later, and a second ramp 1.6 times slower opens the fast path 18 to
+32 ns after that, so the gate line is never floating and the filter capacitor never charges
+the tail gates. EN falling opens both paths at once through ENB, resets both ramps, and only
+then does the pull-down close, because its stack holds the first ramp's inverted output.
+While EN is low a small PMOS bypasses the filter resistor, so the capacitor follows the diode
+within about a microsecond of IREF appearing. Every switch that passes the line's 1 V is a
+pfet_01v8_lvt in an n-well tied to the filtered node VBF, because a standard PMOS has no
+overdrive there at -40 C. That well, the VDD well and the VB well of the transmission gate's
+PMOS must be drawn apart.
 
-The first cut had the pull-down on VB alone and an NMOS pass device, with a filter of about
-2.4 kohm. On the same bench (run build/bias/first_cut) it held VB at 38 to 57 mV with EN low
-(57 mV at ss_hot), left VBC 86 mV under VB at ss_cold and 19 mV under at ss_hot, and VBC took
-about 70 ns to settle at both slow corners.
+CPL_EN low opens the transmission gate and clamps VBC to VSS while VB stays up (free-running
+mode).
 
 The devices are listed below.
 
 | device | size | role |
 |---|---|---|
 | XM1 | nfet W=3 L=0.5, 1 finger | reference diode, one mirror unit |
-| XRF | res_high_po W=1.41 L=1 (about 0.5 kohm) | gate line filter |
-| XP1, XN1 / XP2, XN2 | pfet W=1, nfet W=0.5, L=0.15 | EN and CPL_EN inverters |
-| XM2 | nfet W=2 L=0.15 | IREF shunt at the diode, EN low |
-| XM3 | nfet W=2 L=0.15 | VB pull-down, EN low |
-| XM4 | nfet W=4 nf=2 L=0.15 | VB to VBC pass, NMOS half |
-| XM5 | pfet W=16 nf=4 L=0.15, body on VB | VB to VBC pass, PMOS half |
+| XRF | res_high_po W=0.35 L=199 (about 200 kohm) | gate line filter |
+| XCF0 to XCF9 | nfet W=20 L=20, gate on VBF | filter capacitor, 30 pF |
+| XBY | pfet_01v8_lvt W=2 L=0.35 | filter bypass while EN is low |
+| XS1A, XS1B | pfet_01v8_lvt W=40 nf=4 L=0.35, gates ENB and HOLDB | filtered path |
+| XS4A, XS4B | pfet_01v8_lvt W=40 nf=4 L=0.35, gates ENB and FAST | fast path |
+| XS2A, XS2B | nfet W=2 L=0.15, gates ENB and HOLDB | tail gate pull-down |
+| XRD1, XCD1, XRS1 | res_high_po W=0.35 L=99, nfet W=10 L=12, nfet W=1 L=0.15 | first delay and its reset |
+| XRD2, XCD2, XRS2 | res_high_po W=0.35 L=159, nfet W=10 L=12, nfet W=1 L=0.15 | second delay and its reset |
+| XP1 to XP5, XN1 to XN5 | pfet W=1, nfet W=0.5, L=0.15 | EN, delay and CPL_EN inverters |
+| XM4 | nfet W=8 nf=2 L=0.15 | VB to VBC pass, NMOS half |
+| XM5 | pfet_01v8_lvt W=40 nf=4 L=0.35, body on VB | VB to VBC pass, PMOS half |
 | XM6 | nfet W=1 L=0.15 | VBC clamp, CPL_EN low |
+
+The earlier bias fed the tail gates through
+0.5 kohm from a diode that EN shunted, and settled in 14.5 to 17.1 ns. Its reference flicker
+reached the tails unfiltered and set the phase noise at 1 MHz (design notes, section 18.1).
 
 ## 2 CML buffer
 
@@ -47,26 +62,37 @@ on that side.
 
 ### 3.1 Bias settling and levels
 
-The bias bench drives the enable pins as the fixture does (100 ps edge at 5 ns through
-1 kohm) and loads VB with both stage tails and both buffer tails, and VBC with 2 x 22
-shifter units, every drain at 0.7 V. Settling is the last crossing of 99% of the value at
-100 ns. The gate charge is the integral of the current through the VB and VBC pins from the
-EN edge to VB settled, which is the charge into the tail gates. The block's own 40 fF of wire
-adds about 40 fC to it. The table below gives run build/bias/final.
+The bias bench drives EN as the fixture does (100 ps edge at 5 ns through 1 kohm), then low
+from 205 to 305 ns and high again (the toggle case). VB carries both stage tails and both
+buffer tails, and VBC 2 x 25 shifter units, every drain at 0.7 V. Settling is the last exit
+from a band of 1% round the filter node's value before the edge, up to 200 ns after it. A
+third copy of the block sees IREF appear at 10 ns with EN low and EN rise at 2.01 us (the
+power-up case). The gate charge is the integral of the current through the VB and VBC pins
+from the EN edge to VB settled. The table below gives the run of
+`signoff sim signoff/iriquad.toml bias --corner tt,ss_cold,ss_hot,ff_hot` on 2026-12-23
+(schematic).
 
 | figure | tt | ss_cold | ss_hot | ff_hot | target |
 |---|---|---|---|---|---|
-| vb_settle_ns | 14.5 | 17.1 | 16.1 | 14.9 | at most 30 |
-| vbc_settle_ns | 14.9 | 19.0 | 16.5 | 15.1 | |
-| qgate_pc | 0.66 | 0.64 | 0.69 | 0.68 | at most 0.8 |
+| vb_settle_ns (row bias_settling) | 23.3 | 22.4 | 26.6 | 24.7 | at most 30 |
+| vbc_settle_ns | 23.4 | 22.5 | 26.7 | 24.8 | |
+| vb_toggle_ns (after 100 ns low) | 23.3 | 22.3 | 26.5 | 24.7 | |
+| vb_powerup_ns (EN 2 us after IREF) | 23.2 | 22.3 | 26.4 | 24.7 | |
+| hold_ns (filtered path closes) | 46.4 | 49.1 | 58.7 | 45.6 | above settling |
+| fast_ns (fast path opens) | 72.9 | 67.3 | 90.8 | 72.7 | after hold_ns |
+| vb_overshoot_pct | 0.35 | 0.11 | 0.42 | 0.36 | |
+| vbf_step_mv (filter node after the hand-over) | -1.90 | -2.03 | -1.43 | -2.41 | within 1% of VB |
+| qgate_pc | 0.84 | 0.81 | 0.88 | 0.86 | |
 | vb_mv | 1004 | 1021 | 1035 | 985 | |
-| vbc_track_mv | below 0.01 | below 0.01 | below 0.01 | below 0.01 | a few mV |
-| vb_off_mv, vbc_off_mv (EN low) | 12.3 | 10.7 | 18.5 | 13.0 | below 50 |
+| vb_low_mv (EN low) | 0.014 | 0.012 | 0.024 | 0.008 | below 50 |
 | vbc_free_mv (CPL_EN low) | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 50 |
-| ibias_ua (VDD pin, IREF excluded) | 0.0006 | 0.000004 | 0.002 | 0.09 | small |
-| itail_stage_ua (13 units, drain 0.7 V) | 1279 | 1293 | 1284 | 1269 | 1300 |
+| ibias_ua (VDD pin, IREF excluded) | 0.48 | 0.00 | 1.07 | 7.84 | small |
+| itail_stage_ua (22 units, drain 0.7 V) | 2145 | 2160 | 2159 | 2127 | 2200 |
 
-VB showed no overshoot at any corner.
+After the hand-over the filter node sits 1.4 to 2.4 mV (0.2%) below the diode, the channel
+charge of the closing switches, and recovers with the filter's time constant of about 6 us.
+That moves the frequency by about 0.7 MHz at tt for the first microseconds after EN, which a
+locked loop tracks.
 
 ### 3.2 Buffer at the smallest input
 
