@@ -388,9 +388,7 @@ The following were not run or are not covered by any row:
   sensitivities. It leaves out the flicker of the cross-coupled and shifter
   pairs and its up-conversion through the waveform's asymmetry, the buffers'
   tails, and the noise of the sampler load, the supply, IREF's source and the
-  VTUNE line, which the sensitivities of section 2.4 cover for the user. The
-  sensitivity of the direct-path units 1 and 2 is read at unit 0's node,
-  because their nets have no name in the extracted core.
+  VTUNE line, which the sensitivities of section 2.4 cover for the user.
 * The model's agreement with the transistors is met at tt on the extracted
   core, but it misses by 2.44 degrees at ss_cold (table above), with the
   earlier direct units it missed by 3.41 degrees on the schematic core, and its amplitude response to

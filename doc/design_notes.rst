@@ -1034,7 +1034,7 @@ same netlist:
    120 ns: nominal, IREF up and down by 1% (frequency against the gate line),
    0.2 mA into and out of CT, the supply up and down by 90 mV, and 2% of each
    tail's current added at the stage tails, at the first main tail of each
-   shifter and at the common source of each shifter's direct unit 0.
+   shifter and at the common source of each shifter's direct unit 1.
 
 Each source's frequency noise is its sensitivity squared times its density,
 counted once for every uncorrelated copy (two main tails and two direct units
@@ -1043,12 +1043,12 @@ that are on at the mid code, per shifter), and L(fm) = S_f(fm) / (2 fm^2).
 sensitivities are static because every node concerned settles within
 nanoseconds, far faster than 10 MHz, and section 18.4 checks this at 1 MHz.
 
-The direct units 1 and 2, which are on at the mid code, have no named nets in
-the extracted core, so their sensitivity is read by adding current at the
-common source of unit 0, which is off: a fully switched pair drives the same
-fundamental per ampere whatever its own current. The code step from 00 to 01
-at tt (24.3 MHz for 0.3 mA in each shifter, section 15) agrees with the
-42.4 MHz/mA read this way.
+The direct units' sources and tail drains are labelled in the drawn core
+(section 19), so unit 1 is stepped and copied where it runs. The code step from
+00 to 01 at tt (24.3 MHz for 0.3 mA in each shifter, section 15, about
+40 MHz/mA) agrees within 10% with the 37.0 MHz/mA read this way; an earlier
+reading at the common source of unit 0, which is off at the mid code, gave
+42.4 MHz/mA.
 
 Sources not counted, each sized:
 

@@ -39,22 +39,22 @@ TAIL_BLOCKS = ("xcore", "xbias", "xbi", "xbq")
 
 STEP_COLUMNS = ("time", "v(xdut.ip)", "v(xdut.in)", "v(xdut.ct)", "v(xdut.vb)")
 
-# tail nodes by source; a unit that is off at the mid code stands in for its on
-# units, whose nets are not named in the extracted core
+# tail nodes by source; each shifter's direct unit 1 stands for both units on at
+# the mid code
 TAIL_NODES = {
     "stage_tail_i":  "xdut.xcore.xsi.tail",
     "stage_tail_q":  "xdut.xcore.xsq.tail",
     "main_tail_iq":  "xdut.xcore.xpiq.s1",
     "main_tail_qi":  "xdut.xcore.xpqi.s1",
-    "direct_tail_iq": "xdut.xcore.xpiq.sd0",
-    "direct_tail_qi": "xdut.xcore.xpqi.sd0",
+    "direct_tail_iq": "xdut.xcore.xpiq.sd1",
+    "direct_tail_qi": "xdut.xcore.xpqi.sd1",
 }
 
 # device copy, gate line and drain node of each tail kind
 TAIL_KINDS = {
     "stage":  ("netlist/lc_stage.spice", "XM3", "vb",  "xdut.xcore.xsi.tail"),
     "main":   ("netlist/pshift.spice",   "XM3", "vbc", "xdut.xcore.xpiq.s1"),
-    "direct": ("netlist/pshift.spice",   "XM8", "vbc", "xdut.xcore.xpiq.s1"),
+    "direct": ("netlist/pshift.spice",   "XM12", "vbc", "xdut.xcore.xpiq.t1"),
 }
 
 # source, tail kind, copies at the mid code: each side of a shifter has a main

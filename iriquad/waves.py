@@ -5,12 +5,13 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from iriquad.decks import NGSPICE_ERROR
 
 WINDOW_START     = 150e-9
 WINDOW_STOP      = 200e-9
@@ -414,11 +415,6 @@ def copies_deck(header, record, times, devices):
               "wrdata copies.txt " + " ".join([*vectors, *(f"v({node})" for node in COPY_NODES)]),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-NGSPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|unable to open|"
-                           r"undefined parameter|no such vector|can't find|not available or has zero length",
-                           re.IGNORECASE | re.MULTILINE)
 
 
 def run_copies(folder, record, hertz, start=WINDOW_START, stop=WINDOW_STOP, netlist=NETLIST):

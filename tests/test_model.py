@@ -187,8 +187,8 @@ def test_records_of_the_tt_run_give_its_total():
     # the same run's low-frequency record, every path counted
     figures = model.figures(model.read_record(CASES / "model_parameters_tt.txt"),
                             model.read_low_frequency(CASES / "model_lowfreq_tt.txt"))
-    assert figures["pn_fm_1mhz_dbc"] == pytest.approx(-113.26, abs=0.01)
-    assert figures["pn_1mhz_dbc"] == pytest.approx(-112.80, abs=0.01)
+    assert figures["pn_fm_1mhz_dbc"] == pytest.approx(-114.69, abs=0.01)
+    assert figures["pn_1mhz_dbc"] == pytest.approx(-114.06, abs=0.01)
 
 
 def test_missing_record_fails(tmp_path):
