@@ -30,8 +30,8 @@ iq_phase_error          -5 to 5                deg     -0.6802      n/a   0.7700
 iq_amplitude_imbalance  -0.5 to 0.5            dB      -0.2440      n/a   0.1133      30  extracted
 tank_swing              at least 300           mV        381.6    935.4     1194      12  extracted
 startup_time            at most 100            ns        24.97    26.04    36.32      12  extracted
-phase_noise             at most -102           dBc/Hz   -112.8   -112.8   -112.8       1  model
-phase_noise_stretch     at most -108, stretch  dBc/Hz   -112.8   -112.8   -112.8       1  model
+phase_noise             at most -102           dBc/Hz   -114.1   -114.1   -114.1       1  model
+phase_noise_stretch     at most -108, stretch  dBc/Hz   -114.1   -114.1   -114.1       1  model
 supply_power            at most 25             mW        19.48    19.48    19.48       1  extracted
 model_agreement         -1 to 1                deg     -0.6932  -0.6932  -0.6932       1  model
 ======================  =====================  ======  =======  =======  =======  ======  =========  ======

@@ -45,8 +45,8 @@ quiet-bias design, 2026-12-23) unless another is named.
      - ff_hot low end, ss_hot high end
      - extracted
    * - Phase noise at 1 MHz
-     - -112.8 dBc/Hz
-     - tt, VTUNE 0.9 V, every path counted (-111.1 at ff_hot)
+     - -114.1 dBc/Hz
+     - tt, VTUNE 0.9 V, every path counted (-111.8 at ff_hot)
      - model
    * - I/Q phase error
      - 0.77 deg worst
@@ -213,30 +213,30 @@ transistors. The figures at the four corners are listed in the table below
      - I/Q error, transistors / model (deg)
      - Model less transistors (deg)
    * - tt
-     - -112.8
+     - -114.1
      - -122.8
-     - -113.3
+     - -114.7
      - 8.0
      - -3.60 / +3.71, -/+4.29
      - -0.69 / +0.58
    * - ss_cold
-     - -116.0
+     - -117.3
      - -124.0
-     - -116.7
+     - -118.3
      - 8.3
      - -8.72 / +8.85, -/+6.31
      - +2.40 / -2.54
    * - ss_hot
-     - -114.2
+     - -115.1
      - -117.3
-     - -117.2
+     - -119.0
      - 6.6
      - -5.11 / +4.99, -/+3.82
      - +1.28 / -1.17
    * - ff_hot
-     - -111.1
+     - -111.8
      - -123.3
-     - -111.4
+     - -112.2
      - 7.9
      - -3.12 / +3.26, -/+3.23
      - -0.11 / -0.02
@@ -245,7 +245,7 @@ The two figures of each I/Q column are for the capacitor on tank I and on
 tank Q. The sensitivity to IREF changes sign over the corners (+70.7 MHz per
 unit dI/I at tt, -4.4 at ss_cold, +50.5 at ss_hot, +119.4 at ff_hot), because
 the centre-tap path and the swing path nearly cancel at ss_cold. At tt the largest low-frequency sources at 1 MHz are the direct-path
-tails of the two shifters (-117.3 dBc/Hz each), the gate line with the
+tails of the two shifters (-119.2 dBc/Hz each), the gate line with the
 reference, filter and switches (-121.8), the shifters' main tails (-130.5
 each), the centre tap's own feed (-131.6) and the stage tails (-132.5 each).
 
@@ -282,7 +282,7 @@ set what the user's reference, supply and loop filter may add.
      - +5.7 MHz/mA
      - inner node
    * - One shifter's direct-path current
-     - +42.4 MHz/mA
+     - +37.0 MHz/mA
      - inner node
 
 A 1% sine at 1 MHz on IREF gives 17.19 kHz of FM deviation in a 2.2 us
@@ -417,7 +417,10 @@ The following were not run or are not covered by any row:
   bias, centre-tap feed and buffers are not drawn; the extraction is
   capacitance only; antenna, density and LEF checks are not run for the core.
 * The model's figures at corners other than tt and the FM check come from
-  make targets outside CI (``make plot-noise``, ``make fm-check``).
+  make targets outside CI (``make plot-noise``, ``make fm-check``). The shifter
+  bench at 0.45 V has no row now, so the sign-off does not run it and the
+  characteristics table has no shifter figures; ``make bench BENCH=shifter``
+  gives them.
 
 Every row that is not met stands in ``signoff/pending``, with its best figure
 and reason, as listed below.

@@ -48,9 +48,9 @@ The ports of the top level are listed below.
 
 ## 2 Results
 
-The results below come from `signoff run signoff/iriquad.toml` of the working tree of this
-change on 2026-12-23, whose netlists, benches and model equal the final commit's; the CI run
-of the final commit on a clean clone is in section 4. The sign-off simulated the extracted
+The results below come from the CI run (`.ci/run`, which runs `signoff run
+signoff/iriquad.toml`) of commit 35197ca on a clean clone with an empty HOME on 2026-12-23,
+25 min 56 s on 8 cores; the commits after it change documents only. The sign-off simulated the extracted
 core (`qvco_core`, drawn, extracted by Magic with its fingers joined) between the schematics
 of the coils, bias and buffers, so every figure of a row that runs the qvco, psi, tuning,
 tank, toggle or model bench is from the extracted core; signoff's own table labels the
@@ -71,15 +71,15 @@ the tuning points of its row, with 30 fixed-seed mismatch samples for the two mi
 | iq_amplitude_imbalance      | -0.5 to 0.5 dB      | -0.24 dB        | tt, sample 20                | extracted | met     |
 | tank_swing                  | at least 300 mV     | 381.6 mV        | ss_hot, VTUNE 0.2 V          | extracted | met     |
 | startup_time                | at most 100 ns      | 36.3 ns         | ss_hot, VTUNE 0.2 V          | extracted | met     |
-| phase_noise                 | at most -102 dBc/Hz | -112.8 dBc/Hz   | tt, 1 MHz offset             | model     | met     |
+| phase_noise                 | at most -102 dBc/Hz | -114.1 dBc/Hz   | tt, 1 MHz offset             | model     | met     |
 | supply_power                | at most 25 mW       | 19.48 mW        | tt, VTUNE 0.9 V              | extracted | met     |
 | model_agreement             | -1 to 1 deg         | -0.69 deg       | tt, 0.5% more C on tank I    | model     | met     |
 
 The stretch rows are met: tuning 2.294 GHz at most and 2.609 GHz at least, and phase noise
--112.8 dBc/Hz against -108. The phase noise counts every path: the white part near the
+-114.1 dBc/Hz against -108. The phase noise counts every path: the white part near the
 carrier (Leeson, -122.8 dBc/Hz at 1 MHz) and the low-frequency part that the tail currents
-and the centre tap turn into frequency (-113.3 dBc/Hz). The largest low-frequency sources are
-the direct-path tails of the two shifters (-117.3 dBc/Hz each) and the filtered gate line
+and the centre tap turn into frequency (-114.7 dBc/Hz). The largest low-frequency sources are
+the direct-path tails of the two shifters (-119.2 dBc/Hz each) and the filtered gate line
 (-121.8). Before the quiet bias the low-frequency part was -99.5 dBc/Hz, which missed the
 limit (design notes, section 18). The model's figures at the other corners are in section
 2.3 of the datasheet. A 1% sine at 1 MHz on IREF gives 17.19 kHz of FM deviation in a 2.2 us
@@ -114,7 +114,8 @@ listed below.
 
 Row `shifter_phase` is the coupling phase in the oscillator, the first harmonic of the
 shifters' current against the tank voltage from the model bench's replay at tt. The shifter
-bench's figure at 0.45 V stays in the datasheet as the shifter's own characteristic. The qvco
+bench's figure at 0.45 V stays the shifter's own characteristic, from `make bench
+BENCH=shifter`; no row runs that bench now. The qvco
 bench also prints, unjudged, each shifter pair's peak current over its tail (0.99 to 1.30 for
 the main pairs at VTUNE 0.9 V) and the least Vds - Vdsat of every tail group (design notes,
 section 19).
@@ -191,16 +192,20 @@ extraction and one row from a short bench of the core with its coils, bias and b
 The model is a command bench of `signoff/iriquad.toml` (`iriquad/blocks.py` with
 `iriquad/lowfreq.py`), which runs its block decks and its whole-oscillator steps through the
 corner's models and netlist and prints the phase noise with its parts and the agreement. The
-FM check (`iriquad/fmcheck.py`, bench `fm`) has no row and runs only from `make fm-check`. In the CI run of the final commit the last two sign-off lines were:
+FM check (`iriquad/fmcheck.py`, bench `fm`) has no row and runs only from `make fm-check`.
+The shifter bench has no row any more, so the sign-off does not run it; its figures at 0.45 V
+come from `make bench BENCH=shifter`. In the CI run of commit 35197ca the last two sign-off
+lines were:
 
 ```
-SIGNOFF OPEN iriquad (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
-SIGNOFF PASS qvco_core: 5 passed; not applicable: lock, lef, rebuilt, goals
+SIGNOFF OPEN iriquad (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS qvco_core: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
 `signoff/iriquad.toml` is therefore open, not signed off, because of the two rows in
-`signoff/pending`; only SIGNOFF PASS is signed off. The lock check is not applicable in a
-clean clone, which has no copy of the locked limits beside it to compare.
+`signoff/pending`; only SIGNOFF PASS is signed off. That run had a copy of the shared
+documents beside the clone, so the lock check compared the locked limits and passed; in a
+clone with nothing beside it the check is not applicable.
 
 ## 5 Documents
 
