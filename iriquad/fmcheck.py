@@ -14,23 +14,18 @@ import sys
 import numpy as np
 
 from iriquad import lowfreq
-from iriquad.decks import BenchError, command_main, preamble, printed, run, sampler_load, top_level
+from iriquad.decks import command_main, preamble, printed, run, sampler_load, top_level
 from iriquad.waves import WaveformError, load_record, rising_crossings
 
 RIPPLE      = 0.01
 RIPPLE_HZ   = 1e6
 SETTLE      = 200e-9
 CYCLES      = 2
-AGREEMENT   = 1.0
 
 
 def transient_deck(environment, stop):
     """The IP with the IREF sine, enabled from the start, the tank written at 1 ps."""
-    driven = lowfreq.sources().replace(
-        f"IREF vdd iref DC {lowfreq.IREF:.9e}",
-        f"IREF vdd iref DC {lowfreq.IREF:.9e} SIN({lowfreq.IREF:.9e} {RIPPLE * lowfreq.IREF:.9e} {RIPPLE_HZ:g} 0 0 0)")
-    if driven == lowfreq.sources():
-        raise BenchError("the IREF line of the fixture sources was not found")
+    driven = lowfreq.sources(iref_ripple=(RIPPLE, RIPPLE_HZ))
     return "\n".join([
         preamble("fm: whole oscillator with a 1 MHz sine on IREF", environment),
         top_level(),

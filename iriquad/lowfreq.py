@@ -73,13 +73,17 @@ TAIL_SOURCES = (
 # Decks
 # ----------------------------------------------------------------------
 
-def sources(iref_scale=1.0, supply_shift=0.0, iref_ac=False):
+def sources(iref_scale=1.0, supply_shift=0.0, iref_ac=False, iref_ripple=None):
     """The IP's pins driven as in the fixture, enabled from the start, VTUNE held at the pin.
 
     The tuning line is held by an ideal source because its noise is the loop
-    filter's, not the oscillator's.
+    filter's, not the oscillator's. iref_ripple is a (relative amplitude, hertz)
+    sine on IREF.
     """
     ac = " AC 1" if iref_ac else ""
+    if iref_ripple:
+        share, hertz = iref_ripple
+        ac += f" SIN({IREF * iref_scale:.9e} {share * IREF * iref_scale:.9e} {hertz:g} 0 0 0)"
     return "\n".join([
         f"VDD vdd_src 0 {{vdd+{supply_shift:.6f}}}",
         "RDD vdd_src vdd 0.5",
