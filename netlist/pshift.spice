@@ -1,47 +1,63 @@
 * ----------------------------------------------------------------------
 * pshift.spice   Capacitively degenerated 90-degree coupling transconductor
 * ----------------------------------------------------------------------
-.subckt pshift INP INN OUTP OUTN VBC TRIM1 TRIM0 VSS
+.subckt pshift INP INN OUTP OUTN VBC VBG TRIM1 TRIM0 TRIM1B TRIM0B VSS
+
+* ----------------------------------------------------------------------
+* Input divider
+* ----------------------------------------------------------------------
+* The pairs see about half the tank swing, so they stay linear at the
+* operating swing and their gates sit on VBG instead of the centre tap.
+* The bottom plates face the tanks.
+XCCP INP  GP   sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCCN INN  GN   sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+
+* gate bias, about 27 kohm, far above the divider's 1 kohm at 2.5 GHz
+XRBP VBG  GP   VSS sky130_fd_pr__res_high_po W=0.35 L=30
+XRBN VBG  GN   VSS sky130_fd_pr__res_high_po W=0.35 L=30
 
 * ----------------------------------------------------------------------
 * Main path
 * ----------------------------------------------------------------------
-* pair, split sources, W for gm at low Cgs
-XM1  OUTP INP   S1  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9
-XM2  OUTN INN   S2  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9
+* pair, split sources, 1 mA a side with its peak current near half of that
+XM1  OUTP GP   S1  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XM2  OUTN GN   S2  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * degeneration, two anti-parallel halves, sets Gc
-XC1  S1   S2    sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-XC2  S2   S1    sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+XC1  S1   S2   sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2
+XC2  S2   S1   sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2
 
-* tails, 8 mirror units each
-XM3  S1   VBC   VSS VSS sky130_fd_pr__nfet_01v8 L=0.5  W=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-XM4  S2   VBC   VSS VSS sky130_fd_pr__nfet_01v8 L=0.5  W=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+* tails, 10 mirror units each
+XM3  S1   VBC  VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=30 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48
+XM4  S2   VBC  VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=30 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48
 
 * ----------------------------------------------------------------------
 * Direct path
 * ----------------------------------------------------------------------
-* Three identical units with crossed drains, each with its own pair, switch and tail
-* of 3 mirror units. TRIM0 switches unit 0 and TRIM1 switches units 1 and 2, so the
-* direct current is linear in the code and no tail shares another's headroom.
-* Three mirror units a tail put code 11 above zero resonator phase at the slow
-* corners; the pairs are 3 um wide so that they still switch fully at that current.
+* Three identical units with crossed drains. TRIM0 turns unit 0 on and TRIM1
+* units 1 and 2. The pairs are long low-threshold devices, so they stay
+* linear at the divided swing and each step is the same at every swing, and
+* their sources keep the tails saturated. The trim bit switches the tail's
+* gate between VBC and VSS, so no switch sits in the tail's stack.
 
 * unit 0, TRIM0
-XM5  OUTN INP   SD0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3  nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XM6  OUTP INN   SD0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3  nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XM7  SD0  TRIM0 T0  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6  nf=2 ad=0.87 as=1.74 pd=6.58  ps=13.16
-XM8  T0   VBC   VSS VSS sky130_fd_pr__nfet_01v8 L=0.5  W=9  nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XM5  OUTN GP   SD0 VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM6  OUTP GN   SD0 VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM7  VBC  TRIM0  TG0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM8  SD0  TG0  VSS VSS sky130_fd_pr__nfet_01v8 L=0.5  W=9   nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XM17 TG0  TRIM0B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 1, TRIM1
-XM9  OUTN INP   SD1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3  nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XM10 OUTP INN   SD1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3  nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XM11 SD1  TRIM1 T1  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6  nf=2 ad=0.87 as=1.74 pd=6.58  ps=13.16
-XM12 T1   VBC   VSS VSS sky130_fd_pr__nfet_01v8 L=0.5  W=9  nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XM9  OUTN GP   SD1 VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM10 OUTP GN   SD1 VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM11 VBC  TRIM1  TG1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM12 SD1  TG1  VSS VSS sky130_fd_pr__nfet_01v8 L=0.5  W=9   nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XM18 TG1  TRIM1B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 2, TRIM1
-XM13 OUTN INP   SD2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3  nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XM14 OUTP INN   SD2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3  nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XM15 SD2  TRIM1 T2  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6  nf=2 ad=0.87 as=1.74 pd=6.58  ps=13.16
-XM16 T2   VBC   VSS VSS sky130_fd_pr__nfet_01v8 L=0.5  W=9  nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XM13 OUTN GP   SD2 VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM14 OUTP GN   SD2 VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM15 VBC  TRIM1  TG2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM16 SD2  TG2  VSS VSS sky130_fd_pr__nfet_01v8 L=0.5  W=9   nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XM19 TG2  TRIM1B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pshift
