@@ -19,5 +19,6 @@ rusage tranpoints traniter trantime
 * post solves for the shifter currents and the tails' Vdsat.
 wrdata waves.txt v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) v(vdd_src) i(vdd) v(en) v(xdut.xcore.xsi.tail) v(xdut.xcore.xsq.tail) v(xdut.xcore.xpiq.s1) v(xdut.xcore.xpiq.s2) v(xdut.xcore.xpqi.s1) v(xdut.xcore.xpqi.s2) v(xdut.xcore.xpiq.sd0) v(xdut.xcore.xpqi.sd0)
 + v(xdut.vb) v(xdut.vbc) v(xdut.xcore.xpiq.sd1) v(xdut.xcore.xpiq.sd2) v(xdut.xcore.xpqi.sd1) v(xdut.xcore.xpqi.sd2)
-+ v(xdut.xcore.xpiq.t1) v(xdut.xcore.xpiq.t2) v(xdut.xcore.xpqi.t1) v(xdut.xcore.xpqi.t2)
++ v(xdut.xcore.xpiq.gp) v(xdut.xcore.xpiq.gn) v(xdut.xcore.xpqi.gp) v(xdut.xcore.xpqi.gn)
++ v(xdut.xcore.xpiq.tg1) v(xdut.xcore.xpiq.tg2) v(xdut.xcore.xpqi.tg1) v(xdut.xcore.xpqi.tg2)
 .endc

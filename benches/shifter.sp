@@ -3,8 +3,9 @@ shifter: pshift at 2.5 GHz with its receiving tank in quadrature
 * shifter.sp   Phase shifter phase, strength and peak current
 * ----------------------------------------------------------------------
 .include ../netlist/pshift.spice
+.include ../netlist/shifter_bias.spice
 
-.param vdd=1.8 vin=0.45 vcm=1.6 trim1=1 trim0=0
+.param vdd=1.8 vin=0.45 vcm=1.3 trim1=1 trim0=0
 .param freq=2.5g tstart=4n tstop=8n
 .csparam freq={freq}
 .csparam tstart={tstart}
@@ -42,7 +43,10 @@ RTR1 trim1_src trim1 1k
 VTR0 trim0_src 0 {trim0*vdd}
 RTR0 trim0_src trim0 1k
 
-XDUT inp inn outp outn vbc trim1 trim0 0 pshift
+* gate bias and inverted trim bits from the diode above
+XSB vbc trim1 trim0 vbg trim1b trim0b vdd 0 shifter_bias
+
+XDUT inp inn outp outn vbc vbg trim1 trim0 trim1b trim0b 0 pshift
 
 * ----------------------------------------------------------------------
 * Run and figures
@@ -53,9 +57,9 @@ XDUT inp inn outp outn vbc trim1 trim0 0 pshift
 * (signoff sim --schematic once a layout exists) because extracted devices are renumbered.
 .save v(inp) v(inn) i(vsip) i(vsop) i(vson)
 .save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm6.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xm9.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm10.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xm13.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm14.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xdut.xm9.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xdut.xm13.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xm14.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
 run
@@ -90,8 +94,8 @@ let gc_over_g = gc_ms / 2.4
 
 * Channel currents alone leave out the drain capacitance driven by the receiving tank. That
 * part is tank capacitance, present with the coupling off too, so it moves no resonator phase.
-let direct_p = @m.xdut.xm6.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xm10.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xm14.msky130_fd_pr__nfet_01v8[id]
-let direct_n = @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xm9.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xm13.msky130_fd_pr__nfet_01v8[id]
+let direct_p = @m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xm14.msky130_fd_pr__nfet_01v8_lvt[id]
+let direct_n = @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xm9.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xm13.msky130_fd_pr__nfet_01v8_lvt[id]
 let ch_diff = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id] + direct_p - @m.xdut.xm2.msky130_fd_pr__nfet_01v8[id] - direct_n
 let ch_c = cosine(ch_diff)
 let ch_s = sine(ch_diff)

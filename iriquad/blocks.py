@@ -46,7 +46,10 @@ def loaded_core():
     """The core with both buffers on their sampler loads, supply, VTUNE and mid code."""
     return "\n".join([
         sampler_load(),
-        "XCORE ip in qp qn vtune vb vbc trim1 trim0 0 qvco_core",
+        "XCORE ip in qp qn vtune vb vbc vbg trim1 trim0 trim1b trim0b 0 qvco_core",
+        "XSB iref trim1 trim0 vbg trim1b trim0b vdd 0 shifter_bias",
+        "IREF vdd iref 100u",
+        "RIREF vdd iref 1meg",
         "XBI ip in oip oin vb vdd 0 cml_buf",
         "XBQ qp qn oqp oqn vb vdd 0 cml_buf",
         "XSI oip oin 0 sampler_load",
@@ -60,7 +63,12 @@ def loaded_core():
 
 def bias_block(coupling):
     """The bias cell fed as at the top level, enabled, with CPL_EN on the given node."""
-    return f"XBIAS iref vdd {coupling} vb vbc vdd 0 bias\nIREF vdd iref 100u\nRIREF vdd iref 1meg"
+    return f"XBIAS iref vdd {coupling} vb vbc vdd 0 bias"
+
+
+def reference_diode():
+    """The bias cell's IREF diode alone, for the shifters' gate bias while the tails are held."""
+    return f"XREF iref iref 0 0 {device_line('netlist/bias.spice', 'XM1')}"
 
 
 def stage_bench(mode, cm, vb=0.0):
@@ -70,9 +78,9 @@ def stage_bench(mode, cm, vb=0.0):
     port, so each .noise reads one stage's own sources.
     """
     bias = {
-        "off":     "VVB vb 0 0\nVVBC vbc 0 0",
+        "off":     f"VVB vb 0 0\nVVBC vbc 0 0\n{reference_diode()}",
         "pair":    bias_block("0"),
-        "shifter": f"VVB vb 0 0\nVVBC vbc 0 {vb:.6f}",
+        "shifter": f"VVB vb 0 0\nVVBC vbc 0 {vb:.6f}\n{reference_diode()}",
     }[mode]
     return f"""
 {loaded_core()}

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from iriquad.waves import print_figures
+
 ROOT = Path.cwd()
 
 NGSPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
@@ -86,8 +88,6 @@ def printed(values, name, deck):
 
 def command_main(program, bench, names, errors):
     """Run a command bench in signoff's folder and print its figures; any failure exits 1."""
-    from iriquad.waves import print_figures
-
     try:
         environment = {name: os.environ[name] for name in names}
     except KeyError as error:

@@ -4,8 +4,9 @@
 """The low-frequency path of the model, checked in one whole-oscillator transient.
 
 A 1% sine at 1 MHz rides on IREF. The deviation that the model predicts is the
-gate line's static frequency sensitivity times the gate line's response to IREF at
-1 MHz (.ac). The transient's deviation is read from the tank's zero crossings.
+phasor sum, over the gate line, the centre tap and VBG, of each line's static
+frequency sensitivity times its response to IREF at 1 MHz (.ac). The transient's
+deviation is read from the tank's zero crossings.
 """
 
 import math
@@ -68,7 +69,7 @@ def bench(folder, environment):
     run(folder, "fm", transient_deck(environment, stop))
     record = load_record(folder / "fm.txt", ("tank",), until=stop)
     measured, carrier = deviation_hz(record["time"], record["tank"], RIPPLE_HZ, SETTLE, stop)
-    predicted = prediction["gate_line_hz_per_v"] * prediction["vb_per_a"] * RIPPLE * lowfreq.IREF
+    predicted = prediction["iref_hz_per_a"] * RIPPLE * lowfreq.IREF
     return {
         "fm_carrier_ghz":        carrier / 1e9,
         "fm_measured_khz":       measured / 1e3,

@@ -12,6 +12,7 @@ tail nodes, the centre tap and the amplitude settle within nanoseconds.
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -22,7 +23,10 @@ from iriquad.waves import frequency, load_record, time_average
 STEP_STOP   = 120e-9
 STEP_START  = 80e-9
 IREF_STEP   = 0.01
-CT_STEP_A   = 200e-6
+CT_STEP_A   = 2e-3
+VB_STEP_A   = 50e-9
+VBG_STEP_A  = 1e-6
+OFFSET_V    = 5e-3
 TAIL_STEP   = 0.02
 SUPPLY_STEP = 0.09
 WORKERS     = 4
@@ -34,10 +38,36 @@ FM_OFFSET   = 1e6
 OFFSETS_HZ = np.logspace(5, 7, 11)
 
 # Blocks whose noise reaches the centre tap through the tail currents. What is left
-# at the centre tap is its own feed and the coils.
-TAIL_BLOCKS = ("xcore", "xbias", "xbi", "xbq")
+# at the centre tap is its own feed, the reference diode that the feed copies, and
+# the coils.
+TAIL_BLOCKS = ("xcore", "xbi", "xbq", "xsb")
 
-STEP_COLUMNS = ("time", "v(xdut.ip)", "v(xdut.in)", "v(xdut.ct)", "v(xdut.vb)")
+STEP_COLUMNS = ("time", "v(xdut.ip)", "v(xdut.in)", "v(xdut.ct)", "v(xdut.vb)", "v(xdut.vbg)")
+
+# Pair devices that get a static offset in series with their gate: the flicker of
+# each pair kind, referred to its gate, moves the frequency through that offset.
+# Each is found in the core's netlist by its drain, gate and source.
+PAIR_DEVICES = {
+    "stage_pair":  ("IN", "IP", "xsi.tail"),
+    "main_pair":   ("QP", "xpiq.gp", "xpiq.s1"),
+    "direct_pair": ("QN", "xpiq.gp", "xpiq.sd1"),
+}
+
+# schematic device, and its bias nodes at the balanced DC point (drain, gate, source),
+# of each pair kind's copy
+PAIR_KINDS = {
+    "stage_pair":  ("netlist/lc_stage.spice", "XM1", ("xdut.ip", "xdut.in", "xdut.xcore.xsi.tail")),
+    "main_pair":   ("netlist/pshift.spice",   "XM1", ("xdut.qp", "xdut.xcore.xpiq.gp", "xdut.xcore.xpiq.s1")),
+    "direct_pair": ("netlist/pshift.spice",   "XM9", ("xdut.qn", "xdut.xcore.xpiq.gp", "xdut.xcore.xpiq.sd1")),
+}
+
+# pair kind and the devices of that kind in the IP: two a stage, two main devices a
+# shifter, and four direct devices a shifter at the mid code
+PAIR_SOURCES = (
+    ("stage_pair",  4),
+    ("main_pair",   4),
+    ("direct_pair", 8),
+)
 
 # tail nodes by source; each shifter's direct unit 1 stands for both units on at
 # the mid code
@@ -54,7 +84,7 @@ TAIL_NODES = {
 TAIL_KINDS = {
     "stage":  ("netlist/lc_stage.spice", "XM3", "vb",  "xdut.xcore.xsi.tail"),
     "main":   ("netlist/pshift.spice",   "XM3", "vbc", "xdut.xcore.xpiq.s1"),
-    "direct": ("netlist/pshift.spice",   "XM12", "vbc", "xdut.xcore.xpiq.t1"),
+    "direct": ("netlist/pshift.spice",   "XM12", "vbc", "xdut.xcore.xpiq.sd1"),
 }
 
 # source, tail kind, copies at the mid code: each side of a shifter has a main
@@ -104,7 +134,9 @@ def sources(iref_scale=1.0, supply_shift=0.0, iref_ac=False, iref_ripple=None):
     ])
 
 
-def step_deck(environment, name, iref_scale=1.0, supply_shift=0.0, extra=""):
+def step_deck(environment, name, iref_scale=1.0, supply_shift=0.0, extra="", netlist=None):
+    if netlist:
+        environment = {**environment, "SIGNOFF_NETLIST": str(netlist)}
     return "\n".join([
         preamble(f"{name}: whole oscillator, one low-frequency source stepped", environment),
         top_level(),
@@ -146,11 +178,18 @@ def noise_deck(environment):
         "let vb_v = v(xdut.vb)",
         "let vbc_v = v(xdut.vbc)",
         "let ct_v = v(xdut.ct)",
+        "let vbg_v = v(xdut.vbg)",
         *[f"let {kind}_drain_v = v({node})" for kind, (_, _, _, node) in TAIL_KINDS.items()],
-        "print vb_v vbc_v ct_v " + " ".join(f"{kind}_drain_v" for kind in TAIL_KINDS),
+        *[f"let {kind}_{terminal}_v = v({node})" for kind, (_, _, nodes) in PAIR_KINDS.items()
+          for terminal, node in zip("dgs", nodes)],
+        "print vb_v vbc_v ct_v vbg_v " + " ".join(f"{kind}_drain_v" for kind in TAIL_KINDS),
+        "print " + " ".join(f"{kind}_{terminal}_v" for kind in PAIR_KINDS for terminal in "dgs"),
         f"ac lin 1 {FM_OFFSET:g} {FM_OFFSET:g}",
+        *[f"let {line}_per_a_{part} = {part}(v(xdut.{line}))" for line in ("vb", "ct", "vbg")
+          for part in ("real", "imag")],
         "let vb_per_a = mag(v(xdut.vb))",
-        "print vb_per_a",
+        "print vb_per_a " + " ".join(f"{line}_per_a_{part}" for line in ("vb", "ct", "vbg")
+                                     for part in ("real", "imag")),
         "set wr_singlescale",
         "set wr_vecnames",
         f"noise v(xdut.vb) VNIN dec 5 {low:g} {high:g}",
@@ -163,6 +202,9 @@ def noise_deck(environment):
         f"noise v(xdut.ct) VNIN dec 5 {low:g} {high:g}",
         "setplot noise11",
         "wrdata centre_tap.txt onoise_spectrum",
+        f"noise v(xdut.vbg) VNIN dec 5 {low:g} {high:g}",
+        "setplot noise13",
+        "wrdata gate_bias.txt onoise_spectrum",
         ".endc",
     ])
 
@@ -188,6 +230,56 @@ def tail_deck(environment, operating):
     return "\n".join(lines + [".control", "op", *currents,
                                "print " + " ".join(f"{kind}_current_a" for kind in TAIL_KINDS),
                                "set wr_singlescale", "set wr_vecnames", *analyses, ".endc"])
+
+
+def pair_deck(environment, operating):
+    """Copies of one device of each pair kind with a quiet gate at the IP's balanced
+    DC point, for its drain noise and its gm, so its noise can be referred to its gate."""
+    low, high = OFFSETS_HZ[0], OFFSETS_HZ[-1]
+    lines = [preamble("pairs: gate-referred noise of each pair kind at balance", environment),
+             "VNIN nin 0 DC 0 AC 1", "RNIN nin 0 1k"]
+    analyses, saved = [], []
+    for index, (kind, (path, device, _)) in enumerate(PAIR_KINDS.items()):
+        drain, gate, source = (operating[f"{kind}_{terminal}_v"] for terminal in "dgs")
+        model_name = device_line(path, device).split()[0]
+        lines += [f"VG{kind} g{kind} 0 {gate:.6f}",
+                  f"VS{kind} s{kind} 0 {source:.6f}",
+                  f"VD{kind} d{kind} 0 {drain:.6f}",
+                  f"H{kind} sense_{kind} 0 VD{kind} 1",
+                  f"X{kind} d{kind} g{kind} s{kind} 0 {device_line(path, device)}"]
+        saved.append(f"@m.x{kind}.m{model_name}[gm]")
+        analyses += [f"noise v(sense_{kind}) VNIN dec 5 {low:g} {high:g}",
+                     f"setplot noise{2 * index + 1}",
+                     f"wrdata pair_{kind}.txt onoise_spectrum"]
+    gains = [f"let {kind}_gm_s = {vector}" for kind, vector in zip(PAIR_KINDS, saved)]
+    return "\n".join(lines + [".control", "save all " + " ".join(saved), "op", *gains,
+                               "print " + " ".join(f"{kind}_gm_s" for kind in PAIR_KINDS),
+                               "set wr_singlescale", "set wr_vecnames", *analyses, ".endc"])
+
+
+def offset_netlist(text, drain, gate, source, offset):
+    """The cells with a DC source in series with the gate of one core device.
+
+    The device is found in qvco_core by its drain, gate and source; its drain and
+    source may be listed either way round. Exactly one device must match.
+    """
+    lines = text.splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt qvco_core "))
+        stop = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
+    except StopIteration:
+        raise BenchError("the netlist holds no qvco_core") from None
+    wanted = {(drain.lower(), source.lower()), (source.lower(), drain.lower())}
+    found = [i for i in range(start + 1, stop)
+             if len(fields := lines[i].split()) > 5 and "fet" in fields[5].lower()
+             and (fields[1].lower(), fields[3].lower()) in wanted and fields[2].lower() == gate.lower()]
+    if len(found) != 1:
+        raise BenchError(f"qvco_core holds {len(found)} devices from {drain} to {source} with gate {gate}, not one")
+    fields = lines[found[0]].split()
+    fields[2] = "offset_gate"
+    lines[found[0]] = " ".join(fields)
+    lines.insert(found[0] + 1, f"VOFFSET offset_gate {gate} DC {offset:.6g}")
+    return "\n".join(lines) + "\n"
 
 
 # ----------------------------------------------------------------------
@@ -245,16 +337,30 @@ IREF_STEPS = {
 }
 
 
-def all_steps(currents):
+# The gate line is stepped by a small current into its filter node, because a step
+# of IREF now moves the centre tap and VBG as well.
+LINE_STEPS = {
+    "vb_up":  {"extra": f"IVB 0 xdut.xbias.vbf DC {VB_STEP_A:g}"},
+    "vbg_up": {"extra": f"IVBG 0 xdut.vbg DC {VBG_STEP_A:g}"},
+}
+
+
+def all_steps(currents, folder, environment):
     """Every step of the bench, and the current injected at each tail."""
     steps = {
         "nominal":     {},
         **IREF_STEPS,
+        **LINE_STEPS,
         "supply_up":   {"supply_shift": SUPPLY_STEP},
         "supply_down": {"supply_shift": -SUPPLY_STEP},
         "ct_up":       {"extra": f"ICT 0 xdut.ct DC {CT_STEP_A:g}"},
         "ct_down":     {"extra": f"ICT xdut.ct 0 DC {CT_STEP_A:g}"},
     }
+    cells = Path(environment["SIGNOFF_NETLIST"]).read_text()
+    for kind, nodes in PAIR_DEVICES.items():
+        netlist = folder / f"cells_{kind}.spice"
+        netlist.write_text(offset_netlist(cells, *nodes, OFFSET_V))
+        steps[kind] = {"netlist": netlist}
     injected = {}
     for source, kind, _ in TAIL_SOURCES:
         injected[source] = TAIL_STEP * currents[kind]
@@ -275,6 +381,7 @@ def step_runs(folder, environment, steps):
             "hertz": frequency(time, record["v(xdut.ip)"] - record["v(xdut.in)"], STEP_START, STEP_STOP),
             "ct":    time_average(time, record["v(xdut.ct)"], STEP_START, STEP_STOP),
             "vb":    time_average(time, record["v(xdut.vb)"], STEP_START, STEP_STOP),
+            "vbg":   time_average(time, record["v(xdut.vbg)"], STEP_START, STEP_STOP),
         }
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -282,7 +389,7 @@ def step_runs(folder, environment, steps):
 
 
 def sensitivities(results, injected):
-    """Hz per volt of the gate line and the centre tap, Hz per ampere of each tail."""
+    """Hz per volt of the gate line, the centre tap, VBG and a pair gate, Hz per ampere of each tail."""
     def slope(up, down, key):
         span = results[up][key] - results[down][key]
         if abs(span) < 1e-6:
@@ -291,11 +398,15 @@ def sensitivities(results, injected):
 
     nominal = results["nominal"]["hertz"]
     found = {
-        "gate_line":  slope("iref_up", "iref_down", "vb"),
+        "gate_line":  slope("vb_up", "nominal", "vb"),
         "centre_tap": slope("ct_up", "ct_down", "ct"),
+        "gate_bias":  slope("vbg_up", "nominal", "vbg"),
     }
     for source, current in injected.items():
         found[source] = (results[source]["hertz"] - nominal) / current
+    for kind in PAIR_DEVICES:
+        if kind in results:
+            found[kind] = (results[kind]["hertz"] - nominal) / OFFSET_V
     return found
 
 
@@ -309,8 +420,9 @@ def bench(folder, environment):
 
     copies = run(folder, "tails", tail_deck(environment, operating))
     currents = {kind: printed(copies, f"{kind}_current_a", "tails") for kind in TAIL_KINDS}
+    pairs = run(folder, "pairs", pair_deck(environment, operating))
 
-    steps, injected = all_steps(currents)
+    steps, injected = all_steps(currents, folder, environment)
     results = step_runs(folder, environment, steps)
     found = sensitivities(results, injected)
 
@@ -324,46 +436,71 @@ def bench(folder, environment):
     }
     for kind in TAIL_KINDS:
         densities[kind] = spectrum(folder, f"tail_{kind}.txt")
+    densities["gate_bias"] = spectrum(folder, "gate_bias.txt")
+    for kind in PAIR_KINDS:
+        densities[kind] = spectrum(folder, f"pair_{kind}.txt") / printed(pairs, f"{kind}_gm_s", "pairs") ** 2
 
     rows = [model.LowFrequencySource("gate_line", 1, found["gate_line"], densities["gate_line"]),
             model.LowFrequencySource("centre_tap", 1, found["centre_tap"], densities["centre_tap"])]
     rows += [model.LowFrequencySource(source, count, found[source], densities[kind])
              for source, kind, count in TAIL_SOURCES]
+    rows.append(model.LowFrequencySource("gate_bias", 1, found["gate_bias"], densities["gate_bias"]))
+    rows += [model.LowFrequencySource(kind, count, found[kind], densities[kind]) for kind, count in PAIR_SOURCES]
 
     nominal = results["nominal"]
-    iref_span = results["iref_up"]["vb"] - results["iref_down"]["vb"]
     extras = {
         "f_step_nominal_ghz":            nominal["hertz"] / 1e9,
         "iref_mhz_per_unit":             (results["iref_up"]["hertz"] - results["iref_down"]["hertz"])
                                          / (2 * IREF_STEP) / 1e6,
         "gate_line_mhz_per_v":           found["gate_line"] / 1e6,
         "ct_mhz_per_v":                  found["centre_tap"] / 1e6,
-        "ct_per_vb":                     (results["iref_up"]["ct"] - results["iref_down"]["ct"]) / iref_span,
+        "ct_per_iref_unit_v":            (results["iref_up"]["ct"] - results["iref_down"]["ct"]) / (2 * IREF_STEP),
+        "vbg_mhz_per_v":                 found["gate_bias"] / 1e6,
         "supply_pushing_up_mhz_per_v":   (results["supply_up"]["hertz"] - nominal["hertz"]) / SUPPLY_STEP / 1e6,
         "supply_pushing_down_mhz_per_v": (nominal["hertz"] - results["supply_down"]["hertz"]) / SUPPLY_STEP / 1e6,
-        "fm_1pct_1mhz_khz":              abs(found["gate_line"]) * operating["vb_per_a"] * IREF_STEP * IREF / 1e3,
+        "ct_per_supply":                 (results["supply_up"]["ct"] - results["supply_down"]["ct"]) / (2 * SUPPLY_STEP),
+        "fm_1pct_1mhz_khz":              abs(iref_fm(found, operating)) * IREF_STEP * IREF / 1e3,
+        "vbg_noise_1mhz_nv":             math.sqrt(float(np.interp(FM_OFFSET, OFFSETS_HZ, densities["gate_bias"]))) * 1e9,
         "vb_noise_1mhz_nv":              math.sqrt(float(np.interp(FM_OFFSET, OFFSETS_HZ, densities["gate_line"]))) * 1e9,
         "ct_noise_1mhz_nv":              math.sqrt(float(np.interp(FM_OFFSET, OFFSETS_HZ,
                                                                    spectrum(folder, "centre_tap.txt")))) * 1e9,
         "ct_own_noise_1mhz_nv":          math.sqrt(float(np.interp(FM_OFFSET, OFFSETS_HZ, densities["centre_tap"]))) * 1e9,
     }
+    extras["supply_pushing_mhz_per_v"] = max(extras["supply_pushing_up_mhz_per_v"],
+                                             extras["supply_pushing_down_mhz_per_v"], key=abs)
     for source, kind, _ in TAIL_SOURCES:
         extras[f"{source}_mhz_per_ma"] = found[source] / 1e9
+    for kind in PAIR_KINDS:
+        extras[f"{kind}_mhz_per_mv"] = found[kind] / 1e9
+        extras[f"{kind}_flicker_1mhz_nv"] = math.sqrt(float(np.interp(FM_OFFSET, OFFSETS_HZ, densities[kind]))) * 1e9
     return rows, extras
 
 
+def iref_fm(found, operating):
+    """Hz per ampere of IREF at the FM check's offset: the gate line, the centre tap and
+    VBG each respond to IREF through their own filter, and their parts add as phasors."""
+    total = 0j
+    for line, source in (("vb", "gate_line"), ("ct", "centre_tap"), ("vbg", "gate_bias")):
+        response = complex(operating[f"{line}_per_a_real"], operating[f"{line}_per_a_imag"])
+        total += found[source] * response
+    return abs(total)
+
+
 def gate_line_fm(folder, environment, hertz):
-    """The model's gate-line path alone: its static sensitivity and the gate line's
-    response to IREF at the given offset."""
+    """The model's IREF path alone: the static sensitivities of the gate line, the
+    centre tap and VBG, and each line's response to IREF at the given offset."""
     if not math.isclose(hertz, FM_OFFSET):
-        raise BenchError(f"the gate line's response is computed at {FM_OFFSET:g} Hz only")
+        raise BenchError(f"the lines' responses are computed at {FM_OFFSET:g} Hz only")
     folder.mkdir(parents=True, exist_ok=True)
     operating = run(folder, "lfnoise", noise_deck(environment))
-    results = step_runs(folder, environment, IREF_STEPS)
-    span = results["iref_up"]["vb"] - results["iref_down"]["vb"]
-    sensitivity = (results["iref_up"]["hertz"] - results["iref_down"]["hertz"]) / span
+    steps = {"nominal": {}, **IREF_STEPS, **LINE_STEPS,
+             "ct_up": {"extra": f"ICT 0 xdut.ct DC {CT_STEP_A:g}"},
+             "ct_down": {"extra": f"ICT xdut.ct 0 DC {CT_STEP_A:g}"}}
+    results = step_runs(folder, environment, steps)
+    found = sensitivities(results, {})
     return {
-        "gate_line_hz_per_v":   sensitivity,
+        "iref_hz_per_a":        iref_fm(found, operating),
+        "gate_line_hz_per_v":   found["gate_line"],
         "vb_per_a":             printed(operating, "vb_per_a", "lfnoise"),
         "iref_mhz_per_unit":    (results["iref_up"]["hertz"] - results["iref_down"]["hertz"]) / (2 * IREF_STEP) / 1e6,
     }

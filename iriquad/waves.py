@@ -2,16 +2,10 @@
 # waves.py   Figures from the benches' transient records
 # ----------------------------------------------------------------------
 
-import argparse
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
-
-from iriquad.decks import NGSPICE_ERROR
 
 WINDOW_START     = 150e-9
 WINDOW_STOP      = 200e-9
@@ -21,7 +15,6 @@ SETTLED_FRACTION = 0.9
 LOCK_TOLERANCE   = 1e-4
 PERIOD_SPREAD    = 0.25
 HARMONICS        = 5
-COPY_POINTS      = 32
 MIN_SIDE_CURRENT = 1e-6
 
 QVCO_COLUMNS = (
@@ -36,8 +29,10 @@ QVCO_COLUMNS = (
     "v(xdut.vb)", "v(xdut.vbc)",
     "v(xdut.xcore.xpiq.sd1)", "v(xdut.xcore.xpiq.sd2)",
     "v(xdut.xcore.xpqi.sd1)", "v(xdut.xcore.xpqi.sd2)",
-    "v(xdut.xcore.xpiq.t1)", "v(xdut.xcore.xpiq.t2)",
-    "v(xdut.xcore.xpqi.t1)", "v(xdut.xcore.xpqi.t2)",
+    "v(xdut.xcore.xpiq.gp)", "v(xdut.xcore.xpiq.gn)",
+    "v(xdut.xcore.xpqi.gp)", "v(xdut.xcore.xpqi.gn)",
+    "v(xdut.xcore.xpiq.tg1)", "v(xdut.xcore.xpiq.tg2)",
+    "v(xdut.xcore.xpqi.tg1)", "v(xdut.xcore.xpqi.tg2)",
 )
 
 # drain, gate and source of each cross-coupled and shifter device
@@ -46,15 +41,15 @@ STRESSED_DEVICES = (
     ("v(xdut.in)", "v(xdut.ip)", "v(xdut.xcore.xsi.tail)"),
     ("v(xdut.qp)", "v(xdut.qn)", "v(xdut.xcore.xsq.tail)"),
     ("v(xdut.qn)", "v(xdut.qp)", "v(xdut.xcore.xsq.tail)"),
-    ("v(xdut.qp)", "v(xdut.ip)", "v(xdut.xcore.xpiq.s1)"),
-    ("v(xdut.qn)", "v(xdut.in)", "v(xdut.xcore.xpiq.s2)"),
-    ("v(xdut.in)", "v(xdut.qp)", "v(xdut.xcore.xpqi.s1)"),
-    ("v(xdut.ip)", "v(xdut.qn)", "v(xdut.xcore.xpqi.s2)"),
+    ("v(xdut.qp)", "v(xdut.xcore.xpiq.gp)", "v(xdut.xcore.xpiq.s1)"),
+    ("v(xdut.qn)", "v(xdut.xcore.xpiq.gn)", "v(xdut.xcore.xpiq.s2)"),
+    ("v(xdut.in)", "v(xdut.xcore.xpqi.gp)", "v(xdut.xcore.xpqi.s1)"),
+    ("v(xdut.ip)", "v(xdut.xcore.xpqi.gn)", "v(xdut.xcore.xpqi.s2)"),
     # direct-path unit 0, off at mid code with its source floating
-    ("v(xdut.qn)", "v(xdut.ip)", "v(xdut.xcore.xpiq.sd0)"),
-    ("v(xdut.qp)", "v(xdut.in)", "v(xdut.xcore.xpiq.sd0)"),
-    ("v(xdut.ip)", "v(xdut.qp)", "v(xdut.xcore.xpqi.sd0)"),
-    ("v(xdut.in)", "v(xdut.qn)", "v(xdut.xcore.xpqi.sd0)"),
+    ("v(xdut.qn)", "v(xdut.xcore.xpiq.gp)", "v(xdut.xcore.xpiq.sd0)"),
+    ("v(xdut.qp)", "v(xdut.xcore.xpiq.gn)", "v(xdut.xcore.xpiq.sd0)"),
+    ("v(xdut.ip)", "v(xdut.xcore.xpqi.gp)", "v(xdut.xcore.xpqi.sd0)"),
+    ("v(xdut.in)", "v(xdut.xcore.xpqi.gn)", "v(xdut.xcore.xpqi.sd0)"),
 )
 
 
@@ -287,172 +282,7 @@ def settling_time(time, signal, start, stop, fraction=SETTLED_FRACTION):
 
 
 # ----------------------------------------------------------------------
-# Device copies
-# ----------------------------------------------------------------------
-# The extracted core's devices are renumbered, so drain currents and Vdsat
-# are taken from copies of the schematic devices after the run, which is left
-# as it was. The model's drain current and Vdsat follow the terminal voltages
-# without delay, so each copy is solved at DC at evenly spaced times of the
-# record, between whose points the node voltages are interpolated linearly.
-
-NETLIST = Path(__file__).resolve().parent.parent / "netlist"
-MODEL   = "sky130_fd_pr__nfet_01v8"
-
-# replay node of each recorded core net
-COPY_NODES = {
-    "ip": "v(xdut.ip)", "in": "v(xdut.in)", "qp": "v(xdut.qp)", "qn": "v(xdut.qn)",
-    "vb": "v(xdut.vb)", "vbc": "v(xdut.vbc)",
-    "xsi_tail": "v(xdut.xcore.xsi.tail)", "xsq_tail": "v(xdut.xcore.xsq.tail)",
-    **{f"{shifter}_{net}": f"v(xdut.xcore.{shifter}.{net})"
-       for shifter in ("xpiq", "xpqi") for net in ("s1", "s2", "sd1", "sd2", "t1", "t2")},
-}
-
-# shifter inputs and outputs as qvco_core wires them
-SHIFTER_PORTS = {"xpiq": ("ip", "in", "qp", "qn"), "xpqi": ("qp", "qn", "in", "ip")}
-
-# Each side of a shifter pair is one tuple of copies. The direct side sums
-# units 1 and 2, the units on at code 10.
-PAIR_SIDES = {
-    "peak_ratio_main_iq":   (("xpiq_xm1",), ("xpiq_xm2",)),
-    "peak_ratio_main_qi":   (("xpqi_xm1",), ("xpqi_xm2",)),
-    "peak_ratio_direct_iq": (("xpiq_xm10", "xpiq_xm14"), ("xpiq_xm9", "xpiq_xm13")),
-    "peak_ratio_direct_qi": (("xpqi_xm10", "xpqi_xm14"), ("xpqi_xm9", "xpqi_xm13")),
-}
-
-# every tail copy and its drain, whose source is on VSS
-TAIL_GROUPS = {
-    "tail_headroom_stage_v":  {"xsi_xm3": "xsi_tail", "xsq_xm3": "xsq_tail"},
-    "tail_headroom_main_v":   {"xpiq_xm3": "xpiq_s1", "xpiq_xm4": "xpiq_s2",
-                               "xpqi_xm3": "xpqi_s1", "xpqi_xm4": "xpqi_s2"},
-    "tail_headroom_direct_v": {"xpiq_xm12": "xpiq_t1", "xpiq_xm16": "xpiq_t2",
-                               "xpqi_xm12": "xpqi_t1", "xpqi_xm16": "xpqi_t2"},
-}
-
-
-def schematic_sizes(path, devices):
-    """Size words of the named devices in a block's schematic, after the model name."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise WaveformError(f"{path}: cannot read the schematic ({error.strerror or error})") from None
-    sizes = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0].upper() in devices and MODEL in fields:
-            sizes[fields[0].upper()] = " ".join(fields[fields.index(MODEL) + 1:])
-    missing = [device for device in devices if device not in sizes]
-    if missing:
-        raise WaveformError(f"{path}: no {', '.join(missing)} on {MODEL}")
-    return sizes
-
-
-def copied_devices(netlist=NETLIST):
-    """{copy: (drain, gate, source, sizes)} of every tail and the shifter pairs on at code 10."""
-    stage = schematic_sizes(Path(netlist) / "lc_stage.spice", ("XM3",))
-    shifter = schematic_sizes(Path(netlist) / "pshift.spice",
-                              ("XM1", "XM2", "XM3", "XM4", "XM9", "XM10", "XM12", "XM13", "XM14", "XM16"))
-    devices = {
-        "xsi_xm3": ("xsi_tail", "vb", "0", stage["XM3"]),
-        "xsq_xm3": ("xsq_tail", "vb", "0", stage["XM3"]),
-    }
-    for name, (inp, inn, outp, outn) in SHIFTER_PORTS.items():
-        for device, drain, gate, source in (
-                ("XM1",  outp,           inp,   "s1"),
-                ("XM2",  outn,           inn,   "s2"),
-                ("XM3",  f"{name}_s1",   "vbc", None),
-                ("XM4",  f"{name}_s2",   "vbc", None),
-                ("XM9",  outn,           inp,   "sd1"),
-                ("XM10", outp,           inn,   "sd1"),
-                ("XM12", f"{name}_t1",   "vbc", None),
-                ("XM13", outn,           inp,   "sd2"),
-                ("XM14", outp,           inn,   "sd2"),
-                ("XM16", f"{name}_t2",   "vbc", None)):
-            source = f"{name}_{source}" if source else "0"
-            devices[f"{name}_{device.lower()}"] = (drain, gate, source, shifter[device])
-    return devices
-
-
-def run_header(path):
-    """Model, option and temperature lines of a signoff run deck, ahead of its cells."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise WaveformError(f"{path}: cannot read the run deck ({error.strerror or error})") from None
-    for number, line in enumerate(lines):
-        if line.strip().lower() == ".include cells.spice":
-            return lines[1:number]
-    raise WaveformError(f"{path}: no .include cells.spice, so the models of the run are unknown")
-
-
-def copy_times(hertz, start, stop):
-    """COPY_POINTS evenly spaced points a cycle, over whole cycles from start."""
-    cycles = math.floor((stop - start) * hertz)
-    return start + np.arange(cycles * COPY_POINTS + 1) / (COPY_POINTS * hertz)
-
-
-def copies_deck(header, record, times, devices):
-    """DC sweep over the sample index, with every node a piecewise-linear function of it."""
-    lines = ["* device copies on the recorded node voltages", *header]
-
-    # Mismatch is left out, because the copies cannot draw the core's own.
-    lines.append(".param MC_MM_SWITCH=0")
-    lines.append("VSTEP step 0 0")
-    for node, column in COPY_NODES.items():
-        values = np.interp(times, record["time"], record[column])
-        pairs = [f"{index},{value:.9g}" for index, value in enumerate(values)]
-        lines.append(f"B{node} {node} 0 V=pwl(V(step),")
-        lines += ["+ " + ",".join(pairs[first:first + 40]) + ("," if first + 40 < len(pairs) else ")")
-                  for first in range(0, len(pairs), 40)]
-    for name, (drain, gate, source, sizes) in devices.items():
-        lines.append(f"X{name} {drain} {gate} {source} 0 {MODEL} {sizes}")
-    lines.append(f".dc VSTEP 0 {len(times) - 1} 1")
-
-    vectors = {f"{quantity}_{name}": f"@m.x{name}.m{MODEL}[{quantity}]"
-               for name in devices for quantity in ("id", "vdsat")}
-    lines += [".control", "save " + " ".join(vectors.values()) + " " + " ".join(COPY_NODES), "run"]
-    lines += [f"let {name} = {vector}" for name, vector in vectors.items()]
-    lines += ["set wr_singlescale", "set wr_vecnames",
-              "wrdata copies.txt " + " ".join([*vectors, *(f"v({node})" for node in COPY_NODES)]),
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def run_copies(folder, record, hertz, start=WINDOW_START, stop=WINDOW_STOP, netlist=NETLIST):
-    """Copies' drain currents, Vdsat and node voltages at evenly spaced times of the window."""
-    folder = Path(folder)
-    devices = copied_devices(netlist)
-    times = copy_times(hertz, start, stop)
-    (folder / "copies.sp").write_text(copies_deck(run_header(folder / "run.sp"), record, times, devices))
-
-    # signoff's start-up file sets the kit's compatibility mode; a rerun by hand
-    # finds it beside the run folders
-    environment = dict(os.environ)
-    start_up = folder.parent.parent.parent / "spice"
-    if "SPICE_USERINIT_DIR" not in environment and (start_up / ".spiceinit").exists():
-        environment["SPICE_USERINIT_DIR"] = str(start_up)
-
-    try:
-        done = subprocess.run(["ngspice", "-b", "-o", "copies.log", "copies.sp"], cwd=folder, env=environment,
-                              stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise WaveformError(f"ngspice cannot run the copies ({error})") from None
-    log = folder / "copies.log"
-    output = log.read_text(errors="replace") if log.exists() else ""
-    bad = NGSPICE_ERROR.search(output)
-    if done.returncode != 0 or bad:
-        reason = bad[0].strip() if bad else f"exit status {done.returncode}"
-        raise WaveformError(f"ngspice failed on the copies ({reason}); see {log}")
-
-    columns = [f"{quantity}_{name}" for name in devices for quantity in ("id", "vdsat")]
-    copies = load_record(folder / "copies.txt", columns + [f"v({node})" for node in COPY_NODES], axis="v-sweep")
-    if len(copies["v-sweep"]) != len(times) or np.any(copies["v-sweep"] != np.arange(len(times))):
-        raise WaveformError(f"{folder / 'copies.txt'}: the sweep does not hold one point a sample")
-    copies["time"] = times
-    return copies
-
-
-# ----------------------------------------------------------------------
-# Shifter linearity and tail headroom
+# Shifter linearity
 # ----------------------------------------------------------------------
 
 def peak_ratio(time, current, hertz, start, stop, name="the current"):
@@ -462,32 +292,6 @@ def peak_ratio(time, current, hertz, start, stop, name="the current"):
     if mean < MIN_SIDE_CURRENT:
         raise WaveformError(f"{name} averages {mean * 1e6:.4g} uA, so it has no peak ratio")
     return abs(phasor(time, current, hertz, start, stop)) / mean
-
-
-def shifter_figures(copies, hertz, start, stop):
-    """Worse side's peak ratio of each shifter pair, and the least headroom of each tail group."""
-    time = copies["time"]
-    figures = {}
-
-    # A side's mean current is what its tail supplies to it in steady state.
-    # A side that switches as a square wave reads 4/pi.
-    for name, sides in PAIR_SIDES.items():
-        figures[name] = max(peak_ratio(time, sum(copies[f"id_{copy}"] for copy in side), hertz, start, stop,
-                                       " + ".join(side))
-                            for side in sides)
-
-    inside = (time >= start) & (time <= stop)
-    for name, tails in TAIL_GROUPS.items():
-        figures[name] = float(min(np.min(copies[f"v({drain})"][inside] - copies[f"vdsat_{copy}"][inside])
-                                  for copy, drain in tails.items()))
-    figures["tail_headroom_v"] = min(figures[name] for name in TAIL_GROUPS)
-    return figures
-
-
-def copy_figures(record, folder, start=WINDOW_START, stop=WINDOW_STOP):
-    """Shifter peak ratios and tail headroom of a qvco run, from its record and its deck."""
-    hertz = frequency(record["time"], record["v(xdut.ip)"] - record["v(xdut.in)"], start, stop)
-    return shifter_figures(run_copies(folder, record, hertz, start, stop), hertz, start, stop)
 
 
 # ----------------------------------------------------------------------
@@ -594,42 +398,10 @@ def short_figures(record, start=SHORT_START, stop=SHORT_STOP):
     }
 
 
-BENCHES = {
-    "qvco": (QVCO_COLUMNS, qvco_figures, WINDOW_STOP),
-    "core": (SHORT_COLUMNS, short_figures, SHORT_STOP),
-}
-
-
 # ----------------------------------------------------------------------
-# Command line
+# Printing
 # ----------------------------------------------------------------------
 
 def print_figures(results):
     for name, value in results.items():
         print(f"{name} = {value:.6f}")
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m iriquad.waves",
-        description="Print a bench's figures from its waveform record.")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("record", type=Path, help="waves.txt written by the bench")
-    args = parser.parse_args(argv)
-
-    columns, figures, stop = BENCHES[args.bench]
-    try:
-        record = load_record(args.record, columns, until=stop)
-        results = figures(record)
-        if args.bench == "qvco":
-            results |= copy_figures(record, args.record.parent)
-    except WaveformError as error:
-        print(f"waves: error: {args.bench}: {error}", file=sys.stderr)
-        return 1
-
-    print_figures(results)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from iriquad import waves
+from iriquad import copies, post, waves
 from iriquad.waves import WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,6 +31,8 @@ CURRENT   = 8.5e-3
 TAIL      = 0.45
 SOURCE    = 0.70
 GATE_LINE = 1.0
+GATE_BIAS = 1.6
+DIVIDER   = 0.5
 UNIT_TAIL = 0.35
 VDSAT     = 0.28
 MAIN_MEAN = 0.75e-3
@@ -52,7 +54,7 @@ TAILS = {
     "tail_headroom_main_v":   {f"{shifter}_{device}": (f"{shifter}_{node}", SOURCE)
                                for shifter in ("xpiq", "xpqi") for device, node in (("xm3", "s1"), ("xm4", "s2"))},
     "tail_headroom_direct_v": {f"{shifter}_{device}": (f"{shifter}_{node}", UNIT_TAIL)
-                               for shifter in ("xpiq", "xpqi") for device, node in (("xm12", "t1"), ("xm16", "t2"))},
+                               for shifter in ("xpiq", "xpqi") for device, node in (("xm12", "sd1"), ("xm16", "sd2"))},
 }
 
 # signoff's start-up file and the head of its run deck at tt
@@ -116,10 +118,14 @@ def quadrature_columns(time, hertz=HERTZ, lead_deg=90.0, swing_i=0.58, swing_q=0
         "v(xdut.xcore.xpqi.sd0)": np.full_like(time, SOURCE),
         "v(xdut.vb)":             np.full_like(time, GATE_LINE),
         "v(xdut.vbc)":            np.full_like(time, GATE_LINE),
-        **{f"v(xdut.xcore.{shifter}.{node})": np.full_like(time, SOURCE)
-           for shifter in ("xpiq", "xpqi") for node in ("sd1", "sd2")},
         **{f"v(xdut.xcore.{shifter}.{node})": np.full_like(time, UNIT_TAIL)
-           for shifter in ("xpiq", "xpqi") for node in ("t1", "t2")},
+           for shifter in ("xpiq", "xpqi") for node in ("sd1", "sd2")},
+        "v(xdut.xcore.xpiq.gp)":  GATE_BIAS + DIVIDER * tank_i / 2,
+        "v(xdut.xcore.xpiq.gn)":  GATE_BIAS - DIVIDER * tank_i / 2,
+        "v(xdut.xcore.xpqi.gp)":  GATE_BIAS + DIVIDER * tank_q / 2,
+        "v(xdut.xcore.xpqi.gn)":  GATE_BIAS - DIVIDER * tank_q / 2,
+        **{f"v(xdut.xcore.{shifter}.{node})": np.full_like(time, GATE_LINE)
+           for shifter in ("xpiq", "xpqi") for node in ("tg1", "tg2")},
     }
 
 
@@ -144,7 +150,7 @@ def copy_columns(time):
 
 
 def copy_figures(columns):
-    return waves.shifter_figures(columns, HERTZ, 150e-9, 200e-9)
+    return copies.shifter_figures(columns, HERTZ, 150e-9, 200e-9)
 
 
 def write_run_folder(root, record):
@@ -170,7 +176,7 @@ def write_record(path, columns):
 
 
 def run_main(arguments, capsys):
-    code = waves.main(arguments)
+    code = post.main(arguments)
     captured = capsys.readouterr()
     return code, captured.out, captured.err
 
@@ -274,7 +280,7 @@ def test_device_stress_reads_the_shifter_sources(grid, source):
     columns[source] = np.full_like(grid, 0.05)
     figures = waves.qvco_figures(columns)
     assert figures["vds_max_v"] == pytest.approx(TANK_CM + 0.29 - 0.05, abs=1e-3)
-    assert figures["vgs_max_v"] == pytest.approx(TANK_CM + 0.29 - 0.05, abs=1e-3)
+    assert figures["vgs_max_v"] == pytest.approx(GATE_BIAS + DIVIDER * 0.29 - 0.05, abs=1e-3)
 
 
 def test_gate_to_drain_stress_of_a_large_swing(grid):
@@ -432,60 +438,61 @@ def test_headroom_leaves_out_the_start_up(grid):
 # drain, gate and source of each copy, from pshift's ports: XPIQ takes IP, IN to QP, QN
 # and XPQI takes QP, QN to IN, IP
 WIRING = {
-    "xsi_xm3":   ("xsi_tail", "vb", "0"),       "xsq_xm3":   ("xsq_tail", "vb", "0"),
-    "xpiq_xm1":  ("qp", "ip", "xpiq_s1"),       "xpqi_xm1":  ("in", "qp", "xpqi_s1"),
-    "xpiq_xm2":  ("qn", "in", "xpiq_s2"),       "xpqi_xm2":  ("ip", "qn", "xpqi_s2"),
-    "xpiq_xm3":  ("xpiq_s1", "vbc", "0"),       "xpqi_xm3":  ("xpqi_s1", "vbc", "0"),
-    "xpiq_xm4":  ("xpiq_s2", "vbc", "0"),       "xpqi_xm4":  ("xpqi_s2", "vbc", "0"),
-    "xpiq_xm9":  ("qn", "ip", "xpiq_sd1"),      "xpqi_xm9":  ("ip", "qp", "xpqi_sd1"),
-    "xpiq_xm10": ("qp", "in", "xpiq_sd1"),      "xpqi_xm10": ("in", "qn", "xpqi_sd1"),
-    "xpiq_xm12": ("xpiq_t1", "vbc", "0"),       "xpqi_xm12": ("xpqi_t1", "vbc", "0"),
-    "xpiq_xm13": ("qn", "ip", "xpiq_sd2"),      "xpqi_xm13": ("ip", "qp", "xpqi_sd2"),
-    "xpiq_xm14": ("qp", "in", "xpiq_sd2"),      "xpqi_xm14": ("in", "qn", "xpqi_sd2"),
-    "xpiq_xm16": ("xpiq_t2", "vbc", "0"),       "xpqi_xm16": ("xpqi_t2", "vbc", "0"),
+    "xsi_xm3":   ("xsi_tail", "vb", "0"),           "xsq_xm3":   ("xsq_tail", "vb", "0"),
+    "xpiq_xm1":  ("qp", "xpiq_gp", "xpiq_s1"),      "xpqi_xm1":  ("in", "xpqi_gp", "xpqi_s1"),
+    "xpiq_xm2":  ("qn", "xpiq_gn", "xpiq_s2"),      "xpqi_xm2":  ("ip", "xpqi_gn", "xpqi_s2"),
+    "xpiq_xm3":  ("xpiq_s1", "vbc", "0"),           "xpqi_xm3":  ("xpqi_s1", "vbc", "0"),
+    "xpiq_xm4":  ("xpiq_s2", "vbc", "0"),           "xpqi_xm4":  ("xpqi_s2", "vbc", "0"),
+    "xpiq_xm9":  ("qn", "xpiq_gp", "xpiq_sd1"),     "xpqi_xm9":  ("ip", "xpqi_gp", "xpqi_sd1"),
+    "xpiq_xm10": ("qp", "xpiq_gn", "xpiq_sd1"),     "xpqi_xm10": ("in", "xpqi_gn", "xpqi_sd1"),
+    "xpiq_xm12": ("xpiq_sd1", "xpiq_tg1", "0"),     "xpqi_xm12": ("xpqi_sd1", "xpqi_tg1", "0"),
+    "xpiq_xm13": ("qn", "xpiq_gp", "xpiq_sd2"),     "xpqi_xm13": ("ip", "xpqi_gp", "xpqi_sd2"),
+    "xpiq_xm14": ("qp", "xpiq_gn", "xpiq_sd2"),     "xpqi_xm14": ("in", "xpqi_gn", "xpqi_sd2"),
+    "xpiq_xm16": ("xpiq_sd2", "xpiq_tg2", "0"),     "xpqi_xm16": ("xpqi_sd2", "xpqi_tg2", "0"),
 }
 
 
 def test_copies_follow_the_schematic():
-    devices = waves.copied_devices()
+    devices = copies.copied_devices()
     assert {name: nodes[:3] for name, nodes in devices.items()} == WIRING
-    assert devices["xpiq_xm1"][3].split()[:3] == ["L=0.15", "W=32", "nf=8"]
-    assert devices["xsq_xm3"][3].split()[:3] == ["L=0.5", "W=66", "nf=22"]
-    assert devices["xpqi_xm12"][3].split()[:3] == ["L=0.5", "W=9", "nf=3"]
-    assert devices["xpqi_xm14"][3].split()[:3] == ["L=0.15", "W=3", "nf=1"]
+    nfet, low_threshold = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
+    assert devices["xpiq_xm1"][3].split()[:4] == [nfet, "L=0.15", "W=48", "nf=12"]
+    assert devices["xsq_xm3"][3].split()[:4] == [nfet, "L=0.5", "W=66", "nf=22"]
+    assert devices["xpqi_xm12"][3].split()[:4] == [nfet, "L=0.5", "W=9", "nf=3"]
+    assert devices["xpqi_xm14"][3].split()[:4] == [low_threshold, "L=1", "W=4.5", "nf=1"]
 
 
 def test_copies_are_nominal_devices(grid):
     header = [".param MC_MM_SWITCH=1", ".include models.spice"]
     record = quadrature_columns(grid)
-    deck = waves.copies_deck(header, record, np.linspace(150e-9, 151e-9, 5), waves.copied_devices())
+    deck = copies.copies_deck(header, record, np.linspace(150e-9, 151e-9, 5), copies.copied_devices())
     assert re.findall(r"(?m)^\.param MC_MM_SWITCH=(\d)", deck) == ["1", "0"]
 
 
 def test_schematic_without_a_copied_device_fails(tmp_path):
     for name in ("lc_stage.spice", "pshift.spice"):
-        (tmp_path / name).write_text((waves.NETLIST / name).read_text())
+        (tmp_path / name).write_text((copies.NETLIST / name).read_text())
     text = (tmp_path / "pshift.spice").read_text()
     (tmp_path / "pshift.spice").write_text("\n".join(line for line in text.splitlines() if not line.startswith("XM16")))
     with pytest.raises(WaveformError, match="no XM16"):
-        waves.copied_devices(tmp_path)
+        copies.copied_devices(tmp_path)
 
 
 def test_copies_run_on_the_record(nominal):
     record = waves.load_record(nominal, waves.QVCO_COLUMNS, until=200e-9)
-    copies = waves.run_copies(nominal.parent, record, HERTZ)
-    time = copies["time"]
+    solved = copies.run_copies(nominal.parent, record, HERTZ)
+    time = solved["time"]
     assert time[0] == pytest.approx(150e-9) and np.all(np.diff(time) > 0)
-    assert np.allclose(copies["v(xpiq_s1)"], SOURCE) and np.allclose(copies["v(xpqi_t2)"], UNIT_TAIL)
-    assert np.allclose(copies["v(qp)"], np.interp(time, record["time"], record["v(xdut.qp)"]), atol=1e-6)
+    assert np.allclose(solved["v(xpiq_s1)"], SOURCE) and np.allclose(solved["v(xpqi_sd2)"], UNIT_TAIL)
+    assert np.allclose(solved["v(qp)"], np.interp(time, record["time"], record["v(xdut.qp)"]), atol=1e-6)
 
     # Half a period later XM2 sees what XM1 saw, if both are wired as pshift. The
     # tolerance covers the linear interpolation of this record's 15 ps grid.
-    half = waves.COPY_POINTS // 2
-    first, second = copies["id_xpiq_xm1"][:-half], copies["id_xpiq_xm2"][half:]
+    half = copies.COPY_POINTS // 2
+    first, second = solved["id_xpiq_xm1"][:-half], solved["id_xpiq_xm2"][half:]
     assert np.allclose(first, second, rtol=0, atol=0.02 * np.max(first))
-    assert np.all(copies["id_xpiq_xm1"] > 0)
-    assert np.all((copies["vdsat_xsi_xm3"] > 0.05) & (copies["vdsat_xsi_xm3"] < 0.6))
+    assert np.all(solved["id_xpiq_xm1"] > 0)
+    assert np.all((solved["vdsat_xsi_xm3"] > 0.05) & (solved["vdsat_xsi_xm3"] < 0.6))
 
 
 @pytest.mark.parametrize("deck, message", [
@@ -500,19 +507,19 @@ def test_copies_without_a_sound_run_deck_fail(nominal, tmp_path, capsys, deck, m
     else:
         (path.parent / "run.sp").write_text(deck)
     with pytest.raises(WaveformError, match=message):
-        waves.run_copies(path.parent, waves.load_record(path), HERTZ)
+        copies.run_copies(path.parent, waves.load_record(path), HERTZ)
     code, out, err = run_main(["qvco", str(path)], capsys)
-    assert code != 0 and out == "" and err.startswith("waves: error:")
+    assert code != 0 and out == "" and err.startswith("post: error:")
 
 
-@pytest.mark.parametrize("column", ["v(xdut.vbc)", "v(xdut.xcore.xpiq.sd2)", "v(xdut.xcore.xpqi.t1)"])
+@pytest.mark.parametrize("column", ["v(xdut.vbc)", "v(xdut.xcore.xpiq.sd2)", "v(xdut.xcore.xpqi.tg1)"])
 def test_record_without_a_copied_node_fails(grid, tmp_path, capsys, column):
     columns = quadrature_columns(grid)
     del columns[column]
     path = write_run_folder(tmp_path, columns)
     code, out, err = run_main(["qvco", str(path)], capsys)
     assert code != 0 and out == ""
-    assert err.startswith("waves: error:") and f"no column {column}" in err
+    assert err.startswith("post: error:") and f"no column {column}" in err
 
 
 # ----------------------------------------------------------------------
@@ -584,7 +591,7 @@ def test_damaged_record_fails(nominal, tmp_path, capsys, damage, message):
 
     code, out, err = run_main(["qvco", str(path)], capsys)
     assert code != 0 and out == ""
-    assert len(err.splitlines()) == 1 and err.startswith("waves: error:")
+    assert len(err.splitlines()) == 1 and err.startswith("post: error:")
 
 
 def test_missing_file_fails(tmp_path, capsys):
@@ -596,10 +603,10 @@ def test_missing_file_fails(tmp_path, capsys):
 
 
 def test_module_command(nominal, tmp_path):
-    command = [sys.executable, "-m", "iriquad.waves", "qvco"]
+    command = [sys.executable, "-m", "iriquad.post", "qvco"]
     good = subprocess.run(command + [str(nominal)], cwd=ROOT, capture_output=True, text=True)
     assert good.returncode == 0 and "t90_ns = " in good.stdout
 
     bad = subprocess.run(command + [str(tmp_path / "waves.txt")], cwd=ROOT, capture_output=True, text=True)
     assert bad.returncode != 0 and bad.stdout == ""
-    assert bad.stderr.startswith("waves: error:") and len(bad.stderr.splitlines()) == 1
+    assert bad.stderr.startswith("post: error:") and len(bad.stderr.splitlines()) == 1

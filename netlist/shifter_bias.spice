@@ -1,0 +1,35 @@
+* ----------------------------------------------------------------------
+* shifter_bias.spice   Shifter gate bias and inverted trim bits
+* ----------------------------------------------------------------------
+.subckt shifter_bias IREF TRIM1 TRIM0 VBG TRIM1B TRIM0B VDD VSS
+
+* ----------------------------------------------------------------------
+* Gate bias
+* ----------------------------------------------------------------------
+* A replica of the direct pairs at their current density sits on a
+* resistor, so VBG follows their threshold and keeps their tails' drains
+* near 0.4 V. The main pairs' sources then sit near 0.55 V.
+XMN1  PD    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMP1  PD    PD    VDD   VDD  sky130_fd_pr__pfet_01v8 L=1   W=10  nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
+XMP2  VG0   PD    VDD   VDD  sky130_fd_pr__pfet_01v8 L=1   W=10  nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
+XMR   VG0   VG0   XS    VSS  sky130_fd_pr__nfet_01v8_lvt L=1 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRG   XS    VSS   VSS  sky130_fd_pr__res_high_po W=0.35 L=10.5
+
+* filter, pole near 300 kHz, settled long before EN
+XRF   VG0   VBG   VSS  sky130_fd_pr__res_high_po W=0.35 L=100
+XCF0  VSS   VBG   VSS   VSS  sky130_fd_pr__nfet_01v8 L=15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCF1  VSS   VBG   VSS   VSS  sky130_fd_pr__nfet_01v8 L=15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* ----------------------------------------------------------------------
+* Inverted trim bits
+* ----------------------------------------------------------------------
+XP1   TRIM1B TRIM1 VDD  VDD  sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XN1   TRIM1B TRIM1 VSS  VSS  sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP0   TRIM0B TRIM0 VDD  VDD  sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XN0   TRIM0B TRIM0 VSS  VSS  sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* wire load estimates
+CWG   VBG   VSS   30f
+CWT1  TRIM1B VSS  20f
+CWT0  TRIM0B VSS  20f
+.ends shifter_bias
