@@ -3,6 +3,8 @@ bias: enable sequence of the filtered tail mirror into the real tail gates
 * bias.sp   Gate line settling, toggle, power-up and enable levels
 * ----------------------------------------------------------------------
 .include ../netlist/bias.spice
+.include ../netlist/ct_feed.spice
+.include ../netlist/shifter_bias.spice
 
 .param vdd=1.8 iref=100u
 
@@ -10,15 +12,15 @@ bias: enable sequence of the filtered tail mirror into the real tail gates
 * Tail gates on VB and VBC
 * ----------------------------------------------------------------------
 * Every tail gate in the IP, drains held at 0.7 V. VBC carries the
-* shifter tails, 25 units a shifter at most. One stage tail has
+* shifter tails, 29 units a shifter at most. One stage tail has
 * its own drain pin (DS) so that its current can be read.
 .subckt tail_load VB VBC D DS VSS
 XST1 DS VB  VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=66 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96
 XST2 D  VB  VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=66 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96
 XBT1 D  VB  VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=12 ad=5.22 as=6.09  pd=39.48 ps=46.06
 XBT2 D  VB  VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=12 ad=5.22 as=6.09  pd=39.48 ps=46.06
-XPT1 D  VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=75 nf=25 ad=11.31 as=11.31 pd=85.54 ps=85.54
-XPT2 D  VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=75 nf=25 ad=11.31 as=11.31 pd=85.54 ps=85.54
+XPT1 D  VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=87 nf=29 ad=13.05 as=13.05 pd=98.7 ps=98.7
+XPT2 D  VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=87 nf=29 ad=13.05 as=13.05 pd=98.7 ps=98.7
 .ends tail_load
 
 * ----------------------------------------------------------------------
@@ -50,6 +52,8 @@ VQB1   vb1  vbl1  0
 VQC1   vbc1 vbcl1 0
 VTAIL  drain drain_st 0
 XL1    vbl1 vbcl1 drain drain_st 0 tail_load
+XCT1   iref1 en ct1 vdd1 0 ct_feed
+XSB1   iref1 vdd 0 vbg1 t1b1 t0b1 vdd1 0 shifter_bias
 
 * ----------------------------------------------------------------------
 * Free-running copy, CPL_EN low
@@ -58,6 +62,8 @@ IREF2  vdd  iref2 {iref}
 RIREF2 vdd  iref2 1meg
 XB2    iref2 en free_en vb2 vbc2 vdd 0 bias
 XL2    vb2  vbc2 drain drain 0 tail_load
+XCT2   iref2 en ct2 vdd 0 ct_feed
+XSB2   iref2 vdd 0 vbg2 t1b2 t0b2 vdd 0 shifter_bias
 
 * ----------------------------------------------------------------------
 * Power-up copy
@@ -70,6 +76,8 @@ VEN3   en3_src 0 PWL(0 0 2010n 0 2010.1n {vdd})
 REN3   en3_src en3 1k
 XB3    iref3 en3 cpl_en vb3 vbc3 vdd 0 bias
 XL3    vb3  vbc3 drain drain 0 tail_load
+XCT3   iref3 en3 ct3 vdd 0 ct_feed
+XSB3   iref3 vdd 0 vbg3 t1b3 t0b3 vdd 0 shifter_bias
 
 .tran 20p 2.4u 0 0.2n
 .control

@@ -12,25 +12,24 @@
 * near the diode's own voltage whatever the supply. The resistor corner moves the level the right way: low at ff, where
 * the varactors need a low centre tap, high at ss, where the tails need
 * headroom.
-XMN1  PC    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN1  PC    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 L=4 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMN2  PD    IREF  PC    VSS  sky130_fd_pr__nfet_03v3_nvt L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP1  PD    PD    VDD   VDD  sky130_fd_pr__pfet_01v8 L=4 W=120 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-XMP2  VR    PD    VDD   VDD  sky130_fd_pr__pfet_01v8 L=4 W=120 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-XRR   VR    VSS   VSS  sky130_fd_pr__res_high_po W=0.35 L=40
+XMP1  PD    PD    VDD   VDD  sky130_fd_pr__pfet_01v8 L=4 W=240 nf=24 ad=34.8 as=37.7 pd=247 ps=267.6
+XMP2  VR    PD    VDD   VDD  sky130_fd_pr__pfet_01v8 L=4 W=240 nf=24 ad=34.8 as=37.7 pd=247 ps=267.6
+XRR   VR    VSS   VSS  sky130_fd_pr__res_high_po W=0.35 L=27.7
 
 * ----------------------------------------------------------------------
 * Filter, pole near 3.3 kHz
 * ----------------------------------------------------------------------
-* 3.2 Mohm into five 20 x 22 um gates. The IREF diode's own flicker reaches
-* VR unfiltered, and this pole takes it under 0.5 nV/rtHz at 1 MHz.
-XRF   VR    VF    VSS  sky130_fd_pr__res_high_po W=0.35 L=3180
+* 4.8 Mohm into three 20 x 22 um gates. The IREF diode's own flicker reaches
+* VR unfiltered, and this pole takes it under 0.5 nV/rtHz at 1 MHz. The
+* capacitor is kept small so that VR charges it within the 2 us before EN.
+XRF   VR    VF    VSS  sky130_fd_pr__res_high_po W=0.35 L=4780
 XCF0  VSS   VF    VSS   VSS  sky130_fd_pr__nfet_01v8 L=20 W=22 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XCF1  VSS   VF    VSS   VSS  sky130_fd_pr__nfet_01v8 L=20 W=22 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XCF2  VSS   VF    VSS   VSS  sky130_fd_pr__nfet_01v8 L=20 W=22 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XCF3  VSS   VF    VSS   VSS  sky130_fd_pr__nfet_01v8 L=20 W=22 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XCF4  VSS   VF    VSS   VSS  sky130_fd_pr__nfet_01v8 L=20 W=22 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
-* Filter bypass until about a microsecond after EN. The filter then starts
+* Filter bypass until about 2 us after EN. The filter then starts
 * charged, and the follower's gate charge, which jumps when the tails turn
 * on, is replenished from VR and not through 3.2 Mohm.
 XBY   VR    END   VF    VF   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -42,8 +41,9 @@ XP1   ENB   EN    VDD   VDD  sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29  
 XN1   ENB   EN    VSS   VSS  sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * RC ramp from EN, reset as soon as EN falls
-XRD   EN    D     VSS  sky130_fd_pr__res_high_po W=0.35 L=249
-XCD   VSS   D     VSS   VSS  sky130_fd_pr__nfet_01v8 L=20 W=22 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XRD   EN    D     VSS  sky130_fd_pr__res_high_po W=0.35 L=499
+XCD0  VSS   D     VSS   VSS  sky130_fd_pr__nfet_01v8 L=20 W=22 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XCD1  VSS   D     VSS   VSS  sky130_fd_pr__nfet_01v8 L=20 W=22 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XRS   D     ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XP2   DB    D     VDD   VDD  sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
