@@ -25,25 +25,33 @@ set pad_cap       11.2
 set route_w       20.0
 set route_l       10.0
 
+# shifter input divider and gate bias; the bias resistor is the kit's
+# 0.35 um wide high-resistance poly, so only its length is free
+set div_cap       5.5
+set bias_l        30.0
+
 # shifter main pair: A B B A runs, fingers a side
 set main_l        0.15
 set main_w        4.0
-set main_fingers  8
+set main_fingers  12
 
+# shifter main tails, units of two fingers, fingers a side
 set ctail_l       0.5
 set ctail_w       3.0
-set ctail_units   4
-set degen_cap     3.4
+set ctail_fingers 10
+set degen_cap     4.2
 
-# shifter direct path: three units of crossed pair, switch and mirror
-# tail, the tail drawn as one finger for each mirror unit
-set direct_l            0.15
-set direct_w            3.0
-set direct_switch_l     0.15
-set direct_switch_w     6.0
+# shifter direct path: three units of a crossed lvt pair and a mirror tail,
+# the tail's gate switched between VBC and VSS
+set direct_l            1.0
+set direct_w            4.5
 set direct_tail_l       0.5
 set direct_tail_w       3.0
 set direct_tail_fingers 3
+set direct_pass_l       0.15
+set direct_pass_w       4.0
+set direct_pull_l       0.15
+set direct_pull_w       1.0
 
 # ----------------------------------------------------------------------
 # Floor plan
@@ -53,7 +61,7 @@ set plate_h       2.0
 set line_h        0.5
 set line_gap      0.5
 set vss_band_h    2.0
-set core_gap      5.7
+set core_gap      7.1
 # The bank's far gate lines sit 0.3 um further out than the pair's,
 # which takes about 10 fF off the coupling between TPC and TNC.
 set var_far       0.89
@@ -123,9 +131,9 @@ proc pitch {l} { expr {max(0.48, $l + 0.29)} }
 # half width of a strip out to its guard ring's outer edge
 proc strip_half {l nf} { expr {$nf / 2.0 * [pitch $l] + 0.655} }
 
-proc strip {x y l w nf {flip 0}} {
+proc strip {x y l w nf {flip 0} {device nfet_01v8}} {
     set pitch [pitch $l]
-    set cell [generate sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 1 \
+    set cell [generate sky130_fd_pr__$device w $w l $l nf $nf guard 1 \
         viagl 100 viagr 100 viagt 0 viagb 0]
     place $cell $x $y [expr {$flip ? "h" : 0}]
     return [dict create x $x y $y l $l w $w nf $nf pitch $pitch h [expr {$w / 2.0}] \
@@ -138,6 +146,12 @@ proc xc {s j} {
 
 proc xg {s k} {
     dict with s { return [expr {$x + $sign * ($k - ($nf - 1) / 2.0) * $pitch}] }
+}
+
+# x of the gate nearest to x
+proc gate_near {s x0} {
+    dict with s { set k [expr {round($sign * ($x0 - $x) / $pitch + ($nf - 1) / 2.0)}] }
+    xg $s [expr {max(0, min([dict get $s nf] - 1, $k))}]
 }
 
 # x of the right-hand end contact, whichever way the strip is turned
@@ -273,13 +287,23 @@ proc route_strip {s contacts gates straps lines {bridge_side 0}} {
 # ----------------------------------------------------------------------
 # MIM capacitor outline (generator geometry, centred on the origin)
 # ----------------------------------------------------------------------
-# top plate in met4, bottom plate in met3 with its met4 strip on the right
+# top plate in met4, bottom plate in met3 with its met4 strip on the right,
+# and the cap layer, which unrelated met3 must clear by 1.34 um
 proc mim_top {w l} { list [expr {-$w / 2.0 - 0.535}] [expr {-$l / 2.0 + 0.195}] \
                           [expr {$w / 2.0 - 0.925}]  [expr {$l / 2.0 - 0.195}] }
 proc mim_strip {w l} { list [expr {$w / 2.0 + 0.43}] [expr {-$l / 2.0 - 0.14}] \
                             [expr {$w / 2.0 + 0.91}] [expr {$l / 2.0 + 0.14}] }
 proc mim_m3 {w l} { list [expr {-$w / 2.0 - 0.93}] [expr {-$l / 2.0 - 0.2}] \
                          [expr {$w / 2.0 + 0.93}]  [expr {$l / 2.0 + 0.2}] }
+proc mim_capm {w l} { list [expr {-$w / 2.0 - 0.73}] [expr {-$l / 2.0}] \
+                           [expr {$w / 2.0 - 0.73}]  [expr {$l / 2.0}] }
+
+# ----------------------------------------------------------------------
+# Poly resistor outline (generator geometry, centred on the origin)
+# ----------------------------------------------------------------------
+# Half length out to the guard ring. Each end's met1 runs from l / 2 - 0.055
+# to l / 2 + 2.05 out from the centre.
+proc res_half {l} { expr {$l / 2.0 + 2.855} }
 
 # ----------------------------------------------------------------------
 # LC stage
@@ -519,7 +543,7 @@ proc band_lines {y_bus} {
     global line_h line_gap vss_band_h
     set y [expr {$y_bus + 0.6}]
     set band {}
-    foreach net {VTUNE VB VBC TRIM1 TRIM0} {
+    foreach net {VTUNE VB VBC VBG TRIM1 TRIM0 TRIM1B TRIM0B} {
         dict set band $net [list $y [expr {$y + $line_h}]]
         set y [expr {$y + $line_h + $line_gap}]
     }
@@ -544,27 +568,41 @@ proc stage_labels {} {
 # Phase shifter
 # ----------------------------------------------------------------------
 # Drawn as XPIQ: inputs from the left, outputs leaving to the right.
-# The P half (INP, OUTP) lies above y = 0 and the N half below.
+# The P half (INP, GP, OUTP) lies above y = 0 and the N half below. Left
+# of the pair, the divider caps, bias resistors and input risers of the
+# two halves are mirror images about y = 0.
 proc draw_pshift {} {
-    global main_l main_w main_fingers ctail_l ctail_w ctail_units degen_cap direct_l shifter
+    global main_l main_w main_fingers ctail_l ctail_w ctail_fingers degen_cap
+    global div_cap bias_l direct_l direct_w shifter
 
     load pshift
     box values 0 0 0 0
     set h [expr {$main_w / 2.0}]
+    # far gate lines and output lines clear the taller of the runs and the direct strip
+    set hr [expr {max($main_w, $direct_w) / 2.0}]
+    set y_far [expr {$hr + 0.59}]
+    set y_out [expr {$hr + 1.3}]
 
     # main pair: A B B A runs, each with a tied dummy at both ends
     set nf [expr {$main_fingers / 2 + 2}]
     set half [strip_half $main_l $nf]
     set step [expr {2 * $half + 0.6}]
     set x_row [expr {1.5 * $step + $half}]
-    set y_out [expr {$h + 1.3}]
 
-    # left risers and right edge
-    set x_in   [expr {-$x_row - 0.9}]
-    set x_vss  [expr {$x_in - 1.3}]
+    # Left column, outwards: gate line vias, divider caps, input risers,
+    # VSS riser over the bias resistors, VBG riser. The column keeps 1.1 um
+    # from the pair: the outer runs' drains are OUTP, and any closer the
+    # divider caps add to OUTP what OUTN never sees.
+    set x_gate [expr {-$x_row - 1.1}]
+    lassign [mim_capm $div_cap $div_cap] cx1
+    lassign [mim_m3 $div_cap $div_cap] ix1 iy1 ix2 iy2
+    set x_div [expr {$x_gate - 1.6 + $cx1}]
+    set x_in  [expr {$x_div + $ix1 + 0.5}]
+    set x_vss [expr {$x_div + $ix1 - 0.9}]
+    set x_vbg [expr {$x_vss - 1.0}]
 
     set runs {}
-    foreach {i gate drain source} {-1.5 INP OUTP S1  -0.5 INN OUTN S2  0.5 INN OUTN S2  1.5 INP OUTP S1} {
+    foreach {i gate drain source} {-1.5 GP OUTP S1  -0.5 GN OUTN S2  0.5 GN OUTN S2  1.5 GP OUTP S1} {
         set x [expr {$i * $step}]
         set r [strip $x 0 $main_l $main_w $nf]
         set contacts [list $source]
@@ -575,8 +613,8 @@ proc draw_pshift {} {
         set gates [list =0]
         for {set k 1} {$k < $nf - 1} {incr k} { lappend gates $gate }
         lappend gates =$nf
-        set up   [expr {$gate eq "INP" ? $drain : $source}]
-        set down [expr {$gate eq "INP" ? $source : $drain}]
+        set up   [expr {$gate eq "GP" ? $drain : $source}]
+        set down [expr {$gate eq "GP" ? $source : $drain}]
         route_strip $r $contacts $gates \
             [dict create $up [list 0.3 [expr {$h - 0.2}]] $down [list [expr {0.2 - $h}] -0.3]] \
             [list {1 near} $gate {-1 near} $gate]
@@ -585,8 +623,8 @@ proc draw_pshift {} {
         vwire m3 $x 0.4 [sy $r -1 0.55] [sy $r 1 0.55]
         via2_at $x [sy $r 1 0.13] [sy $r 1 0.45]
         via2_at $x [sy $r -1 0.45] [sy $r -1 0.13]
-        set side [expr {$gate eq "INP" ? 1 : -1}]
-        rect m2 [expr {[xc $r 0] - 0.2}] [sy $r $side 0.45] [expr {[xc $r $nf] + 0.2}] [sy $r $side 0.59]
+        set side [expr {$gate eq "GP" ? 1 : -1}]
+        rect m2 [expr {[xc $r 0] - 0.2}] [sy $r $side 0.45] [expr {[xc $r $nf] + 0.2}] [expr {$side * $y_far}]
 
         # Verticals mirror about the row centre. The drain goes straight to
         # its output line, the source runs the whole height, so that every
@@ -596,7 +634,7 @@ proc draw_pshift {} {
         set x_down [expr {$x - $outer}]
         via2_at $x_up 0.4 [expr {$h - 0.3}]
         via2_at $x_down [expr {0.3 - $h}] -0.4
-        if {$gate eq "INP"} {
+        if {$gate eq "GP"} {
             vwire m3 $x_up 0.4 0.3 [expr {$y_out + 0.6}]
             via2_at $x_up $y_out [expr {$y_out + 0.5}]
             dict lappend sources S1 $x_down
@@ -616,32 +654,77 @@ proc draw_pshift {} {
     ring_tap $a1 -1 0 [expr {$x_vss - 0.5}]
     via2_at $x_vss -0.16 0.16
 
+    # Divider caps turned over, top plates towards the pair. Each tank
+    # comes down in met3 onto its bottom plate; each top plate reaches its
+    # far gate line through a via stack 1.4 um clear of the cap layer.
+    set cap [generate sky130_fd_pr__cap_mim_m3_1 w $div_cap l $div_cap]
+    lassign [mim_top $div_cap $div_cap] tx1
+    set y_div [expr {0.57 - $iy1}]
+    set y_in [expr {$y_div + $iy2 + 0.3}]
+    place $cap $x_div $y_div h
+    place $cap $x_div [expr {-$y_div}] 180
+    set inner {}
+    foreach side {1 -1} net {GP GN} {
+        vwire m3 $x_in 0.4 [expr {$side * ($y_in - 0.5)}] [expr {$side * $y_in}]
+        set y1 [expr {$side * ($y_far - 0.05)}]
+        set y2 [expr {$side * ($y_far + 0.9)}]
+        vwire m3 $x_gate 0.4 $y1 $y2
+        via2_at $x_gate [expr {$side * $y_far}] [expr {$side * ($y_far + 0.32)}]
+        via3_at $x_gate [expr {$side * ($y_far + 0.5)}] [expr {$side * ($y_far + 0.82)}]
+        rect m4 [expr {$x_div - $tx1 - 0.5}] [expr {$side * ($y_far + 0.42)}] [expr {$x_gate + 0.25}] $y2
+        dict set inner $net [list m3 [expr {$x_gate - 0.2}] [expr {min($y1, $y2)}] \
+            [expr {$x_gate + 0.2}] [expr {max($y1, $y2)}]]
+    }
+
+    # Bias resistors under the VSS riser: GP and GN ends on the far gate
+    # lines, VBG ends joined by a riser of their own, guard rings tied down
+    # under the output shields.
+    set res [generate sky130_fd_pr__res_high_po_0p35 w 0.35 l $bias_l guard 1 viagl 100 viagr 100]
+    set y_res [expr {$y_far - 1.9 + [res_half $bias_l]}]
+    set y_vbg [expr {$y_res + $bias_l / 2.0 + 1.0}]
+    foreach side {1 -1} {
+        place $res $x_vss [expr {$side * $y_res}]
+        set y1 [expr {$side * $y_far}]
+        set y2 [expr {$side * ($y_far + 0.32)}]
+        rect m1 [expr {$x_vss - 0.16}] $y1 [expr {$x_vss + 0.16}] $y2
+        rect via1 [expr {$x_vss - 0.13}] [expr {$y1 + $side * 0.03}] [expr {$x_vss + 0.13}] [expr {$y2 - $side * 0.03}]
+        set y [expr {$side * $y_vbg}]
+        rect m1 [expr {$x_vss - 0.16}] [expr {$y - 0.16}] [expr {$x_vss + 0.16}] [expr {$y + 0.16}]
+        rect via1 [expr {$x_vss - 0.13}] [expr {$y - 0.13}] [expr {$x_vss + 0.13}] [expr {$y + 0.13}]
+        rect m2 [expr {$x_vbg - 0.19}] [expr {$y - 0.16}] [expr {$x_vss + 0.16}] [expr {$y + 0.16}]
+        via2_at $x_vbg [expr {$y - 0.16}] [expr {$y + 0.16}]
+    }
+    vwire m3 $x_vbg 0.4 [expr {-$y_vbg - 0.2}] [expr {$y_vbg + 0.2}]
+
     # direct path
-    set x_edge [expr {$x_row + 0.6 + 2 * [strip_half $direct_l 6] + 1.2}]
-    set x_vbc  [expr {$x_edge - 0.5}]
-    set direct [draw_direct_path [expr {$x_row + 0.6}] $a2 $x_vss $x_edge $x_vbc]
+    set x_edge [expr {$x_row + 0.6 + 2 * [strip_half $direct_l 6] + 0.4}]
+    set direct [draw_direct_path [expr {$x_row + 0.6}] $a2 $x_vss $x_edge $y_far $y_out]
     set x_far [dict get $direct x_far]
 
     # gate lines, output lines and their VSS shields, all the same on both sides
+    set x_ring [expr {$x_vss + 0.74}]
     foreach side {1 -1} {
-        rect m2 [expr {$x_in - 0.3}] [sy $a1 $side 0.59] $x_far [sy $a1 $side 0.91]
-        vwire m3 $x_in 0.4 [sy $a1 $side 0.5] [sy $a1 $side 1.6]
-        via2_at $x_in [sy $a1 $side 0.59] [sy $a1 $side 0.91]
+        rect m2 [expr {$x_vss - 0.2}] [expr {$side * $y_far}] $x_far [expr {$side * ($y_far + 0.32)}]
         rect m2 [expr {[xg $a1 1] - 1.6}] [expr {$side * $y_out}] $x_edge [expr {$side * ($y_out + 0.5)}]
         set ys1 [expr {$side * ($y_out + 0.9)}]
         set ys2 [expr {$side * ($y_out + 1.4)}]
         rect m2 [expr {$x_vss - 0.5}] $ys1 [expr {$x_edge - 1.0}] $ys2
         via2_at $x_vss $ys1 $ys2
+        rect m1 [expr {$x_ring - 0.16}] [expr {$ys1 + $side * 0.05}] [expr {$x_ring + 0.16}] [expr {$ys2 - $side * 0.05}]
+        rect via1 [expr {$x_ring - 0.13}] [expr {$ys1 + $side * 0.12}] [expr {$x_ring + 0.13}] [expr {$ys2 - $side * 0.12}]
     }
 
-    # matched tails, ABBA units of two fingers around a drain
-    set cnf [expr {4 * $ctail_units + 2}]
+    # Main tails, units of two fingers around a drain. With an odd number
+    # of units a side, as now, the halves cannot share one centroid in a
+    # row: ABBA ABBA AB leaves them 0.2 units apart, and turned half a
+    # circle it maps XM3 onto XM4.
+    set cnf [expr {2 * $ctail_fingers + 2}]
     set cth [expr {$ctail_w / 2.0}]
     set yt [expr {-$y_out - 1.4 - 0.7 - $cth - 0.87}]
     set t [strip 0 $yt $ctail_l $ctail_w $cnf]
     set contacts {VSS VSS}
     set gates {=0}
-    for {set u 0} {$u < 2 * $ctail_units} {incr u} {
+    for {set u 0} {$u < $ctail_fingers} {incr u} {
         lappend contacts [expr {$u % 4 == 0 || $u % 4 == 3 ? "S1" : "S2"}] VSS
         lappend gates VBC VBC
     }
@@ -649,21 +732,31 @@ proc draw_pshift {} {
     lappend gates =$cnf
     route_strip $t $contacts $gates \
         [dict create S1 [list 0.6 [expr {$cth - 0.2}]] VSS {-0.35 0.35} S2 [list [expr {0.2 - $cth}] -0.6]] \
-        {{1 near} VBC}
+        {{-1 near} VBC}
     strap $t -0.35 0.35 [expr {$x_vss - 0.5}] [xc $t 0]
     via2_at $x_vss [expr {$yt - 0.35}] [expr {$yt + 0.35}]
     ring_tap $t -1 0 [xc $t 0]
-    gate_line $t 1 near [xc $t $cnf] [expr {$x_vbc + 0.3}]
-    via2_at $x_vbc [sy $t 1 0.13] [sy $t 1 0.45]
+    # VBC leaves on the lower gate line itself, to be joined to the direct
+    # units' VBC on the core's axis. A riser beside the direct strip would
+    # couple to OUTP alone, and the upper line would pass close to one of
+    # XPQI's output crossings.
+    gate_line $t -1 near [xc $t $cnf] $x_edge
+    set controls [dict get $direct controls]
+    dict lappend controls VBC [sy $t -1 0.45] [sy $t -1 0.13]
 
-    # sources down to the tails and up past the output line
+    # Sources down to the tails and up past the output line. Each lands on
+    # its strap over the nearest gate, where no via1 sits below.
     foreach x [dict get $sources S1] {
+        set xv [gate_near $t $x]
         vwire m3 $x 0.4 [expr {$yt + 0.5}] [expr {$y_out + 0.6}]
-        via2_at $x [expr {$yt + 0.7}] [expr {$yt + $cth - 0.3}]
+        rect m3 [expr {min($x, $xv) - 0.2}] [expr {$yt + 0.65}] [expr {max($x, $xv) + 0.2}] [expr {$yt + $cth - 0.25}]
+        via2_at $xv [expr {$yt + 0.7}] [expr {$yt + $cth - 0.3}]
     }
     foreach x [dict get $sources S2] {
+        set xv [gate_near $t $x]
         vwire m3 $x 0.4 [expr {$yt - $cth}] [expr {$y_out + 0.6}]
-        via2_at $x [expr {$yt + 0.3 - $cth}] [expr {$yt - 0.7}]
+        rect m3 [expr {min($x, $xv) - 0.2}] [expr {$yt + 0.25 - $cth}] [expr {max($x, $xv) + 0.2}] [expr {$yt - 0.65}]
+        via2_at $xv [expr {$yt + 0.3 - $cth}] [expr {$yt - 0.7}]
     }
 
     # degeneration, anti-parallel halves side by side below the tails
@@ -675,7 +768,7 @@ proc draw_pshift {} {
     lassign [mim_m3 $degen_cap $degen_cap] mx1 my1 mx2 my2
     set x1 [expr {$x_s2 - 0.7 - $mx2}]
     set x2 [expr {$x_s2 + 1.6 - $mx1}]
-    set yc [expr {$yt - $cth - 0.87 - 0.6 - 3.9}]
+    set yc [expr {$yt - $cth - 0.87 - 0.6 - $my2 - 2.0}]
     place $cap $x1 $yc
     place $cap $x2 $yc
     # S2: XC1 bottom strip to XC2 top plate, met3 from above
@@ -683,119 +776,91 @@ proc draw_pshift {} {
     vwire m3 $x_s2 0.4 [expr {$yc - 0.5}] [expr {$yt - $cth}]
     via3_at $x_s2 [expr {$yc - 0.4}] [expr {$yc + 0.4}]
     # S1: bar above both, from XC1 top plate and XC2 bottom strip
-    set ybar [expr {$yc + 2.9}]
+    set ybar [expr {$yc + $my2 + 1.0}]
     rect m4 [expr {$x1 + $tx1}] $ybar [expr {$x2 + $bx2}] [expr {$ybar + 1.0}]
     rect m4 [expr {$x1 + $tx1}] [expr {$yc + $ty2 - 0.3}] [expr {$x1 + $tx2}] $ybar
     rect m4 [expr {$x2 + $bx1}] [expr {$yc + $by2 - 0.3}] [expr {$x2 + $bx2}] $ybar
     vwire m3 $x_s1 0.4 [expr {$ybar + 0.2}] [expr {$yt + 0.5}]
     via3_at $x_s1 [expr {$ybar + 0.3}] [expr {$ybar + 0.8}]
 
-    # VSS riser and the VBC spine
+    # VSS riser
     set y_low [expr {$yc + $my1 - 0.5}]
     set y_high [dict get $direct y_top]
     vwire m3 $x_vss 1.0 $y_low $y_high
-    vwire m3 $x_vbc 0.4 [sy $t 1 0.0] [dict get $direct y_vbc]
 
-    set shifter [dict create x_vss $x_vss x_in $x_in x_edge $x_edge x_vbc $x_vbc \
-        y_low $y_low y_high $y_high y_out $y_out y_in [sy $a1 1 1.6] \
-        controls [dict get $direct controls] inner [dict get $direct inner]]
+    set shifter [dict create x_vss $x_vss x_vbg $x_vbg x_in $x_in x_edge $x_edge \
+        y_low $y_low y_high $y_high y_out $y_out y_in $y_in y_vbg $y_vbg \
+        controls $controls inner [dict merge $inner [dict get $direct inner]]]
 }
 
 # ----------------------------------------------------------------------
 # Shifter direct path
 # ----------------------------------------------------------------------
-# The three units share one strip right of the main pair, in the order
+# The three pairs share one strip right of the main pair, in the order
 # unit 1, unit 0, unit 2, with drains shared between neighbours. Turned
-# half a circle the strip maps INP onto INN, OUTP onto OUTN and unit 1
-# onto unit 2. Above the output line each unit has its own column, a
-# switch under its tail, in the same order.
-proc draw_direct_path {x0 a2 x_vss x_edge x_vbc} {
-    global direct_l direct_w direct_switch_l direct_switch_w
-    global direct_tail_l direct_tail_w direct_tail_fingers main_w
+# half a circle the strip maps GP onto GN, OUTP onto OUTN and unit 1 onto
+# unit 2. Above the output line each unit has its own column of tail,
+# pass switch and pull-down, in the same order.
+proc draw_direct_path {x0 a2 x_vss x_edge y_far y_out} {
+    global direct_l direct_w direct_tail_l direct_tail_w direct_tail_fingers
+    global direct_pass_l direct_pass_w direct_pull_l direct_pull_w
 
-    set hm [expr {$main_w / 2.0}]
     set dh [expr {$direct_w / 2.0}]
-    set y_out [expr {$hm + 1.3}]
 
-    # No end dummies on this strip, because the core is within 1.2 um of
-    # its 200 um width.
+    # No end dummies on this strip: its end contacts are tank nodes, which
+    # a dummy would load.
     set xd [expr {$x0 + [strip_half $direct_l 6]}]
-    set d [strip $xd 0 $direct_l $direct_w 6]
+    set d [strip $xd 0 $direct_l $direct_w 6 0 nfet_01v8_lvt]
+    dict set d far [expr {$y_far - $dh}]
     rect m1 [ring_x $a2 1] -0.2 [ring_x $d -1] 0.2
     set contacts {OUTN SD1 OUTP SD0 OUTN SD2 OUTP}
-    set gates    {INP INN INN INP INP INN}
+    set gates    {GP GN GN GP GP GN}
 
-    # Gates: a pad on its own net's side goes straight to the main pair's
-    # far line, the others join a near line with a riser left of the strip.
-    set x_drain [expr {[xc $d 6] + 0.31}]
-    set x_inn [expr {$x0 + 0.4}]
-    set x_inp [expr {$x0 - 0.3}]
-    set x_line [expr {$x_drain - 0.39}]
+    # each gate straight to the far line of its own net
     set k 0
     foreach net $gates {
-        set side [pad_sides $d $k]
-        set x [xg $d $k]
-        if {($net eq "INP") == ($side > 0)} {
-            rect m1 [expr {$x - 0.16}] [sy $d $side 0.16] [expr {$x + 0.16}] [expr {$side * ($hm + 0.91)}]
-            rect via1 [expr {$x - 0.13}] [expr {$side * ($hm + 0.62)}] [expr {$x + 0.13}] [expr {$side * ($hm + 0.88)}]
-        } else {
-            gate_via $d $k $side near
-        }
+        gate_via $d $k [expr {$net eq "GP" ? 1 : -1}] far
         incr k
     }
-    set x_far [expr {max([xg $d 2], [xg $d 3]) + 0.35}]
-    foreach side {1 -1} {
-        rect m2 [expr {min($x_inn, $x_inp) - 0.19}] [sy $d $side 0.13] $x_line [sy $d $side 0.45]
-    }
-    vwire m3 $x_inn 0.4 [expr {-$hm - 0.96}] [sy $d 1 0.5]
-    via2_at $x_inn [sy $d 1 0.13] [sy $d 1 0.45]
-    via2_at $x_inn [expr {-$hm - 0.91}] [expr {-$hm - 0.59}]
-    vwire m3 $x_inp 0.4 [sy $d -1 0.5] [expr {$hm + 0.96}]
-    via2_at $x_inp [sy $d -1 0.45] [sy $d -1 0.13]
-    via2_at $x_inp [expr {$hm + 0.59}] [expr {$hm + 0.91}]
+    set x_far [expr {[xc $d 6] + 0.35}]
 
-    # drains on straps to one riser right of the strip, OUTP up and OUTN down
+    # Each drain rises straight to its own output line, OUTP up and OUTN
+    # down, so that turned half a circle the strip and its risers map OUTP
+    # onto OUTN. Via1 sits below via2 on each contact.
     set j 0
     foreach net $contacts {
         set x [xc $d $j]
-        switch $net {
-            OUTP {
-                sd_via $d $j [expr {$dh - 0.34}] [expr {$dh - 0.02}]
-                rect m2 [expr {$x - 0.13}] [expr {$dh - 0.34}] [expr {$x + 0.13}] [expr {$dh - 0.02}]
-            }
-            OUTN {
-                sd_via $d $j [expr {0.02 - $dh}] [expr {0.34 - $dh}]
-                rect m2 [expr {$x - 0.13}] [expr {0.02 - $dh}] [expr {$x + 0.13}] [expr {0.34 - $dh}]
-            }
-            default {
-                sd_via $d $j -0.16 0.16
-                via2_at $x -0.16 0.16
-                dict set sd_x $net $x
-            }
+        if {$net in {OUTP OUTN}} {
+            set side [expr {$net eq "OUTP" ? 1 : -1}]
+            set y1 [expr {$side * ($dh - 1.0)}]
+            set y2 [expr {$side * ($dh - 0.68)}]
+            sd_via $d $j [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]
+            rect m2 [expr {$x - 0.19}] $y1 [expr {$x + 0.19}] [expr {$side * ($dh - 0.02)}]
+            via2_at $x [expr {$side * ($dh - 0.34)}] [expr {$side * ($dh - 0.02)}]
+            vwire m3 $x 0.4 [expr {$side * ($dh - 0.39)}] [expr {$side * ($y_out + 0.6)}]
+            via2_at $x [expr {$side * $y_out}] [expr {$side * ($y_out + 0.5)}]
+        } else {
+            sd_via $d $j -0.16 0.16
+            via2_at $x -0.16 0.16
+            dict set sd_x $net $x
         }
         incr j
     }
-    rect m2 [expr {[xc $d 2] - 0.13}] [expr {$dh - 0.19}] [expr {$x_drain + 0.19}] [expr {$dh - 0.05}]
-    rect m2 [expr {[xc $d 0] - 0.13}] [expr {0.05 - $dh}] [expr {$x_drain + 0.19}] [expr {0.19 - $dh}]
-    via2_at $x_drain [expr {$dh - 0.19}] [expr {$dh + 0.13}]
-    via2_at $x_drain [expr {-$dh - 0.13}] [expr {0.19 - $dh}]
-    vwire m3 $x_drain 0.4 [expr {$dh - 0.24}] [expr {$y_out + 0.6}]
-    vwire m3 $x_drain 0.4 [expr {-$y_out - 0.6}] [expr {0.24 - $dh}]
-    via2_at $x_drain $y_out [expr {$y_out + 0.5}]
-    via2_at $x_drain [expr {-$y_out - 0.5}] [expr {-$y_out}]
 
     # unit columns, the last one clear of the pair's SD risers
-    set units {SD1 {TRIM1 T1} SD0 {TRIM0 T0} SD2 {TRIM1 T2}}
+    set units {SD1 {TRIM1 TRIM1B TG1} SD0 {TRIM0 TRIM0B TG0} SD2 {TRIM1 TRIM1B TG2}}
     set tail_nf [expr {$direct_tail_fingers + 2}]
-    set column [expr {2 * max([strip_half $direct_tail_l $tail_nf], [strip_half $direct_switch_l 1]) + 0.6}]
-    set x_last [expr {[dict get $sd_x SD1] - 0.7 + [pitch $direct_switch_l] / 2.0}]
-    set sh [expr {$direct_switch_w / 2.0}]
+    set column [expr {2 * max([strip_half $direct_tail_l $tail_nf], [strip_half $direct_pass_l 1], \
+        [strip_half $direct_pull_l 1]) + 0.6}]
+    set x_last [expr {[dict get $sd_x SD1] - 0.7}]
     set th [expr {$direct_tail_w / 2.0}]
+    set pass_h [expr {$direct_pass_w / 2.0}]
+    set pull_h [expr {$direct_pull_w / 2.0}]
 
     # SD tracks above the shield, all of one length, SD1 lowest
     set y_track [expr {$y_out + 1.8}]
     set track_pitch 0.7
-    set x_track1 [expr {$x_last - 2 * $column - [pitch $direct_switch_l] / 2.0 - 0.19}]
+    set x_track1 [expr {$x_last - 2 * $column - 0.19}]
     set x_track2 [expr {[dict get $sd_x SD2] + 0.19}]
     set n 0
     dict for {net unit} $units {
@@ -810,72 +875,101 @@ proc draw_direct_path {x0 a2 x_vss x_edge x_vbc} {
         incr n
     }
 
-    set y_sw [expr {$y_track + 2 * $track_pitch + 0.32 + 0.4 + $sh + 0.87}]
-    set y_tail [expr {$y_sw + $sh + 0.87 + 0.6 + $th + 0.87}]
-    set n 0
+    # rows of tails, pass switches and pull-downs
+    set y_tail [expr {$y_track + 2 * $track_pitch + 0.32 + 0.4 + $th + 0.87}]
+    set y_pass [expr {$y_tail + $th + 0.87 + 0.6 + $pass_h + 0.87}]
+    set y_pull [expr {$y_pass + $pass_h + 0.87 + 0.6 + $pull_h + 0.87}]
     set tail_contacts {VSS}
     set tail_gates {=0}
     for {set j 1} {$j <= $direct_tail_fingers + 1} {incr j} {
-        lappend tail_contacts [expr {$j % 2 ? "VSS" : "T"}]
+        lappend tail_contacts [expr {$j % 2 ? "VSS" : "SD"}]
     }
     lappend tail_contacts [lindex $tail_contacts end]
-    lappend tail_gates {*}[lrepeat $direct_tail_fingers VBC] =$tail_nf
-    set switches {}
+    lappend tail_gates {*}[lrepeat $direct_tail_fingers TG] =$tail_nf
+    # The pull-down is too narrow for the usual straps: both squeeze
+    # between its gate lines, each down to one contact.
+    set pull_a [expr {$pull_h - 0.02}]
+    set n 0
     dict for {net unit} $units {
-        lassign $unit gate node
+        lassign $unit bit inverse node
         set x [expr {$x_last - (2 - $n) * $column}]
 
-        # switch: SD below, node above, gate on the line of its own trim bit
-        set sw [strip $x $y_sw $direct_switch_l $direct_switch_w 1]
-        set straps [dict create $net [list [expr {0.2 - $sh}] -0.3] $node [list 0.3 [expr {$sh - 0.2}]]]
-        route_strip $sw [list $net $node] [list $gate] $straps {{1 near} TRIM1 {-1 near} TRIM0}
-        set xs [xc $sw 0]
-        via2_at $xs [expr {$y_sw + 0.2 - $sh}] [expr {$y_sw - 0.3}]
-        vwire m3 $xs 0.4 [expr {[dict get $tracks $net] - 0.05}] [expr {$y_sw - 0.25}]
-        via2_at $xs [dict get $tracks $net] [expr {[dict get $tracks $net] + 0.32}]
-        set xt [xc $sw 1]
-        via2_at $xt [expr {$y_sw + 0.3}] [expr {$y_sw + $sh - 0.2}]
-        vwire m3 $xt 0.4 [expr {$y_sw + 0.25}] [expr {$y_tail - 0.25}]
-        dict set inner $node [list m3 [expr {$xt - 0.2}] [expr {$y_sw + 0.25}] [expr {$xt + 0.2}] [expr {$y_tail - 0.25}]]
-
-        # tail: node below, VSS above, with tied dummies at both ends
+        # tail: SD below, VSS above, its own gate line on top
         set tail [strip $x $y_tail $direct_tail_l $direct_tail_w $tail_nf]
-        set straps [dict create T [list [expr {0.2 - $th}] -0.3] VSS [list 0.3 [expr {$th - 0.2}]]]
-        route_strip $tail $tail_contacts $tail_gates $straps {{1 near} VBC}
-        via2_at $xt [expr {$y_tail + 0.2 - $th}] [expr {$y_tail - 0.3}]
+        set straps [dict create SD [list [expr {0.2 - $th}] -0.3] VSS [list 0.3 [expr {$th - 0.2}]]]
+        route_strip $tail $tail_contacts $tail_gates $straps {{1 near} TG}
         ring_tap $tail -1 [expr {$th / 2.0 + 0.05}] [xc $tail 0]
+        vwire m3 $x 0.4 [expr {[dict get $tracks $net] - 0.05}] [expr {$y_tail - 0.25}]
+        via2_at $x [dict get $tracks $net] [expr {[dict get $tracks $net] + 0.32}]
+        via2_at $x [expr {$y_tail + 0.2 - $th}] [expr {$y_tail - 0.3}]
 
-        lappend switches $sw
+        # pass switch: TG below, VBC above, gate on the line of its own bit
+        set pass [strip $x $y_pass $direct_pass_l $direct_pass_w 1]
+        set straps [dict create $node [list [expr {0.2 - $pass_h}] -0.3] VBC [list 0.3 [expr {$pass_h - 0.2}]]]
+        route_strip $pass [list $node VBC] [list $bit] $straps {{1 near} TRIM1 {-1 near} TRIM0}
+
+        # pull-down: TG below, VSS above, gate on the line of the inverted bit
+        set pull [strip $x $y_pull $direct_pull_l $direct_pull_w 1]
+        route_strip $pull {} [list $inverse] {} {{1 near} TRIM1B {-1 near} TRIM0B}
+        strap $pull [expr {-$pull_a}] -0.08 [expr {[xc $pull 0] - 0.2}] [expr {[xc $pull 1] + 0.2}]
+        sd_via $pull 0 [expr {0.05 - $pull_h}] -0.1
+        sd_via $pull 1 0.1 [expr {$pull_h - 0.05}]
+        ring_tap $pull -1 [expr {($pull_a + 0.08) / 2.0}] [xc $pull 0]
+
+        # TG riser from the tail's gate line through both switches, between
+        # two of the tail's gates so that no via2 sits on a via1
+        set xt [xc $tail [expr {($tail_nf + 1) / 2}]]
+        set y1 [sy $tail 1 0.08]
+        set y2 [expr {$y_pull - 0.03}]
+        vwire m3 $xt 0.4 $y1 $y2
+        via2_at $xt [sy $tail 1 0.13] [sy $tail 1 0.45]
+        via2_at $xt [expr {$y_pass + 0.2 - $pass_h}] [expr {$y_pass - 0.3}]
+        via2_at $xt [expr {$y_pull - $pull_a}] [expr {$y_pull - 0.08}]
+        dict set inner $node [list m3 [expr {$xt - 0.2}] $y1 [expr {$xt + 0.2}] $y2]
+
         lappend tails $tail
+        lappend passes $pass
+        lappend pulls $pull
         incr n
     }
 
-    # switch rings joined and tied to VSS, lines out to the edge
-    lassign $switches sw1 sw0 sw2
-    foreach {left right} [list $sw1 $sw0 $sw0 $sw2] {
-        rect m1 [ring_x $left 1] [expr {$y_sw - 0.2}] [ring_x $right -1] [expr {$y_sw + 0.2}]
-    }
-    ring_tap $sw1 -1 0 [expr {$x_vss - 0.5}]
-    via2_at $x_vss [expr {$y_sw - 0.16}] [expr {$y_sw + 0.16}]
-    set x_left [expr {[xc $sw1 0] - 0.2}]
-    gate_line $sw1 1 near $x_left $x_edge
-    gate_line $sw1 -1 near $x_left $x_edge
-    dict set controls TRIM1 [list [sy $sw1 1 0.13] [sy $sw1 1 0.45]]
-    dict set controls TRIM0 [list [sy $sw1 -1 0.45] [sy $sw1 -1 0.13]]
-
-    # tails: VSS strap across all three to the riser, VBC line to the edge
-    set first_tail [lindex $tails 0]
-    set last_tail [lindex $tails end]
-    set x_right [expr {[x_right $last_tail] + 0.2}]
+    # tails: VSS strap across all three to the riser
+    set x_right [expr {[x_right [lindex $tails end]] + 0.2}]
     rect m2 [expr {$x_vss - 0.5}] [expr {$y_tail + 0.3}] $x_right [expr {$y_tail + $th - 0.2}]
     via2_at $x_vss [expr {$y_tail + 0.3}] [expr {$y_tail + $th - 0.2}]
-    gate_line $last_tail 1 near [expr {[xc $first_tail 0] - 0.2}] $x_edge
-    via2_at $x_vbc [sy $last_tail 1 0.13] [sy $last_tail 1 0.45]
-    dict set controls VBC [list [sy $last_tail 1 0.13] [sy $last_tail 1 0.45]]
 
-    set y_top [expr {$y_tail + $th + 0.87 + 0.6}]
-    return [dict create x_far $x_far y_top $y_top y_vbc [expr {[sy $last_tail 1 0.45] + 0.1}] controls $controls \
-        inner $inner]
+    # pass switches: rings joined and tied to VSS, VBC and trim lines out
+    # to the edge
+    lassign $passes p1 p0 p2
+    foreach {left right} [list $p1 $p0 $p0 $p2] {
+        rect m1 [ring_x $left 1] [expr {$y_pass - 0.2}] [ring_x $right -1] [expr {$y_pass + 0.2}]
+    }
+    ring_tap $p1 -1 0 [expr {$x_vss - 0.5}]
+    via2_at $x_vss [expr {$y_pass - 0.16}] [expr {$y_pass + 0.16}]
+    set x_left [expr {[xc $p1 0] - 0.2}]
+    set y1 [expr {$y_pass + 0.3}]
+    set y2 [expr {$y_pass + $pass_h - 0.2}]
+    rect m2 $x_left $y1 [expr {[xc $p2 1] + 0.2}] $y2
+    rect m2 $x_left $y1 $x_edge [expr {$y1 + 0.32}]
+    dict set controls VBC [list $y1 [expr {$y1 + 0.32}]]
+    gate_line $p1 1 near $x_left $x_edge
+    gate_line $p1 -1 near $x_left $x_edge
+    dict set controls TRIM1 [list [sy $p1 1 0.13] [sy $p1 1 0.45]]
+    dict set controls TRIM0 [list [sy $p1 -1 0.45] [sy $p1 -1 0.13]]
+
+    # pull-downs: VSS strap across all three to the riser, inverted trim
+    # lines out to the edge
+    lassign $pulls q1 q0 q2
+    rect m2 [expr {$x_vss - 0.5}] [expr {$y_pull + 0.08}] [expr {[xc $q2 1] + 0.2}] [expr {$y_pull + $pull_a}]
+    via2_at $x_vss [expr {$y_pull + 0.08}] [expr {$y_pull + $pull_a}]
+    set x_left [expr {[xc $q1 0] - 0.2}]
+    gate_line $q1 1 near $x_left $x_edge
+    gate_line $q1 -1 near $x_left $x_edge
+    dict set controls TRIM1B [list [sy $q1 1 0.13] [sy $q1 1 0.45]]
+    dict set controls TRIM0B [list [sy $q1 -1 0.45] [sy $q1 -1 0.13]]
+
+    set y_top [expr {$y_pull + $pull_h + 0.87 + 0.6}]
+    return [dict create x_far $x_far y_top $y_top controls $controls inner $inner]
 }
 
 # Ports of the shifter alone, for its own LVS while drawing
@@ -887,10 +981,17 @@ proc shifter_labels {} {
         label_at OUTP m2 [expr {$x_edge - 0.4}] $y_out $x_edge [expr {$y_out + 0.5}]
         label_at OUTN m2 [expr {$x_edge - 0.4}] [expr {-$y_out - 0.5}] $x_edge [expr {-$y_out}]
         label_at VSS m3 [expr {$x_vss - 0.5}] $y_low [expr {$x_vss + 0.5}] [expr {$y_low + 0.5}]
-        dict for {net range} $controls {
-            lassign $range y1 y2
-            label_at $net m2 [expr {$x_edge - 0.4}] $y1 $x_edge $y2
+        label_at VBG m3 [expr {$x_vbg - 0.2}] -0.2 [expr {$x_vbg + 0.2}] 0.2
+        dict for {net ranges} $controls {
+            foreach {y1 y2} $ranges {
+                label_at $net m2 [expr {$x_edge - 0.4}] $y1 $x_edge $y2
+            }
         }
+        # the core joins the two VBC lines on its axis, a riser at the edge here
+        lassign [dict get $controls VBC] y1 y2 y3 y4
+        vwire m3 [expr {$x_edge - 0.2}] 0.4 [expr {min($y1, $y3)}] [expr {max($y2, $y4)}]
+        via2_at [expr {$x_edge - 0.2}] $y1 $y2
+        via2_at [expr {$x_edge - 0.2}] $y3 $y4
     }
 }
 
@@ -912,7 +1013,8 @@ proc draw_core {} {
     set xs [expr {$c + [dict get $shifter x_edge]}]
     set x_in [expr {$xs - [dict get $shifter x_in]}]
     set x_sv [expr {$xs - [dict get $shifter x_vss]}]
-    set x_inner [expr {$x_sv + 0.5 + 0.6}]
+    set x_bg [expr {$xs - [dict get $shifter x_vbg]}]
+    set x_inner [expr {$x_bg + 0.2 + 0.6}]
     set x_outer [expr {$x_inner + $width}]
     set y_out [dict get $shifter y_out]
     set y_in [dict get $shifter y_in]
@@ -931,7 +1033,7 @@ proc draw_core {} {
 
     # control band across the core, VSS outermost
     foreach side {1 -1} {
-        foreach net {VTUNE VB VBC TRIM1 TRIM0} {
+        foreach net {VTUNE VB VBC VBG TRIM1 TRIM0 TRIM1B TRIM0B} {
             lassign [dict get $band $net] y1 y2
             rect m2 [expr {-$x_outer}] [expr {$side * $y1}] $x_outer [expr {$side * $y2}]
         }
@@ -939,10 +1041,14 @@ proc draw_core {} {
         rect m3 [expr {-$x_outer}] [expr {$side * $y1}] $x_outer [expr {$side * $y2}]
     }
     set y_vss [lindex [dict get $band VSS] 1]
+    lassign [dict get $band VBG] g1 g2
 
     foreach sx {1 -1} {
-        # shifter VSS riser to both bands, inputs to their own stage's buses
+        # shifter VSS and VBG risers to both bands, inputs to their own stage's buses
         vwire m3 [expr {$sx * $x_sv}] 1.0 [expr {-$y_vss}] $y_vss
+        vwire m3 [expr {$sx * $x_bg}] 0.4 [expr {-$g2 - 0.1}] [expr {$g2 + 0.1}]
+        via2_at [expr {$sx * $x_bg}] $g1 $g2
+        via2_at [expr {$sx * $x_bg}] [expr {-$g2}] [expr {-$g1}]
         vwire m3 [expr {$sx * $x_in}] 0.4 [expr {$y_in - 0.5}] [expr {$y_bus1 + 1.6}]
         via3_at [expr {$sx * $x_in}] [expr {$y_bus1 + 0.4}] [expr {$y_bus1 + 1.3}]
         vwire m3 [expr {$sx * $x_in}] 0.4 [expr {-$y_bus1 - 1.6}] [expr {0.5 - $y_in}]
@@ -958,17 +1064,17 @@ proc draw_core {} {
             via2_at $x $y1 $y2
             vwire m3 $x 0.4 [expr {min($y1, $y2) + min(0, $jog) - 0.1}] [expr {max($y1, $y2) + max(0, $jog) + 0.1}]
             via2_at $x [expr {$y1 + $jog}] [expr {$y2 + $jog}]
-            rect m2 [expr {$x + $sx * 0.19}] [expr {$y1 + $jog}] [expr {-$sx * 4.4}] [expr {$y2 + $jog}]
+            rect m2 [expr {$x + $sx * 0.19}] [expr {$y1 + $jog}] [expr {-$sx * 5.8}] [expr {$y2 + $jog}]
         }
     }
 
     # tracks between VSS shields: x, the side of the bus they join, the
     # side of the crossing line they take
-    foreach x {2.1 3.5 4.9} {
+    foreach x {3.5 4.9 6.3} {
         foreach sx {1 -1} { vwire m3 [expr {$sx * $x}] 0.4 [expr {-$y_vss}] $y_vss }
     }
     set y_track [expr {$y_bus2 - 0.5}]
-    foreach {x bus jog_side} [list 2.8 1 1  4.2 -1 -1  -2.8 -1 1  -4.2 1 -1] {
+    foreach {x bus jog_side} [list 4.2 1 1  5.6 -1 -1  -4.2 -1 1  -5.6 1 -1] {
         vwire m3 $x 0.4 [expr {-$y_track}] $y_track
         set shift [expr {$x > 0 ? -1.0 : 1.0}]
         set y1 [expr {$jog_side * $y_out + $jog_side * $shift}]
@@ -979,15 +1085,16 @@ proc draw_core {} {
 
     # shifter controls on the axis, joined to their band lines; pairs of
     # risers keep the tank buses' ends alike on both sides
-    foreach {net positions} {TRIM1 {0.0} VBC {-0.7 0.7} TRIM0 {-1.4 1.4}} {
-        lassign [dict get $shifter controls $net] y1 y2
-        rect m2 [expr {-$c}] $y1 $c $y2
+    foreach {net positions} {TRIM1 {0.0} VBC {-0.7 0.7} TRIM0 {-1.4 1.4} TRIM1B {-2.1 2.1} TRIM0B {-2.8 2.8}} {
         lassign [dict get $band $net] b1 b2
         foreach x $positions {
-            via2_at $x $y1 $y2
             vwire m3 $x 0.4 [expr {-$b2 - 0.1}] [expr {$b2 + 0.1}]
             via2_at $x $b1 $b2
             via2_at $x [expr {-$b2}] [expr {-$b1}]
+        }
+        foreach {y1 y2} [dict get $shifter controls $net] {
+            rect m2 [expr {-$c}] $y1 $c $y2
+            foreach x $positions { via2_at $x $y1 $y2 }
         }
     }
 
@@ -996,16 +1103,16 @@ proc draw_core {} {
     label_at IN m4 [expr {-$x_outer}] [expr {-$y_bus2}] [expr {-$x_outer + 1}] [expr {-$y_bus1}]
     label_at QP m4 [expr {$x_outer - 1}] $y_bus1 $x_outer $y_bus2
     label_at QN m4 [expr {$x_outer - 1}] [expr {-$y_bus2}] $x_outer [expr {-$y_bus1}]
-    foreach net {VTUNE VB VBC TRIM1 TRIM0} {
+    foreach net {VTUNE VB VBC VBG TRIM1 TRIM0 TRIM1B TRIM0B} {
         lassign [dict get $band $net] y1 y2
         label_at $net m2 [expr {-$x_outer}] [expr {-$y2}] [expr {-$x_outer + 1}] [expr {-$y1}]
     }
     lassign [dict get $band VSS] y1 y2
     label_at VSS m3 [expr {-$x_outer}] [expr {-$y2}] [expr {-$x_outer + 1}] [expr {-$y1}]
 
-    # direct-unit sources and tail drains
+    # gate nodes, direct-unit sources and tail gates
     # Units 1 and 2 are alike, so the extraction can name their nets only from
-    # these labels. Benches probe them as xdut.xcore.xpiq.t1 and the like.
+    # these labels. Benches probe them as xdut.xcore.xpiq.tg1 and the like.
     foreach {instance sx} {xpiq -1 xpqi 1} {
         dict for {net shape} [dict get $shifter inner] {
             lassign $shape layer x1 y1 x2 y2
@@ -1020,21 +1127,27 @@ proc draw_core {} {
 # Build
 # ----------------------------------------------------------------------
 # Each subcell is also written alone with its ports labelled, for its own
-# LVS. The labels are erased again before the core is drawn, because a
-# subcell label would join the two stages' nets in the flattened core.
+# LVS, once the core is out: a subcell label would join the two stages'
+# nets in the flattened core. Magic 8.3 paints the high-resistance poly's
+# implant (a bloat-all rule) only on a cell's first GDS write, so the core
+# goes first and each subcell then goes out as a flat copy.
 proc write_alone {cell labels} {
     load $cell
     $labels
+    flatten ${cell}_flat
+    load ${cell}_flat
+    cellname delete $cell
+    cellname rename ${cell}_flat $cell
+    load $cell
     gds write build/gds/$cell.gds
-    box values -1000um -1000um 1000um 1000um
-    erase labels
 }
 
 file mkdir build/gds
 draw_lc_stage
-write_alone lc_stage stage_labels
 draw_pshift
-write_alone pshift shifter_labels
 draw_core
 gds write build/gds/qvco_core.gds
+cellname delete qvco_core
+write_alone lc_stage stage_labels
+write_alone pshift shifter_labels
 quit -noprompt

@@ -8,9 +8,9 @@
 * ----------------------------------------------------------------------
 * The pairs see about half the tank swing, so they stay linear at the
 * operating swing and their gates sit on VBG instead of the centre tap.
-* The bottom plates face the tanks.
-XCCP INP  GP   sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
-XCCN INN  GN   sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+* The bottom plates face the tanks; the kit's first MIM terminal is the top plate.
+XCCP GP   INP  sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCCN GN   INN  sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
 
 * gate bias, about 27 kohm, far above the divider's 1 kohm at 2.5 GHz
 XRBP VBG  GP   VSS sky130_fd_pr__res_high_po W=0.35 L=30

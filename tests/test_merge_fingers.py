@@ -50,6 +50,22 @@ def test_other_length_stays_apart():
     assert any(line.startswith("X2 ") and "l=0.5 nf=1" in line for line in text.splitlines())
 
 
+def test_lvt_fingers_join_apart_from_the_other_model():
+    lvt = ("X4 TP xpiq_gp xpiq_sd0 VSS sky130_fd_pr__nfet_01v8_lvt ad=0.65 pd=4.79 as=0.65 ps=4.79 w=4.5 l=1\n"
+           "X5 xpiq_sd0 xpiq_gp TP VSS sky130_fd_pr__nfet_01v8_lvt ad=0.65 pd=4.79 as=1.3 ps=9.58 w=4.5 l=1\n"
+           "X6 TP xpiq_gp xpiq_sd0 VSS sky130_fd_pr__nfet_01v8 ad=0.65 pd=4.79 as=0.65 ps=4.79 w=4.5 l=1\n")
+    text, fingers, devices = joined(EXTRACTED.replace("X3 ", lvt + "X3 "))
+    assert (fingers, devices) == (6, 4)
+    line = next(line for line in text.splitlines() if line.startswith("X4 "))
+    assert "TP xpiq.gp xpiq.sd0 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=1 nf=2" in line
+    assert any(line.startswith("X6 ") and "nfet_01v8 w=4.5 l=1 nf=1" in line for line in text.splitlines())
+
+
+def test_bias_resistor_keeps_its_body():
+    text, _, _ = joined(EXTRACTED.replace("X3 ", "X7 VBG xpiq_gp VSS sky130_fd_pr__res_high_po_0p35 l=30\nX3 "))
+    assert "X7 VBG xpiq.gp VSS sky130_fd_pr__res_high_po_0p35 l=30" in text
+
+
 def test_inner_nets_get_their_hierarchical_names():
     text, _, _ = joined()
     assert "X3 xpiq.s1 xpiq.s2 sky130_fd_pr__cap_mim_m3_1" in text
