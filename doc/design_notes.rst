@@ -298,6 +298,13 @@ between VSS shields, and every shifter output reaches its far stage over a
 line and a track of the same length, so the crossed Q-to-I shifter costs no
 symmetry. The control lines and VSS run in bands outside the buses.
 
+Each shifter keeps its input divider in a column on its own stage's side,
+mirrored about the row axis: the two divider MIMs with their bottom plates on
+the tank risers and their top plates on the gate lines, and the two gate-bias
+resistors under the shifter's VSS riser, whose VBG ends share a riser to both
+bands. VBC reaches the main tails and the direct units on two lines that
+meet on the core's axis, so no VBC riser passes the direct strip.
+
 The matched groups are placed as listed below. Each strip carries its own
 substrate ring, and there is one VSS net, joined in metal.
 
@@ -317,20 +324,23 @@ substrate ring, and there is one VSS net, joined in metal.
      - two anti-parallel halves, the second turned half a circle
    * - shifter main pair
      - four runs in A B B A order, each with tied dummies
+   * - divider MIM and bias resistors
+     - one of each a side, mirror images about the row axis
    * - shifter main tails
-     - one ABBA strip with dummies
+     - one strip of ten units in ABBA ABBA AB order with dummies; the halves are 0.2 units apart, and turned half a circle the strip maps XM3 onto XM4
    * - degeneration MIM
      - two anti-parallel halves
    * - direct-path units
-     - one strip of three crossed pairs (units 1, 0, 2), a column of switch and tail for each
+     - one strip of three crossed lvt pairs (units 1, 0, 2), each drain with its own riser so that turned half a circle the strip maps OUTP onto OUTN; a column of tail, pass switch and pull-down for each
 
-The core measures 198.8 by 109.8 um (``signoff run signoff/qvco_core.toml``
-gives the area). Zero DRC errors in KLayout and in Magic's full rules and an
-LVS match are reported by the same run. On ``signoff extract`` the tank nodes
-IP, IN, QP and QN carry 131.27, 131.14, 131.26 and 131.10 fF of wiring
-capacitance, a spread of 0.17 fF (0.13%), and the bank nodes of the two stages
+The core measures 231.4 by 115.8 um, 26798 um2 (``signoff run
+signoff/qvco_core.toml`` gives the area). Zero DRC errors in KLayout and in
+Magic's full rules and an LVS match are reported by the same run. On
+``signoff extract`` the tank nodes IP, IN, QP and QN carry 134.93, 135.03,
+135.03 and 134.86 fF of wiring capacitance (every extracted capacitance on
+the net), a spread of 0.17 fF (0.13%), and the bank nodes of the two stages
 are equal, against a budget of about 1% of tank capacitance for mismatch and
-layout together.
+layout together. The gate nodes GP and GN carry 24.94 and 24.87 fF.
 
 The failures met while drawing are listed below with cause and fix.
 
@@ -365,6 +375,18 @@ The failures met while drawing are listed below with cause and fix.
    * - frequency 10% low at tt in the first extracted run
      - about 0.65 pF a side of bank and bus wiring that the wire-load estimates left out
      - padding cut from 13.45 to 11.2 um a side (section 13)
+   * - divider MIMs reported with their plates swapped
+     - the kit's first MIM terminal is the top plate, and the schematic named the tank first
+     - schematic terminals swapped, bottom plates still on the tanks
+   * - bias resistors extracted as generic poly in the core
+     - Magic 8.3 paints the resistor implant (a bloat-all rule) only on a cell's first GDS write, and the shifter had been written alone before the core
+     - the core is written first, and each subcell alone as a flat copy
+   * - met3 spacing errors beside the divider MIMs
+     - a bottom plate wider than 3 um needs 0.4 um to other met3
+     - VSS riser moved out
+   * - tank wiring 0.37 fF apart, OUTP above OUTN
+     - a VBC riser beside the direct strip, and the outer runs' drains next to the divider column
+     - VBC on two lines joined on the axis, divider column 1 um further out
 
 12 Tank route and varactor branch
 =================================

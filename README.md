@@ -124,7 +124,7 @@ Both planted circuit faults are caught: the Q-to-I shifter wired straight by
 `quadrature_typical`, and the Q-to-I shifter's trim bits swapped by `model_agreement`.
 `signoff run signoff/qvco_core.toml` passes DRC (KLayout and Magic), LVS, the extraction and
 row `core_quadrature` at its three corners, and catches its planted layout fault by LVS. The
-drawn core measures 198.8 by 109.8 um, 21334 um2 by signoff's area figure. The bias block's
+drawn core measures 231.4 by 115.8 um, 26798 um2 by signoff's area figure. The bias block's
 filter capacitor is about 4000 um2 of MOS gate (ten devices of 20 by 20 um). The bias is not
 drawn yet.
 
