@@ -34,12 +34,14 @@ SOURCES = {
     "shifter": "schematic",
     "bias":    "schematic",
     "buffer":  "schematic",
+    "ct_feed": "schematic",
     "model":   "model",
 }
 
 # figures of a command bench that come from its transistor runs, not its model
 FIGURE_SOURCES = {
-    "model.coupling_phase_deg": "extracted",
+    "model.coupling_phase_deg":       "extracted",
+    "model.supply_pushing_mhz_per_v": "extracted",
 }
 
 HEADINGS = ("Row", "Limit", "Unit", "Min", "Typ", "Max", "Points", "Source", "Status")

@@ -311,6 +311,10 @@ LOW_FREQUENCY_SOURCES = {
     "main_tail_qi":   "Hz/A",
     "direct_tail_iq": "Hz/A",
     "direct_tail_qi": "Hz/A",
+    "gate_bias":      "Hz/V",
+    "stage_pair":     "Hz/V",
+    "main_pair":      "Hz/V",
+    "direct_pair":    "Hz/V",
 }
 
 
