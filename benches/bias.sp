@@ -12,15 +12,15 @@ bias: enable sequence of the filtered tail mirror into the real tail gates
 * Tail gates on VB and VBC
 * ----------------------------------------------------------------------
 * Every tail gate in the IP, drains held at 0.7 V. VBC carries the
-* shifter tails, 29 units a shifter at most. One stage tail has
+* shifter tails, 38 units a shifter at most. One stage tail has
 * its own drain pin (DS) so that its current can be read.
 .subckt tail_load VB VBC D DS VSS
 XST1 DS VB  VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=66 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96
 XST2 D  VB  VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=66 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96
 XBT1 D  VB  VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=12 ad=5.22 as=6.09  pd=39.48 ps=46.06
 XBT2 D  VB  VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=12 ad=5.22 as=6.09  pd=39.48 ps=46.06
-XPT1 D  VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=87 nf=29 ad=13.05 as=13.05 pd=98.7 ps=98.7
-XPT2 D  VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=87 nf=29 ad=13.05 as=13.05 pd=98.7 ps=98.7
+XPT1 D  VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=114 nf=38 ad=16.53 as=17.4 pd=125 ps=131.6
+XPT2 D  VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=114 nf=38 ad=16.53 as=17.4 pd=125 ps=131.6
 .ends tail_load
 
 * ----------------------------------------------------------------------

@@ -27,7 +27,7 @@ set route_l       10.0
 
 # shifter input divider and gate bias; the bias resistor is the kit's
 # 0.35 um wide high-resistance poly, so only its length is free
-set div_cap       5.5
+set div_cap       6.2
 set bias_l        30.0
 
 # shifter main pair: A B B A runs, fingers a side
@@ -39,15 +39,15 @@ set main_fingers  12
 set ctail_l       0.5
 set ctail_w       3.0
 set ctail_fingers 10
-set degen_cap     4.2
+set degen_cap     4.7
 
 # shifter direct path: three units of a crossed lvt pair and a mirror tail,
 # the tail's gate switched between VBC and VSS
 set direct_l            1.0
-set direct_w            4.5
+set direct_w            9.0
 set direct_tail_l       0.5
 set direct_tail_w       3.0
-set direct_tail_fingers 3
+set direct_tail_fingers 6
 set direct_pass_l       0.15
 set direct_pass_w       4.0
 set direct_pull_l       0.15

@@ -16,7 +16,7 @@ XMN1  PC    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 L=4 W=7 nf=1 ad=2.03 as=2.0
 XMN2  PD    IREF  PC    VSS  sky130_fd_pr__nfet_03v3_nvt L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMP1  PD    PD    VDD   VDD  sky130_fd_pr__pfet_01v8 L=4 W=240 nf=24 ad=34.8 as=37.7 pd=247 ps=267.6
 XMP2  VR    PD    VDD   VDD  sky130_fd_pr__pfet_01v8 L=4 W=240 nf=24 ad=34.8 as=37.7 pd=247 ps=267.6
-XRR   VR    VSS   VSS  sky130_fd_pr__res_high_po W=0.35 L=27.7
+XRR   VR    VSS   VSS  sky130_fd_pr__res_high_po W=0.35 L=28.8
 
 * ----------------------------------------------------------------------
 * Filter, pole near 3.3 kHz

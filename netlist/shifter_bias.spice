@@ -10,10 +10,10 @@
 * resistor, so VBG follows their threshold and keeps their tails' drains
 * near 0.4 V. The main pairs' sources then sit near 0.55 V.
 XMN1  PD    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMP1  PD    PD    VDD   VDD  sky130_fd_pr__pfet_01v8 L=1   W=10  nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
-XMP2  VG0   PD    VDD   VDD  sky130_fd_pr__pfet_01v8 L=1   W=10  nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
+XMP1  PD    PD    VDD   VDD  sky130_fd_pr__pfet_01v8 L=1   W=100 nf=10 ad=14.5 as=17.4 pd=105.8 ps=126.96
+XMP2  VG0   PD    VDD   VDD  sky130_fd_pr__pfet_01v8 L=1   W=100 nf=10 ad=14.5 as=17.4 pd=105.8 ps=126.96
 XMR   VG0   VG0   XS    VSS  sky130_fd_pr__nfet_01v8_lvt L=1 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRG   XS    VSS   VSS  sky130_fd_pr__res_high_po W=0.35 L=10.5
+XRG   XS    VSS   VSS  sky130_fd_pr__res_high_po W=0.35 L=13.5
 
 * filter, pole near 300 kHz, settled long before EN
 XRF   VG0   VBG   VSS  sky130_fd_pr__res_high_po W=0.35 L=100
