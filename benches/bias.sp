@@ -12,15 +12,15 @@ bias: enable sequence of the filtered tail mirror into the real tail gates
 * Tail gates on VB and VBC
 * ----------------------------------------------------------------------
 * Every tail gate in the IP, drains held at 0.7 V. VBC carries the
-* shifter tails, 38 units a shifter at most. One stage tail has
+* shifter tails, 28 units a shifter at most. One stage tail has
 * its own drain pin (DS) so that its current can be read.
 .subckt tail_load VB VBC D DS VSS
 XST1 DS VB  VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=66 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96
 XST2 D  VB  VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=66 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96
 XBT1 D  VB  VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=12 ad=5.22 as=6.09  pd=39.48 ps=46.06
 XBT2 D  VB  VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=12 ad=5.22 as=6.09  pd=39.48 ps=46.06
-XPT1 D  VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=114 nf=38 ad=16.53 as=17.4 pd=125 ps=131.6
-XPT2 D  VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=114 nf=38 ad=16.53 as=17.4 pd=125 ps=131.6
+XPT1 D  VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=84 nf=28 ad=12.18 as=13.05 pd=92.12 ps=98.7
+XPT2 D  VBC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=84 nf=28 ad=12.18 as=13.05 pd=92.12 ps=98.7
 .ends tail_load
 
 * ----------------------------------------------------------------------
@@ -53,7 +53,7 @@ VQC1   vbc1 vbcl1 0
 VTAIL  drain drain_st 0
 XL1    vbl1 vbcl1 drain drain_st 0 tail_load
 XCT1   iref1 en ct1 vdd1 0 ct_feed
-XSB1   iref1 vdd 0 vbg1 t1b1 t0b1 vdd1 0 shifter_bias
+XSB1   iref1 cpl_en vdd 0 vbg1 t1b1 t0b1 vdd1 0 shifter_bias
 
 * ----------------------------------------------------------------------
 * Free-running copy, CPL_EN low
@@ -63,7 +63,7 @@ RIREF2 vdd  iref2 1meg
 XB2    iref2 en free_en vb2 vbc2 vdd 0 bias
 XL2    vb2  vbc2 drain drain 0 tail_load
 XCT2   iref2 en ct2 vdd 0 ct_feed
-XSB2   iref2 vdd 0 vbg2 t1b2 t0b2 vdd 0 shifter_bias
+XSB2   iref2 free_en vdd 0 vbg2 t1b2 t0b2 vdd 0 shifter_bias
 
 * ----------------------------------------------------------------------
 * Power-up copy
@@ -77,7 +77,7 @@ REN3   en3_src en3 1k
 XB3    iref3 en3 cpl_en vb3 vbc3 vdd 0 bias
 XL3    vb3  vbc3 drain drain 0 tail_load
 XCT3   iref3 en3 ct3 vdd 0 ct_feed
-XSB3   iref3 vdd 0 vbg3 t1b3 t0b3 vdd 0 shifter_bias
+XSB3   iref3 cpl_en vdd 0 vbg3 t1b3 t0b3 vdd 0 shifter_bias
 
 .tran 20p 2.4u 0 0.2n
 .control

@@ -39,6 +39,7 @@ run
 * ---- the level before and after EN, and its final value
 meas tran ct_idle  find v(ct)      at=2.99u
 meas tran ct_en    find v(ct)      at=3.2u
+meas tran ct_early find v(ct)      at=3.15u
 meas tran ct_final find v(ct)      at=8u
 meas tran vf_final find v(xct.vf)  at=8u
 meas tran vf_en    find v(xct.vf)  at=2.99u
@@ -48,6 +49,7 @@ let out = abs(v(ct) - ct_final) - 2m
 meas tran t_settle when out=0 fall=last from=3u to=8u
 let ct_v              = ct_final
 let ct_enable_step_mv = (ct_en - ct_final)*1000
+let ct_window_mv      = (ct_en - ct_early)*1000
 let ct_idle_mv        = (ct_idle - ct_final)*1000
 let vf_precharge_mv   = (vf_en - vf_final)*1000
 let vf_dip_mv         = (vf_min - vf_final)*1000
@@ -55,6 +57,7 @@ let release_us        = (t_release - 3u)*1e6
 let ct_settle_us      = (t_settle - 3u)*1e6
 echo "ct_v = $&ct_v"
 echo "ct_enable_step_mv = $&ct_enable_step_mv"
+echo "ct_window_mv = $&ct_window_mv"
 echo "ct_idle_mv = $&ct_idle_mv"
 echo "vf_precharge_mv = $&vf_precharge_mv"
 echo "vf_dip_mv = $&vf_dip_mv"

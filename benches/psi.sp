@@ -8,6 +8,7 @@ psi: resonator phase from the coupled and free-running frequencies
 
 .param vdd=1.8 vtune=0.9 iref=100u cpl=1 trim1=1 trim0=0 vshift=0 en0=0
 .param drive_i=1 drive_q=0 hold_i=1e8 hold_q=1e8
+.param ctforce=0 vfhold=0 ctsink=0
 
 * differential test currents across the tanks, used by the ac sweeps only
 IACI xdut.in xdut.ip DC 0 AC {drive_i}
@@ -20,6 +21,15 @@ IACQ xdut.qn xdut.qp DC 0 AC {drive_q}
 XHOLDI xdut.ip xdut.in sky130_fd_pr__res_generic_po W=20 L={hold_i}
 XHOLDQ xdut.qp xdut.qn sky130_fd_pr__res_generic_po W=20 L={hold_q}
 
+* Centre-tap hold for every run with the coupling or the tails off. The feed
+* copies IREF, which the free-running runs scale, so its gate line is held at
+* the coupled level; a sink on the centre tap then stands in for the current
+* that the run lacks, so the follower's Vgs, and with it the tap, stay where
+* they were in the coupled run.
+VHOLDF holdf 0 {vfhold}
+RHOLDF holdf xdut.xctf.vf {1 + (1 - ctforce)*1e12}
+ICTS   xdut.ct 0 DC {ctsink}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -31,9 +41,9 @@ alterparam en0=1
 reset
 op
 let ct = v(xdut.ct)
-let supply = v(vdd_src)
+let vf = v(xdut.xctf.vf)
 set ct_coupled = $&ct
-set supply_level = $&supply
+set vf_coupled = $&vf
 
 * Small-signal resonance of each tank with the coupling on, then off, every
 * other tail on. The other tank is held, so the sweep reads the shifters'
@@ -51,10 +61,18 @@ ac lin 2001 1.5g 3.5g
 wrdata ac_on_q.txt real(v(xdut.qp,xdut.qn)) imag(v(xdut.qp,xdut.qn))
 
 alterparam cpl=0
+alterparam ctforce = 1
+alterparam vfhold = $vf_coupled
+alterparam ctsink = 0
 reset
 op
-let shift = $ct_coupled - v(xdut.ct)
-alterparam vshift = $&shift
+let ct_open = v(xdut.ct)
+set ct_open_level = $&ct_open
+alterparam ctsink = 1m
+reset
+op
+let sink = 1m*($ct_open_level - $ct_coupled)/($ct_open_level - v(xdut.ct))
+alterparam ctsink = $&sink
 reset
 ac lin 2001 1.5g 3.5g
 wrdata ac_off_q.txt real(v(xdut.qp,xdut.qn)) imag(v(xdut.qp,xdut.qn))
@@ -67,7 +85,8 @@ ac lin 2001 1.5g 3.5g
 wrdata ac_off_i.txt real(v(xdut.ip,xdut.in)) imag(v(xdut.ip,xdut.in))
 alterparam hold_q = $free
 alterparam cpl=1
-alterparam vshift = 0
+alterparam ctforce = 0
+alterparam ctsink = 0
 
 * coupled run
 alterparam en0=0
@@ -82,8 +101,18 @@ set swing_coupled_i = $&coupled_swing_i
 set swing_coupled_q = $&coupled_swing_q
 
 * tank Q with every tail off, centre taps at the coupled level
-let shift = $ct_coupled - $supply_level
-alterparam vshift = $&shift
+alterparam ctforce = 1
+alterparam vfhold = $vf_coupled
+alterparam ctsink = 0
+reset
+op
+let ct_open = v(xdut.ct)
+set ct_open_level = $&ct_open
+alterparam ctsink = 1m
+reset
+op
+let sink = 1m*($ct_open_level - $ct_coupled)/($ct_open_level - v(xdut.ct))
+alterparam ctsink = $&sink
 reset
 ac lin 2001 1.5g 3.5g
 wrdata ac_q.txt real(v(xdut.ip,xdut.in)) imag(v(xdut.ip,xdut.in))
@@ -101,12 +130,20 @@ alterparam hold_q = $held
 
 * probe at 1.5 times the reference
 alterparam iref = 150u
-alterparam vshift = 0
 alterparam en0=1
+alterparam ctforce = 1
+alterparam vfhold = $vf_coupled
+alterparam ctsink = 0
 reset
 op
-let shift = $ct_coupled - v(xdut.ct)
-alterparam vshift = $&shift
+let ct_open = v(xdut.ct)
+set ct_open_level = $&ct_open
+alterparam ctsink = 1m
+reset
+op
+let sink = 1m*($ct_open_level - $ct_coupled)/($ct_open_level - v(xdut.ct))
+alterparam ctsink = $&sink
+reset
 alterparam en0=0
 reset
 tran 2p 150n 0 4p
@@ -120,12 +157,20 @@ set aim_iref = $&aim
 * IREF near the largest swings, so the upper run takes 1.35 times the aim.
 let level = $aim_iref*0.9
 alterparam iref = $&level
-alterparam vshift = 0
 alterparam en0=1
+alterparam ctforce = 1
+alterparam vfhold = $vf_coupled
+alterparam ctsink = 0
 reset
 op
-let shift = $ct_coupled - v(xdut.ct)
-alterparam vshift = $&shift
+let ct_open = v(xdut.ct)
+set ct_open_level = $&ct_open
+alterparam ctsink = 1m
+reset
+op
+let sink = 1m*($ct_open_level - $ct_coupled)/($ct_open_level - v(xdut.ct))
+alterparam ctsink = $&sink
+reset
 alterparam en0=0
 reset
 tran 2p 150n 0 4p
@@ -133,12 +178,20 @@ wrdata free_i_below.txt v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
 
 let level = $aim_iref*1.35
 alterparam iref = $&level
-alterparam vshift = 0
 alterparam en0=1
+alterparam ctforce = 1
+alterparam vfhold = $vf_coupled
+alterparam ctsink = 0
 reset
 op
-let shift = $ct_coupled - v(xdut.ct)
-alterparam vshift = $&shift
+let ct_open = v(xdut.ct)
+set ct_open_level = $&ct_open
+alterparam ctsink = 1m
+reset
+op
+let sink = 1m*($ct_open_level - $ct_coupled)/($ct_open_level - v(xdut.ct))
+alterparam ctsink = $&sink
+reset
 alterparam en0=0
 reset
 tran 2p 150n 0 4p
@@ -150,12 +203,20 @@ alterparam hold_i = $held
 
 * probe at 1.5 times the reference
 alterparam iref = 150u
-alterparam vshift = 0
 alterparam en0=1
+alterparam ctforce = 1
+alterparam vfhold = $vf_coupled
+alterparam ctsink = 0
 reset
 op
-let shift = $ct_coupled - v(xdut.ct)
-alterparam vshift = $&shift
+let ct_open = v(xdut.ct)
+set ct_open_level = $&ct_open
+alterparam ctsink = 1m
+reset
+op
+let sink = 1m*($ct_open_level - $ct_coupled)/($ct_open_level - v(xdut.ct))
+alterparam ctsink = $&sink
+reset
 alterparam en0=0
 reset
 tran 2p 150n 0 4p
@@ -167,12 +228,20 @@ set aim_iref = $&aim
 
 let level = $aim_iref*0.9
 alterparam iref = $&level
-alterparam vshift = 0
 alterparam en0=1
+alterparam ctforce = 1
+alterparam vfhold = $vf_coupled
+alterparam ctsink = 0
 reset
 op
-let shift = $ct_coupled - v(xdut.ct)
-alterparam vshift = $&shift
+let ct_open = v(xdut.ct)
+set ct_open_level = $&ct_open
+alterparam ctsink = 1m
+reset
+op
+let sink = 1m*($ct_open_level - $ct_coupled)/($ct_open_level - v(xdut.ct))
+alterparam ctsink = $&sink
+reset
 alterparam en0=0
 reset
 tran 2p 150n 0 4p
@@ -180,12 +249,20 @@ wrdata free_q_below.txt v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
 
 let level = $aim_iref*1.35
 alterparam iref = $&level
-alterparam vshift = 0
 alterparam en0=1
+alterparam ctforce = 1
+alterparam vfhold = $vf_coupled
+alterparam ctsink = 0
 reset
 op
-let shift = $ct_coupled - v(xdut.ct)
-alterparam vshift = $&shift
+let ct_open = v(xdut.ct)
+set ct_open_level = $&ct_open
+alterparam ctsink = 1m
+reset
+op
+let sink = 1m*($ct_open_level - $ct_coupled)/($ct_open_level - v(xdut.ct))
+alterparam ctsink = $&sink
+reset
 alterparam en0=0
 reset
 tran 2p 150n 0 4p

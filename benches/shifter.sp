@@ -44,7 +44,7 @@ VTR0 trim0_src 0 {trim0*vdd}
 RTR0 trim0_src trim0 1k
 
 * gate bias and inverted trim bits from the diode above
-XSB vbc trim1 trim0 vbg trim1b trim0b vdd 0 shifter_bias
+XSB vbc vdd trim1 trim0 vbg trim1b trim0b vdd 0 shifter_bias
 
 XDUT inp inn outp outn vbc vbg trim1 trim0 trim1b trim0b 0 pshift
 

@@ -492,3 +492,86 @@ at 85 C moves the filter node by microvolts, EN falling opens both paths
 before the gate line is grounded, the filter capacitor moves by a few
 millivolts while disabled, the 2f0 ripple on the gate line is unchanged, no
 oxide sees more than 1.89 V, and the filter capacitor needs about 3950 um2.
+
+8 Review of the centre-tap feed and the shifter drive
+=====================================================
+
+Holding the centre tap from the reference and driving the shifters through a
+capacitive divider changed the architecture, so one reviewer who had no part
+in it was given the specification, the plan and the proposal, and asked to
+break it by hand calculation and small runs of the kit's models before it was
+built. Its findings and their fixes are listed below. The figures of the last
+column come from the runs named there, on the extracted core unless the
+column says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R-A1
+     - high
+     - The first feed copied the IREF diode with a short device and filtered at
+       13 kHz. The centre tap carried 5.2 nV/rtHz at 1 MHz (4.1 nV/rtHz in the
+       model bench on the schematic), which alone is about -116 dBc/Hz at
+       -450 MHz/V.
+     - The copy is W 7 L 4 with a native cascode, the PMOS mirror is L 4, and the
+       filter is 4.8 Mohm into 10 pF (pole near 3.3 kHz), which takes the
+       diode's own flicker under 0.5 nV/rtHz at 1 MHz.
+     - Model bench ``ct_own_noise_1mhz_nv`` and ``pn_fm_centre_tap_1mhz_dbc``.
+   * - R-A2
+     - medium
+     - The filter was not charged when EN rose 2 us after IREF, and the
+       follower's gate charge, which jumps when the tails turn on, pulled the
+       filter node down through 400 kohm. The centre tap sat about 0.1 V low for
+       microseconds.
+     - The filter capacitor is 10 pF on a 40 kohm reference (0.4 us), and the
+       bypass stays closed for about 2 us after EN through an RC delay of its own.
+     - Bench ``ct_feed`` at every corner (schematic): ``vf_precharge_mv``,
+       ``ct_enable_step_mv`` and ``ct_settle_us``.
+   * - R-A3
+     - medium
+     - The centre tap followed the supply by 0.27 to 0.39 V/V, -123 to -177 MHz/V
+       of pushing from the centre tap alone.
+     - Long PMOS mirror (W 240 L 4) with headroom at 1.71 V, cascoded copy; the
+       native follower keeps its own 0.12 V/V.
+     - Row ``supply_pushing``; bench ``ct_feed`` prints ``ct_per_supply``.
+   * - R-A4
+     - low
+     - With the receiving tank's swing on the drains, the direct pairs leave
+       saturation at the bottom of each cycle, and the main pair at ff_hot.
+     - Not mended: the pairs' triode part at the drain's minimum loads the
+       receiving tank and costs 5 to 7% of transfer at code 10. Row
+       ``tail_headroom`` judges the tails, which set the currents.
+     - Row ``shifter_phase`` in the oscillator, which includes it.
+   * - R-A5
+     - low
+     - The power estimate left out part of the buffers and the bias (23.4 mW
+       predicted at tt).
+     - Measured instead.
+     - Row ``supply_power``.
+   * - R-A6
+     - low
+     - The gate-bias replica's PMOS had 0.11 to 0.17 V at ss_hot, and VBG came
+       out above the aim.
+     - PMOS W 100 L 1; the replica's resistor was set from the oscillator's
+       tail headroom runs.
+     - Row ``tail_headroom`` at every corner.
+   * - R-A7
+     - low
+     - With Gc/G lowered to 0.22 to 0.27, the tanks' share of the I/Q error
+       grows, and the model must agree with the transistors on a larger error.
+     - Divider 6.2 um and degeneration 4.7 um, Gc/G about 0.3 on the extracted
+       core.
+     - Rows ``model_agreement``, ``iq_phase_error`` and
+       ``iq_amplitude_imbalance``.
+
+Cases the reviewer worked and found sound: the follower forms no loop and its
+output impedance keeps a positive real part from 0.1 MHz to 20 GHz, it stays
+saturated at ss_hot, the 2f0 currents of the two stages cancel at the centre
+tap, the trim codes bracket 90 degrees at every corner on its bench, the
+divider adds 35 to 41 fF to each tank node, and VBG recovers within 4 ns of EN.

@@ -47,7 +47,7 @@ def loaded_core():
     return "\n".join([
         sampler_load(),
         "XCORE ip in qp qn vtune vb vbc vbg trim1 trim0 trim1b trim0b 0 qvco_core",
-        "XSB iref trim1 trim0 vbg trim1b trim0b vdd 0 shifter_bias",
+        "XSB iref vdd trim1 trim0 vbg trim1b trim0b vdd 0 shifter_bias",
         "IREF vdd iref 100u",
         "RIREF vdd iref 1meg",
         "XBI ip in oip oin vb vdd 0 cml_buf",

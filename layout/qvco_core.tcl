@@ -38,16 +38,16 @@ set main_fingers  12
 # shifter main tails, units of two fingers, fingers a side
 set ctail_l       0.5
 set ctail_w       3.0
-set ctail_fingers 10
+set ctail_fingers 8
 set degen_cap     4.7
 
 # shifter direct path: three units of a crossed lvt pair and a mirror tail,
 # the tail's gate switched between VBC and VSS
-set direct_l            1.0
-set direct_w            9.0
+set direct_l            0.5
+set direct_w            8.0
 set direct_tail_l       0.5
 set direct_tail_w       3.0
-set direct_tail_fingers 6
+set direct_tail_fingers 4
 set direct_pass_l       0.15
 set direct_pass_w       4.0
 set direct_pull_l       0.15

@@ -58,6 +58,13 @@ XN3   END   DB    VSS   VSS  sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 
 * is near zero and falls at ff, which lowers the tap where the varactors
 * need it. L stays in the model's shortest bin, where the threshold is
 * lowest.
+* Charge for the follower's gate when the tails turn on, delivered by a
+* buffered copy of EN. Without it the gate line dips by 50 to 100 mV at the edge and the
+* centre tap is still moving 150 ns later.
+XP4   ENK   ENB   VDD   VDD  sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XN4   ENK   ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCK   VF    ENK   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+
 XMF   VDD   VF    CT    VSS  sky130_fd_pr__nfet_03v3_nvt L=0.5 W=2000 nf=200 ad=290 as=292.9 pd=2058 ps=2079
 
 * bleed, keeps the follower on while EN is low

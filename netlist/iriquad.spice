@@ -25,7 +25,7 @@ XCTF IREF EN CT VDD VSS ct_feed
 
 * bias
 XBIAS IREF EN CPL_EN VB VBC VDD VSS bias
-XSB IREF TRIM1 TRIM0 VBG TRIM1B TRIM0B VDD VSS shifter_bias
+XSB IREF CPL_EN TRIM1 TRIM0 VBG TRIM1B TRIM0B VDD VSS shifter_bias
 
 * output buffers
 XBI IP IN OUT_IP OUT_IN VB VDD VSS cml_buf

@@ -458,8 +458,8 @@ def test_copies_follow_the_schematic():
     nfet, low_threshold = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
     assert devices["xpiq_xm1"][3].split()[:4] == [nfet, "L=0.15", "W=48", "nf=12"]
     assert devices["xsq_xm3"][3].split()[:4] == [nfet, "L=0.5", "W=66", "nf=22"]
-    assert devices["xpqi_xm12"][3].split()[:4] == [nfet, "L=0.5", "W=18", "nf=6"]
-    assert devices["xpqi_xm14"][3].split()[:4] == [low_threshold, "L=1", "W=9", "nf=1"]
+    assert devices["xpqi_xm12"][3].split()[:4] == [nfet, "L=0.5", "W=12", "nf=4"]
+    assert devices["xpqi_xm14"][3].split()[:4] == [low_threshold, "L=0.5", "W=8", "nf=1"]
 
 
 def test_copies_are_nominal_devices(grid):

@@ -6,7 +6,10 @@ hard IP, with the coils outside the drawn core. Two NMOS cross-coupled LC stages
 through capacitively degenerated phase shifters, each of which supplies about 90 degrees, so
 both tanks run near zero resonator phase shift, where their effective Q is highest
 ("Analysis and Design of an Optimally Coupled 5-GHz Quadrature LC Oscillator", sections III
-to V). The headline figure is phase noise at 1 MHz offset.
+to V). The headline figure is phase noise at 1 MHz offset. The coils' centre tap is held by
+a native follower from a filtered copy of the reference current, not from VDD, and each
+shifter is driven through a capacitive divider with its gates on their own quiet bias, so the
+shifters stay linear at the operating swing.
 
 ## 1 Block diagram
 
@@ -17,8 +20,9 @@ to V). The headline figure is phase noise at 1 MHz offset.
                          └────────── pshift Q→I (crossed) ◄─────────────────┘
   IP,IN ──► cml_buf ──► OUT_IP, OUT_IN            QP,QN ──► cml_buf ──► OUT_QP, OUT_QN
   IREF, EN, CPL_EN ──► bias ──► VB (stage and buffer tails), VBC (shifter tails)
-  TRIM1, TRIM0 ──► direct paths of both shifters          qvco_core = both stages and shifters
-  VDD ──► one shared resistor ──► CT, both coil centre taps
+  IREF, TRIM1, TRIM0 ──► shifter_bias ──► VBG (shifter gates), TRIM1B, TRIM0B
+  TRIM1, TRIM0, TRIM1B, TRIM0B ──► direct-path tail gates    qvco_core = both stages and shifters
+  IREF, EN ──► ct_feed (native follower from VDD) ──► CT, both coil centre taps
 ```
 
 Each block is one SPICE subcircuit in `netlist/`, listed below.
@@ -26,9 +30,11 @@ Each block is one SPICE subcircuit in `netlist/`, listed below.
 | Block        | File                    | Contents                                                         |
 |--------------|-------------------------|------------------------------------------------------------------|
 | `lc_stage`   | `netlist/lc_stage.spice`  | cross-coupled pair, tail, met4 tank route, varactors, MIM padding |
-| `pshift`     | `netlist/pshift.spice`    | degenerated pair, MIM between sources, three direct-path units    |
+| `pshift`     | `netlist/pshift.spice`    | MIM input divider, degenerated pair, MIM between sources, three direct-path units with gate-switched tails |
 | `qvco_core`  | `netlist/qvco_core.spice` | both stages and both shifters, drawn in `layout/qvco_core.tcl`    |
 | `bias`       | `netlist/bias.spice`      | reference diode, 27 kHz gate-line filter, enable sequence, switches |
+| `ct_feed`    | `netlist/ct_feed.spice`   | reference copy, 3.3 kHz filter, native follower, CT decoupling    |
+| `shifter_bias` | `netlist/shifter_bias.spice` | replica gate bias VBG of the shifters, inverted trim bits  |
 | `cml_buf`    | `netlist/cml_buf.spice`   | resistor-loaded pair into the sampler clock load                  |
 | `coil`       | `netlist/coil.spice`      | lumped 2 x 1.5 nH model with kit met5 loss, not drawn             |
 | `iriquad`    | `netlist/iriquad.spice`   | top level                                                         |
