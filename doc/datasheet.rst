@@ -92,15 +92,16 @@ and makes I lead Q by 90 degrees.
                          +---------- pshift Q->I (crossed) <----------------+
   IP,IN ---> cml_buf ---> OUT_IP, OUT_IN          QP,QN ---> cml_buf ---> OUT_QP, OUT_QN
   IREF, EN, CPL_EN ---> bias ---> VB (stage and buffer tails), VBC (shifter tails)
-  TRIM1, TRIM0 ---> direct paths of both shifters       qvco_core = both stages and shifters
-  VDD ---> one shared resistor ---> CT, both coil centre taps
+  IREF, CPL_EN, TRIM1, TRIM0 ---> shifter_bias ---> VBG (shifter gates), TRIM1B, TRIM0B
+  TRIM1, TRIM0, TRIM1B, TRIM0B ---> direct-path tail gates   qvco_core = both stages and shifters
+  IREF, EN ---> ct_feed (native follower from VDD) ---> CT, both coil centre taps
 
 1.2 Pins
 --------
 
 The pins of the top level ``iriquad`` are listed in the table below. The drawn
-core ``qvco_core`` has the pins IP, IN, QP, QN, VTUNE, VB, VBC, TRIM1, TRIM0 and
-VSS, labelled on metal at its edges.
+core ``qvco_core`` has the pins IP, IN, QP, QN, VTUNE, VB, VBC, VBG, TRIM1,
+TRIM0, TRIM1B, TRIM0B and VSS, labelled on metal at its edges.
 
 .. list-table:: Pins
    :header-rows: 1
@@ -341,7 +342,8 @@ Each curve below is drawn by ``make plots`` from the runs it names, into
 
 With CPL_EN low the bias block opens the transmission gate from VB to VBC and
 clamps VBC to VSS, so the main and direct-path tails of both shifters are off
-while the stage and buffer tails stay on VB. The switched-off shifter devices
+while the stage and buffer tails stay on VB, and ``shifter_bias`` pulls VBG to
+VSS, so the shifter pairs are off too. The switched-off shifter devices
 still couple the tanks, so the two stages lock to each other in phase, in
 antiphase or in quadrature. The resonator phase bench therefore takes each
 stage's free-running reference in this mode with the other tank held by a
@@ -352,19 +354,23 @@ L 4 um).
 ----------
 
 With EN low the bias block pulls VB and VBC to VSS, so every tail of the
-stages, shifters and buffers is off. The reference diode stays on and the
-gate-line filter stays charged, so IREF keeps flowing into the IP while it is
-disabled. IREF must be present for at least 2 us before EN rises, because the
-filter capacitor follows the diode through a bypass switch that is closed only
-while EN is low. On EN rising the tail gates charge from the diode directly and
-settle within 1% in 22 to 27 ns (bias bench). The filtered path takes over 45 to
-59 ns after the edge and the direct path opens 18 to 32 ns later. The filter
-node then sits 1.4 to 2.4 mV (0.2%) below the diode and recovers with the
-filter's time constant of about 6 us, which moves the frequency by about 0.7 MHz
-at tt for the first microseconds. The oscillator reaches 90% of its swing
-within the start-up figures of the electrical characteristics, and after EN
-has been low for 100 ns within the figures of row ``startup_after_toggle``.
-The supply current drawn while disabled is not simulated.
+stages, shifters and buffers is off. The reference diode, the centre-tap
+feed's reference and ``shifter_bias`` stay on, and the filters of the gate
+line and of the centre-tap feed stay charged, so IREF keeps flowing into the
+IP while it is disabled. The centre tap then idles 0.13 to 0.27 V above its
+running level with only the feed's bleed on it. IREF must be present for at
+least 2 us before EN rises, because both filters follow their references
+through bypass switches that are closed only while EN is low (and, for the
+centre-tap feed, for about 2 us after EN rises). On EN rising the tail gates
+charge from the diode directly and settle within 1% within the figures of row
+``bias_settling``. The filtered path takes over 45 to 59 ns after the edge and
+the direct path opens 18 to 32 ns later. A buffered copy of EN supplies the
+charge that the centre-tap follower's gate takes when the tails turn on, so
+the tap settles within 2 mV in 0.1 to 0.6 us (``ct_feed`` bench, schematic).
+The oscillator reaches 90% of its swing within the start-up figures of the
+electrical characteristics, and after EN has been low for 100 ns within the
+figures of row ``startup_after_toggle``. The supply current drawn while
+disabled is not simulated.
 
 5 Logic
 =======

@@ -74,9 +74,9 @@ common mode, but every 0.1 V of it is taken from the headroom of the tail at
 ss_cold, and the tail at ss_hot needs the current it has. The gap cannot be
 closed by sizing alone.
 
-Fix still open: the cure is amplitude regulation (a swing detector trimming
-the tail current), or a varactor type with a larger voltage range. Either
-is an architecture change and will be reviewed before it is built.
+Fix: the centre tap is no longer fed from VDD but held by a follower from
+the reference, low at ff and high at ss (section 20). The row is met since,
+and left the pending list.
 
 3 I/Q phase error from separate centre-tap feeds
 ================================================
@@ -947,6 +947,10 @@ the first harmonic of the coupling (68.8 degrees of coupling phase at tt,
 which with the pin's lag of about 11 degrees matches the 80 degrees of the
 channel), and its resonator phase of -7.6 degrees follows from it.
 
+The row was then re-pointed at the coupling phase in the oscillator, and met
+once the shifters were driven through a capacitive divider with linear direct
+units (section 20).
+
 18 Bias noise through the tail currents
 =======================================
 
@@ -1279,3 +1283,103 @@ this change (``signoff run signoff/iriquad.toml``, 2026-12-23) prints them with
 the quiet bias at VTUNE 0.9 V within 0.02 of the table: main pairs 1.17 (tt),
 1.30 (ss_cold), 0.99 (ss_hot) and 1.13 (ff_hot), main tails -0.09, -0.12, -0.18
 and -0.04 V, direct tails +0.19, +0.10, -0.07 and +0.29 V.
+
+With the divider the main pairs' peak ratio is about 0.6 at tt and every tail
+keeps its saturation at every corner (row ``tail_headroom``, section 20).
+
+20 Centre tap from the reference and linear shifters
+====================================================
+
+Rows ``var_vgs_max_cold`` and ``shifter_phase`` stood pending for one cause.
+The shifters' gates sat on the tank nodes, so their common mode was the
+centre tap and they took the whole swing, and the centre tap followed VDD
+through a resistor. It could not come down to spare the varactors at 1.89 V
+without starving the shifter tails, and the shifters switched fully at the
+operating swing. The change below breaks that tie. It was read by one
+reviewer before it was built (design review, section 8).
+
+20.1 Design
+-----------
+
+``ct_feed`` holds both centre taps with a native NMOS follower
+(nfet_03v3_nvt, W 2000 um, L 0.5 um) from VDD. Its gate is a filtered copy of
+IREF in a res_high_po: a long copy of the IREF diode (W 7 L 4) with a native
+cascode gated by the diode, turned round by a PMOS mirror (W 240 L 4) into
+about 28 kohm, then 4.8 Mohm into 10 pF. The resistor corner moves the level
+the right way, low at ff where the varactors need it low and high at ss where
+the tails need headroom, and the follower's Vgs falls at ff. A bypass of the
+filter resistor stays closed while EN is low and for about 2 us after it, and
+a buffered copy of EN pushes the follower's gate charge into the filter node
+when the tails turn on.
+
+``shifter_bias`` makes VBG from a replica of the direct pairs on a resistor,
+filtered to about 300 kHz, and inverts the trim bits. Each shifter drives its
+pairs through a MIM divider, its direct units are linear low-threshold pairs,
+and their tails are switched at the gate (pshift design note, section 1).
+
+20.2 Failures met on the way
+----------------------------
+
+* The first feed copied the diode with a half-unit device and filtered at
+  13 kHz. The centre tap carried 4.1 nV/rtHz at 1 MHz (schematic, ``.noise``
+  of the whole IP), of which the copy gave 2.9 and the diode 1.6. Fix: the
+  long copy and the 3.3 kHz filter (1.8 nV/rtHz in all on the schematic).
+* The PMOS mirror's output sat within 0.3 V of VDD and left saturation, so
+  the centre tap moved 0.84 V per volt of supply at tt. Fix: a wider and
+  longer PMOS, less current and the cascoded copy (0.17 V/V at tt, of which
+  the follower's own 0.12).
+* The reference charged too slowly: 44 mV short at EN, 2 us after the supply.
+  Fix: 10 pF of filter on a 40 uA reference (0.7 mV short).
+* The model's gate-line sensitivity read -2470 MHz/V, because a step of IREF
+  now moves the centre tap too. Fix: the gate line is stepped by 50 nA into
+  its filter node, and the IREF steps give the IREF sensitivity alone.
+* The first full sign-off missed ``frequency_drift`` at ss_hot (-0.052%):
+  the follower's gate charge, which jumps when the tails turn on, pulled the
+  filter node down by 55 to 100 mV, and the centre tap was still moving 5 mV
+  in the 150 to 200 ns window. Fix: the buffered EN kick of 0.45 pF (0.1 to
+  1.5 mV in the window on the ``ct_feed`` bench). Driven from the EN pin
+  itself, the kick slowed the pin by 0.5 ns and the gate line's settling
+  with it.
+* The same run missed ``bias_settling`` at ss_hot (31.7 ns): the shifters
+  loaded VBC with 38 units at code 11, against 25 before, and the gate line
+  is charged by IREF alone. Fix: eight units a main tail and four a direct
+  tail, with the direct pairs at L 0.5 (28 units, 28.6 ns on the bias
+  bench).
+* The same run missed ``trim_range_low`` at ff_hot (+7.4 degrees at code
+  00). The psi bench scales IREF in its free-running runs and shifted the
+  supply to hold the centre tap, but the tap now follows IREF and hardly the
+  supply, so the free-running tanks ran at another tap and frequency (at
+  ff_hot, code 00, 2.577 GHz free against 2.631 GHz coupled, +23 degrees with
+  the step 4 shifter). Fix: the psi bench holds the feed's gate line at its
+  coupled level and sinks the current that the run lacks from the tap
+  (-6.8 degrees at ff_hot, code 00, on the same shifter).
+* The MIMs of the divider were first listed top plate on the tank; the kit's
+  first terminal is the top plate, and LVS tells the plates apart. Fix: the
+  bottom plate faces the tank in the schematic and the layout.
+* Magic drew the resistors' implant only on a cell's first GDS write, so the
+  alone cells came out as generic poly. Fix: the core is written first and
+  each subcell alone as a flat copy.
+
+20.3 Pairs' flicker
+-------------------
+
+The model counts the pairs' own flicker. A 5 mV offset in series with one
+gate (the core's extracted netlist edited in the step deck) gives each pair
+kind's static sensitivity, and ``.noise`` of a copy of the device at the
+balanced DC point gives its drain noise, referred to the gate by its gm. The
+stage pairs, counted four times, give about -137 dBc/Hz at 1 MHz at tt, and
+the shifter pairs less than -145 dBc/Hz (model bench). The copy sits at the
+balanced DC point, so the flicker of a device that switches over the cycle is
+estimated at its mean current.
+
+20.4 Stage tails without the centre-tap resistor
+------------------------------------------------
+
+With the landed resistor feed a stage tail moved the frequency by +3.8
+MHz/mA, because the resistor's drop lowered the tap as the tail current and
+the swing grew, which cancelled most of the varactors' amplitude-to-frequency
+conversion. With a stiff tap the same step reads -12 to -14 MHz/mA on the
+extracted core (-27 MHz/mA on the schematic, whose tank runs at 2.97 GHz),
+and the two stage tails are the largest low-frequency sources (-122.5 dBc/Hz
+each at 1 MHz at tt). The total still meets -114 dBc/Hz; longer stage tails
+are the next step for margin, at the price of gate charge on VB.

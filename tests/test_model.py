@@ -178,17 +178,17 @@ def test_missing_low_frequency_record_fails(tmp_path):
 def test_record_of_the_tt_run_gives_its_figures():
     # figures of the model bench at tt that wrote this record
     figures = model.figures(model.read_record(CASES / "model_parameters_tt.txt"))
-    assert figures["pn_1mhz_dbc"] == pytest.approx(-122.77, abs=0.01)
-    assert figures["iq_err_model_plus_deg"] == pytest.approx(-4.289, abs=0.005)
-    assert figures["iq_err_model_minus_deg"] == pytest.approx(4.289, abs=0.005)
+    assert figures["pn_1mhz_dbc"] == pytest.approx(-121.40, abs=0.01)
+    assert figures["iq_err_model_plus_deg"] == pytest.approx(-4.314, abs=0.005)
+    assert figures["iq_err_model_minus_deg"] == pytest.approx(4.314, abs=0.005)
 
 
 def test_records_of_the_tt_run_give_its_total():
     # the same run's low-frequency record, every path counted
     figures = model.figures(model.read_record(CASES / "model_parameters_tt.txt"),
                             model.read_low_frequency(CASES / "model_lowfreq_tt.txt"))
-    assert figures["pn_fm_1mhz_dbc"] == pytest.approx(-114.69, abs=0.01)
-    assert figures["pn_1mhz_dbc"] == pytest.approx(-114.06, abs=0.01)
+    assert figures["pn_fm_1mhz_dbc"] == pytest.approx(-115.67, abs=0.01)
+    assert figures["pn_1mhz_dbc"] == pytest.approx(-114.64, abs=0.01)
 
 
 def test_missing_record_fails(tmp_path):
