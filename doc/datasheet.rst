@@ -37,43 +37,43 @@ quiet-bias design, 2026-12-23) unless another is named.
      - Condition
      - Source
    * - Tuning range
-     - 2.253 to 2.712 GHz
+     - 2.244 to 2.695 GHz
      - tt, VTUNE 0.2 to 1.6 V
      - extracted
    * - Tuning range, worst corner
-     - 2.294 to 2.609 GHz
+     - 2.295 to 2.593 GHz
      - ff_hot low end, ss_hot high end
      - extracted
    * - Phase noise at 1 MHz
-     - -114.1 dBc/Hz
-     - tt, VTUNE 0.9 V, every path counted (-111.8 at ff_hot)
+     - -114.6 dBc/Hz
+     - tt, VTUNE 0.9 V, every path counted
      - model
    * - I/Q phase error
-     - 0.77 deg worst
+     - 0.49 deg worst
      - tt, 30 mismatch samples, code 10
      - extracted
    * - Amplitude imbalance
-     - 0.24 dB worst
+     - 0.22 dB worst
      - tt, 30 mismatch samples
      - extracted
    * - Tank swing
-     - 935 mV peak differential
-     - tt, VTUNE 0.9 V (382 mV worst)
+     - 864 mV peak differential
+     - tt, VTUNE 0.9 V (352 mV worst)
      - extracted
    * - Supply power
-     - 19.48 mW
+     - 20.62 mW
      - tt, 1.8 V, VTUNE 0.9 V
      - extracted
    * - Start-up to 90% swing
-     - 26.0 ns
-     - tt, from the EN edge (36.3 ns worst)
+     - within 39.5 ns
+     - from the EN edge, every corner
      - extracted
    * - Frequency against IREF
-     - +70.7 MHz per unit dI/I
-     - tt, static, VTUNE 0.9 V
+     - -370 MHz per unit dI/I
+     - tt, static, VTUNE 0.9 V, mostly through the centre tap
      - extracted
    * - Supply pushing
-     - -449 and -383 MHz/V
+     - -68 and -78 MHz/V
      - tt, 1.80 to 1.89 V and 1.71 to 1.80 V
      - extracted
 
@@ -254,8 +254,9 @@ each), the centre tap's own feed (-131.6) and the stage tails (-132.5 each).
 -----------------
 
 The sensitivities of the frequency to the pins and inner nodes, from the model
-bench at tt, VTUNE 0.9 V (``signoff run``), are listed in the table below. They
-set what the user's reference, supply and loop filter may add.
+bench at tt, VTUNE 0.9 V (``signoff run`` of commit 432861e), are listed in the
+table below. They set what the user's reference, supply and loop filter may
+add.
 
 .. list-table:: Frequency sensitivities at tt
    :header-rows: 1
@@ -265,30 +266,37 @@ set what the user's reference, supply and loop filter may add.
      - Sensitivity
      - Note
    * - IREF
-     - +70.7 MHz per unit dI/I
-     - static; at 1 MHz the gate-line filter divides it by about 41
+     - -370 MHz per unit dI/I
+     - static, mostly through the centre-tap feed, whose 3.3 kHz filter divides it by about 300 at 1 MHz
    * - Supply VDD
-     - -449 MHz/V (up), -383 MHz/V (down)
-     - 90 mV steps from 1.80 V, through the centre-tap drop
+     - -68 MHz/V (up), -78 MHz/V (down)
+     - 90 mV steps from 1.80 V; the centre tap moves 0.18 V per volt of supply
    * - Centre tap CT
-     - -451 MHz/V
+     - -396 MHz/V
      - inner node
    * - Gate line VB and VBC together
-     - +344 MHz/V
+     - -204 MHz/V
+     - inner node
+   * - Shifter gate bias VBG
+     - +17.6 MHz/V
      - inner node
    * - One stage tail's current
-     - +3.8 MHz/mA
+     - -12.5 MHz/mA
      - inner node
    * - One shifter main tail's current
-     - +5.7 MHz/mA
+     - -0.1 MHz/mA
      - inner node
    * - One shifter's direct-path current
-     - +37.0 MHz/mA
+     - +11.7 MHz/mA
      - inner node
+   * - Offset on one cross-coupled pair gate
+     - -9.2 MHz/V
+     - inner node, for the pairs' flicker
 
-A 1% sine at 1 MHz on IREF gives 17.19 kHz of FM deviation in a 2.2 us
-transient at tt, against 17.27 kHz from the model's sensitivity and the gate
-line's response (``make fm-check``, -0.04 dB).
+The FM check (``make fm-check``) was not repeated with the centre-tap feed. Its
+prediction now adds the IREF responses of the gate line, the centre tap and VBG
+as phasors; the last run of it, with the landed feed, gave 17.19 kHz against
+17.27 kHz predicted.
 
 3 Typical performance curves
 ============================
@@ -357,8 +365,8 @@ With EN low the bias block pulls VB and VBC to VSS, so every tail of the
 stages, shifters and buffers is off. The reference diode, the centre-tap
 feed's reference and ``shifter_bias`` stay on, and the filters of the gate
 line and of the centre-tap feed stay charged, so IREF keeps flowing into the
-IP while it is disabled. The centre tap then idles 0.13 to 0.27 V above its
-running level with only the feed's bleed on it. IREF must be present for at
+IP while it is disabled. The centre tap then idles above its
+running level with only the feed's bleed on it (0.18 to 0.27 V, ``ct_feed`` bench). IREF must be present for at
 least 2 us before EN rises, because both filters follow their references
 through bypass switches that are closed only while EN is low (and, for the
 centre-tap feed, for about 2 us after EN rises). On EN rising the tail gates
@@ -366,7 +374,7 @@ charge from the diode directly and settle within 1% within the figures of row
 ``bias_settling``. The filtered path takes over 45 to 59 ns after the edge and
 the direct path opens 18 to 32 ns later. A buffered copy of EN supplies the
 charge that the centre-tap follower's gate takes when the tails turn on, so
-the tap settles within 2 mV in 0.1 to 0.6 us (``ct_feed`` bench, schematic).
+the tap settles within 2 mV in 0.08 to 0.51 us (``ct_feed`` bench, schematic).
 The oscillator reaches 90% of its swing within the start-up figures of the
 electrical characteristics, and after EN has been low for 100 ns within the
 figures of row ``startup_after_toggle``. The supply current drawn while
@@ -391,61 +399,35 @@ section 4.1.
 The following were not run or are not covered by any row:
 
 * Phase noise is an estimate from ``.noise`` at the operating point and static
-  sensitivities. It leaves out the flicker of the cross-coupled and shifter
-  pairs and its up-conversion through the waveform's asymmetry, the buffers'
+  sensitivities. The pairs' flicker is counted with each device's noise at the
+  balanced DC point, not over its switching cycle. It leaves out the buffers'
   tails, and the noise of the sampler load, the supply, IREF's source and the
   VTUNE line, which the sensitivities of section 2.4 cover for the user.
-* The model's agreement with the transistors is met at tt on the extracted
-  core, but it misses by 2.44 degrees at ss_cold (table above), with the
-  earlier direct units it missed by 3.41 degrees on the schematic core, and its amplitude response to
-  the asymmetry has the opposite sign to the transistors' (design review,
-  findings M2 and M5). The model's resonator phase (-4.18 degrees at tt), the
-  driven run's at the transistors' own operating point (-6.64 degrees) and the
-  resonator phase bench's (between -2.8 and +1.1 degrees over the corners)
-  disagree, and the cause is not found (finding L7).
-* At the oscillator's own swing the shifters' main pairs switch fully (peak
-  current 0.99 to 1.30 of the tail at VTUNE 0.9 V, against 0.7 in the plan) and
-  the coupling phase is 78.0 degrees at tt. Every main tail leaves saturation at
-  the bottom of each cycle, and the direct-path tails are in triode at ss_hot
-  (design notes, section 19).
-* After EN rises the gate-line filter sits 0.2% below the reference for a few
-  microseconds, so the frequency is about 0.7 MHz off at tt until it recovers.
-  Power-up with EN already high (IREF less than 2 us before EN) is outside the
-  conditions; the bias bench shows the 2 us case only.
-* The I/Q phase error from tank asymmetry is 8.9 degrees for 0.6% at ss_cold,
-  against 3.6 for 0.5% at tt, and the mismatch rows are judged at tt alone.
+* The model's agreement with the transistors is judged at tt alone. The
+  model's resonator phase, the driven run's and the resonator phase bench's
+  disagree by a few degrees, and the cause is not found (design review,
+  finding L7).
+* The shifter pairs leave saturation at the bottom of the receiving tank's
+  swing, where they load that tank (design review, finding R-A4). No row
+  judges the pairs; row ``tail_headroom`` judges the tails.
+* The centre tap follows the supply by 0.13 to 0.45 V/V over the corners
+  (``ct_feed`` bench), so the supply pushing outside tt is larger than the
+  row's tt figure and is not judged.
+* The tuning stretch is missed at its high end (2.593 GHz at ss_hot).
+* The I/Q phase error from tank asymmetry and the mismatch rows are judged at
+  tt alone.
 * The resonator phase bench reads each stage free-running with the other tank
-  held by a bench resistor. The coupling-off mode with both stages running,
-  which the user sees, locks the two tanks to each other (section 4.2).
-* The varactors' gate-contact and poly resistance is not in the kit's model;
-  a scratch estimate puts the tank swing margin at ss_hot at 14% with it.
-* The bias, buffer and shifter rows are simulated on block schematics; the
-  bias, centre-tap feed and buffers are not drawn; the extraction is
-  capacitance only; antenna, density and LEF checks are not run for the core.
-* The model's figures at corners other than tt and the FM check come from
-  make targets outside CI (``make plot-noise``, ``make fm-check``). The shifter
-  bench at 0.45 V has no row now, so the sign-off does not run it and the
-  characteristics table has no shifter figures; ``make bench BENCH=shifter``
-  gives them.
+  held by a bench resistor and the centre tap held by the feed's gate line and
+  a sink. The coupling-off mode with both stages running, which the user sees,
+  locks the two tanks to each other (section 4.2).
+* The varactors' gate-contact and poly resistance is not in the kit's model.
+* The bias, buffer and centre-tap feed rows are simulated on block schematics
+  with estimated wire loads; the bias, the centre-tap feed, the shifter bias
+  and the buffers are not drawn; the extraction is capacitance only; antenna,
+  density and LEF checks are not run for the core.
+* The model's figures at corners other than tt and the FM check come from make
+  targets outside CI (``make plot-noise``, ``make fm-check``); the FM check was
+  not rerun with the centre-tap feed. ``make bench BENCH=shifter`` and ``make
+  bench BENCH=ct_feed`` run benches that no row uses.
 
-Every row that is not met stands in ``signoff/pending``, with its best figure
-and reason, as listed below.
-
-.. list-table:: Pending rows
-   :header-rows: 1
-   :widths: 24 18 58
-
-   * - Row
-     - Best figure
-     - Reason
-   * - ``var_vgs_max_cold``
-     - 2.027 V (limit 1.95 V)
-     - ff at -40 C and 1.89 V, VTUNE 0.2 V. With a fixed tail current the swing
-       cannot meet both this and 300 mV at ss_hot; three attempts are recorded
-       in the design notes.
-   * - ``shifter_phase``
-     - 78.0 deg at tt (limit 87 to 93)
-     - Coupling phase in the oscillator. The main pairs switch fully at the
-       operating swing and lag, and the drawn shifters were not resized; three
-       attempts on the shifter bench are recorded in the design notes
-       (section 17).
+No row is pending: ``signoff/pending`` is empty.

@@ -107,8 +107,9 @@ current, so the tank common mode and thus the varactor capacitance move
 between the coupled and free-running runs. The frequency shift was read as
 phase.
 
-Fix: each free-running and AC run shifts the supply so that the centre tap
-sits at the voltage of the coupled run, and the tank resonance is taken with
+Fix: each free-running and AC run holds the centre tap at the voltage of the
+coupled run (by the supply with the landed resistor feed, and by the feed's
+gate line and a sink on the tap since section 20), and the tank resonance is taken with
 the coupling tails on and off to correct for the shifter's own loading. Both
 sweeps hold the other tank with a resistor of about 10 ohm, so they read the
 loading alone and not the coupling loop through that tank (section 15). The
@@ -1383,3 +1384,60 @@ extracted core (-27 MHz/mA on the schematic, whose tank runs at 2.97 GHz),
 and the two stage tails are the largest low-frequency sources (-122.5 dBc/Hz
 each at 1 MHz at tt). The total still meets -114 dBc/Hz; longer stage tails
 are the next step for margin, at the price of gate charge on VB.
+
+20.5 Crossings
+--------------
+
+The qvco and bias benches were run once, outside CI, at the seven crossings
+of ``benches/crossings.toml`` that the specification's ranges allow (ss at
+-40 C and 1.89 V, ff at 85 C and 1.71 V, ff at -40 C and 1.89 V, sf and fs at
+-40 C and 1.89 V and at 85 C and 1.71 V, each with its process's resistance
+and capacitance), on the extracted core of commit 432861e, with the command
+below (2026-12-24). The qvco figures are the worst over VTUNE 0.2, 0.9 and
+1.6 V; the tuning rows that the command prints as missed are those judged at
+the other tuning points, which the crossings' ``--at`` imposes on them.
+
+::
+
+    signoff sim benches/crossings.toml qvco --samples 0 -j 3 --at vtune=0.2,0.9,1.6 \
+        --corner ss_cold_hv,ff_hot_lv,ff_cold_hv,sf_cold_hv,sf_hot_lv,fs_cold_hv,fs_hot_lv
+
+.. list-table:: Worst figures at the seven crossings, extracted core
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Worst
+     - Crossing
+   * - I/Q phase at the outputs
+     - 89.93 to 90.27 deg
+     - fs_cold_hv, fs_hot_lv
+   * - f at VTUNE 0.2 V, highest
+     - 2.324 GHz
+     - ff_cold_hv
+   * - f at VTUNE 1.6 V, lowest
+     - 2.623 GHz
+     - ss_cold_hv
+   * - Tank swing, least
+     - 482.9 mV
+     - sf_hot_lv, VTUNE 0.2 V
+   * - Peak varactor gate voltage
+     - 1.633 V
+     - sf_cold_hv, VTUNE 0.2 V
+   * - Peak pair voltage
+     - 1.529 V
+     - ff_cold_hv, VTUNE 1.6 V
+   * - Tail headroom, least
+     - 0.100 V
+     - fs_hot_lv, VTUNE 0.2 V
+   * - Start-up to 90%, longest
+     - 34.4 ns
+     - sf_hot_lv, VTUNE 0.2 V
+   * - Frequency drift, largest
+     - 0.013 %
+     - fs_hot_lv at -40 C, VTUNE 1.6 V
+   * - Gate line settling (bias bench, schematic)
+     - 28.4 ns
+     - sf_hot_lv
+
+Every row of the sign-off holds at every crossing.

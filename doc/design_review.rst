@@ -575,3 +575,39 @@ output impedance keeps a positive real part from 0.1 MHz to 20 GHz, it stays
 saturated at ss_hot, the 2f0 currents of the two stages cancel at the centre
 tap, the trim codes bracket 90 degrees at every corner on its bench, the
 divider adds 35 to 41 fF to each tank node, and VBG recovers within 4 ns of EN.
+
+9 Coverage of the review after the quiet bias
+=============================================
+
+The findings L8 to L12 of the review of the landed design after the quiet bias
+were taken into the change of section 8. The run that now covers each is listed
+below (``signoff run signoff/iriquad.toml`` of commit 432861e, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Id
+     - Fix
+     - Run and figure
+   * - L8
+     - Centre tap held from the reference by ``ct_feed``, shifters driven through a
+       divider with their own gate bias, trim switches on the tails' gates.
+     - ``var_vgs_max_cold`` 1.568 V and ``shifter_phase`` 90.61 deg, both met;
+       ``signoff/pending`` is empty.
+   * - L9
+     - Linear shifters: main pairs' peak current about 0.6 of the tail at tt.
+     - Row ``tail_headroom``: least Vds - Vdsat 0.148 V over every tail, corner
+       and tuning point; qvco bench prints the peak ratios.
+   * - L10
+     - Centre tap no longer follows VDD through a resistor.
+     - Row ``supply_pushing``: -78.2 MHz/V at tt.
+   * - L11
+     - The pairs' flicker is sized with a 5 mV offset in series with one gate of
+       each pair kind and counted.
+     - Model bench at tt: stage pairs -136.8 dBc/Hz, shifter pairs below -150 dBc/Hz.
+   * - L12
+     - The device-copy solver moved to ``iriquad/copies.py`` and the bench posts to
+       ``iriquad/post.py``; ``iriquad/waves.py`` imports no deck builder.
+     - Module imports: waves has no project import, decks imports waves,
+       copies imports decks and waves, post imports copies and waves.

@@ -54,85 +54,93 @@ The ports of the top level are listed below.
 
 ## 2 Results
 
-The results below come from the CI run (`.ci/run`, which runs `signoff run
-signoff/iriquad.toml`) of commit 35197ca on a clean clone with an empty HOME on 2026-12-23,
-25 min 56 s on 8 cores; the commits after it change documents only. The sign-off simulated the extracted
-core (`qvco_core`, drawn, extracted by Magic with its fingers joined) between the schematics
-of the coils, bias and buffers, so every figure of a row that runs the qvco, psi, tuning,
-tank, toggle or model bench is from the extracted core; signoff's own table labels the
-netlist "schematic" there. The shifter, bias and buffer benches simulate those blocks'
-schematics. Phase noise and model agreement come from the Python model, whose phase noise is
-an estimate from `.noise` and whole-oscillator sensitivities, because ngspice has no periodic
-noise analysis. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot at
-the tuning points of its row, with 30 fixed-seed mismatch samples for the two mismatch rows.
+The results below come from `signoff run signoff/iriquad.toml -j 7` of commit 432861e on
+2026-12-24 (23 min 26 s, 8 cores), in a working checkout with the shared documents beside it;
+the commits after it change documents, tests and the pending list only, and the clean-clone CI
+run is listed in section 4. The sign-off simulated the extracted core (`qvco_core`, drawn,
+extracted by Magic with its fingers joined) between the schematics of the coils, bias,
+centre-tap feed, shifter bias and buffers, so every figure of a row that runs the qvco, psi,
+tuning, tank, toggle or model bench is from the extracted core; signoff's own table labels the
+netlist "schematic" there. The bias and buffer benches simulate those blocks' schematics. Phase
+noise, model agreement and the model's own figures come from the Python model, whose phase
+noise is an estimate from `.noise` and whole-oscillator sensitivities, because ngspice has no
+periodic noise analysis. Each figure is the worst over the corners tt, ss_cold, ss_hot and
+ff_hot at the tuning points of its row, with 30 fixed-seed mismatch samples for the two
+mismatch rows.
 
 | Row                         | Limit               | Worst figure    | Where                        | Source    | Status  |
 |-----------------------------|---------------------|-----------------|------------------------------|-----------|---------|
-| quadrature_typical          | 88 to 92 deg        | 90.07 deg       | tt, VTUNE 0.9 V              | extracted | met     |
-| quadrature_corners          | 88 to 92 deg        | 90.11 deg       | ss_cold, VTUNE 0.9 V         | extracted | met     |
-| tuning_low                  | at most 2.45 GHz    | 2.294 GHz       | ff_hot, VTUNE 0.2 V          | extracted | met     |
-| tuning_high                 | at least 2.55 GHz   | 2.609 GHz       | ss_hot, VTUNE 1.6 V          | extracted | met     |
-| resonator_phase             | -20 to 20 deg       | -2.76 deg       | ss_cold, VTUNE 0.9 V         | extracted | met     |
-| iq_phase_error              | -5 to 5 deg         | 0.77 deg        | tt, sample 18                | extracted | met     |
-| iq_amplitude_imbalance      | -0.5 to 0.5 dB      | -0.24 dB        | tt, sample 20                | extracted | met     |
-| tank_swing                  | at least 300 mV     | 381.6 mV        | ss_hot, VTUNE 0.2 V          | extracted | met     |
-| startup_time                | at most 100 ns      | 36.3 ns         | ss_hot, VTUNE 0.2 V          | extracted | met     |
-| phase_noise                 | at most -102 dBc/Hz | -114.1 dBc/Hz   | tt, 1 MHz offset             | model     | met     |
-| supply_power                | at most 25 mW       | 19.48 mW        | tt, VTUNE 0.9 V              | extracted | met     |
-| model_agreement             | -1 to 1 deg         | -0.69 deg       | tt, 0.5% more C on tank I    | model     | met     |
+| quadrature_typical          | 88 to 92 deg        | 90.05 deg       | tt, VTUNE 0.9 V              | extracted | met     |
+| quadrature_corners          | 88 to 92 deg        | 90.06 deg       | ss_hot, VTUNE 0.9 V          | extracted | met     |
+| tuning_low                  | at most 2.45 GHz    | 2.295 GHz       | ff_hot, VTUNE 0.2 V          | extracted | met     |
+| tuning_high                 | at least 2.55 GHz   | 2.593 GHz       | ss_hot, VTUNE 1.6 V          | extracted | met     |
+| resonator_phase             | -20 to 20 deg       | 4.88 deg        | ff_hot, VTUNE 0.9 V          | extracted | met     |
+| iq_phase_error              | -5 to 5 deg         | 0.49 deg        | tt, sample 5                 | extracted | met     |
+| iq_amplitude_imbalance      | -0.5 to 0.5 dB      | -0.22 dB        | tt, sample 3                 | extracted | met     |
+| tank_swing                  | at least 300 mV     | 351.7 mV        | ss_hot, VTUNE 0.2 V          | extracted | met     |
+| startup_time                | at most 100 ns      | 39.5 ns         | ss_hot, VTUNE 0.2 V          | extracted | met     |
+| phase_noise                 | at most -102 dBc/Hz | -114.6 dBc/Hz   | tt, 1 MHz offset             | model     | met     |
+| supply_power                | at most 25 mW       | 20.62 mW        | tt, VTUNE 0.9 V              | extracted | met     |
+| model_agreement             | -1 to 1 deg         | -0.25 deg       | tt, 0.5% more C on tank Q    | model     | met     |
 
-The stretch rows are met: tuning 2.294 GHz at most and 2.609 GHz at least, and phase noise
--114.1 dBc/Hz against -108. The phase noise counts every path: the white part near the
-carrier (Leeson, -122.8 dBc/Hz at 1 MHz) and the low-frequency part that the tail currents
-and the centre tap turn into frequency (-114.7 dBc/Hz). The largest low-frequency sources are
-the direct-path tails of the two shifters (-119.2 dBc/Hz each) and the filtered gate line
-(-121.8). Before the quiet bias the low-frequency part was -99.5 dBc/Hz, which missed the
-limit (design notes, section 18). The model's figures at the other corners are in section
-2.3 of the datasheet. A 1% sine at 1 MHz on IREF gives 17.19 kHz of FM deviation in a 2.2 us
-transient, against 17.27 kHz from the model's sensitivity (`make fm-check` at tt, -0.04 dB).
-The supply pushing at tt is -449 MHz/V from 1.80 to 1.89 V and -383 MHz/V from 1.71 to
-1.80 V (model bench), and no row holds it.
+The tuning stretch is missed at its high end (2.593 GHz at ss_hot, VTUNE 1.6 V, against 2.60;
+it was met at 2.609 GHz before the divider drive), and the phase-noise stretch is met (-114.6
+against -108 dBc/Hz). Stretch rows gate nothing. The phase noise counts every path: the white
+part near the carrier (Leeson, -121.4 dBc/Hz at 1 MHz) and the low-frequency part that the
+tails, the gate lines, the centre tap and the pairs' own flicker turn into frequency (-115.7
+dBc/Hz). The largest low-frequency sources at 1 MHz are VBG (-121.4 dBc/Hz), the two stage
+tails (-122.4 each), the gate line (-126.2), the two shifters' direct tails (-126.9 each) and
+the centre tap's own feed (-127.8); the pairs' flicker gives -136.8 (stage pairs) and less than
+-150 (shifter pairs). The supply pushing at tt is -68 MHz/V from 1.80 to 1.89 V and -78 MHz/V
+from 1.71 to 1.80 V (row `supply_pushing`).
 
 The model agreement compares the I/Q phase error at the tanks with 0.5% more capacitance on
-one tank: -4.29 degrees from the model against -3.60 and +3.71 degrees from the transistors,
-with the capacitor on tank I and on tank Q. The project's own rows, from the same run, are
-listed below.
+one tank: -4.31 and +4.31 degrees from the model against -4.45 and +4.56 degrees from the
+transistors, with the capacitor on tank I and on tank Q. The project's own rows, from the same
+run, are listed below.
 
 | Row                         | Limit            | Worst figure   | Where                        | Source    | Status  |
 |-----------------------------|------------------|----------------|------------------------------|-----------|---------|
-| var_vgs_max                 | at most 1.95 V   | 1.735 V        | ff_hot, VTUNE 0.2 V          | extracted | met     |
-| var_vgs_max_cold            | at most 1.95 V   | 2.027 V        | ff_hot at -40 C, VTUNE 0.2 V | extracted | missed, pending |
-| device_voltage              | at most 1.95 V   | 1.326 V        | ss_cold, VTUNE 1.6 V         | extracted | met     |
-| device_voltage_cold         | at most 1.95 V   | 1.606 V        | ff_hot at -40 C, VTUNE 1.6 V | extracted | met     |
-| frequency_drift             | -0.05 to 0.05 %  | 0.0023 %       | ff_hot, VTUNE 0.9 V          | extracted | met     |
-| resonator_phase_low_tuning  | -20 to 20 deg    | 2.73 deg       | ff_hot, VTUNE 0.2 V          | extracted | met     |
-| trim_range_low              | -20 to 0 deg     | -8.05 deg      | ff_hot, code 00              | extracted | met     |
-| trim_range_high             | 0 to 20 deg      | 2.17 deg       | ss_cold, code 11             | extracted | met     |
-| shifter_phase               | 87 to 93 deg     | 78.0 deg       | tt, in the oscillator        | extracted | missed, pending |
-| tuning_centre               | 0.6 to 1.2 V     | 0.782 V        | tt                           | extracted | met     |
-| tuning_reach                | 0.2 to 1.6 V     | 0.737 to 0.845 V | every corner               | extracted | met     |
-| quadrature_over_tuning      | at least 88 deg  | 89.86 deg      | over VTUNE 0.2 to 1.6 V      | extracted | met     |
-| quadrature_over_tuning_high | at most 92 deg   | 90.12 deg      | over VTUNE 0.2 to 1.6 V      | extracted | met     |
-| startup_after_toggle        | at most 100 ns   | 25.7 ns        | tt, EN low for 100 ns        | extracted | met     |
-| bias_settling               | at most 30 ns    | 26.6 ns        | ss_hot                       | schematic | met     |
+| var_vgs_max                 | at most 1.95 V   | 1.538 V        | ss_cold, VTUNE 0.2 V         | extracted | met     |
+| var_vgs_max_cold            | at most 1.95 V   | 1.568 V        | ff_hot at -40 C, VTUNE 0.2 V | extracted | met     |
+| device_voltage              | at most 1.95 V   | 1.216 V        | ss_cold, VTUNE 1.6 V         | extracted | met     |
+| device_voltage_cold         | at most 1.95 V   | 1.529 V        | ff_hot at -40 C, VTUNE 1.6 V | extracted | met     |
+| frequency_drift             | -0.05 to 0.05 %  | 0.0173 %       | ss_cold, VTUNE 0.9 V         | extracted | met     |
+| resonator_phase_low_tuning  | -20 to 20 deg    | 4.68 deg       | ff_hot, VTUNE 0.2 V          | extracted | met     |
+| trim_range_low              | -20 to 0 deg     | -6.24 deg      | ff_hot, code 00              | extracted | met     |
+| trim_range_high             | 0 to 20 deg      | 4.49 deg       | ss_hot, code 11              | extracted | met     |
+| shifter_phase               | 87 to 93 deg     | 90.61 deg      | tt, in the oscillator        | extracted | met     |
+| supply_pushing              | -150 to 150 MHz/V | -78.2 MHz/V   | tt, 1.71 V against 1.80 V    | extracted | met     |
+| tail_headroom               | at least 0 V     | 0.148 V        | ff_hot, VTUNE 1.6 V          | extracted | met     |
+| tuning_centre               | 0.6 to 1.2 V     | 0.726 V        | tt                           | extracted | met     |
+| tuning_reach                | 0.2 to 1.6 V     | 0.649 to 0.963 V | every corner               | extracted | met     |
+| quadrature_over_tuning      | at least 88 deg  | 90.00 deg      | over VTUNE 0.2 to 1.6 V      | extracted | met     |
+| quadrature_over_tuning_high | at most 92 deg   | 90.21 deg      | over VTUNE 0.2 to 1.6 V      | extracted | met     |
+| startup_after_toggle        | at most 100 ns   | 26.5 ns        | ss_cold, EN low for 100 ns   | extracted | met     |
+| bias_settling               | at most 30 ns    | 28.6 ns        | ss_hot                       | schematic | met     |
 | buffer_swing                | at least 400 mV  | 422.6 mV       | ff_hot                       | schematic | met     |
 | tank_q                      | at least 5       | 6.04           | ss_hot, VTUNE 0.2 V          | extracted | met     |
 
 Row `shifter_phase` is the coupling phase in the oscillator, the first harmonic of the
-shifters' current against the tank voltage from the model bench's replay at tt. The shifter
-bench's figure at 0.45 V stays the shifter's own characteristic, from `make bench
-BENCH=shifter`; no row runs that bench now. The qvco
-bench also prints, unjudged, each shifter pair's peak current over its tail (0.99 to 1.30 for
-the main pairs at VTUNE 0.9 V) and the least Vds - Vdsat of every tail group (design notes,
-section 19).
+shifters' current against the tank voltage from the model bench's replay at tt, mid code. The
+qvco bench also prints, unjudged, each shifter pair's peak current over its tail (0.57 for the
+main pairs at tt, VTUNE 0.9 V, up to 0.89 at ss_cold, VTUNE 1.6 V) and the least Vds - Vdsat of
+each tail group, whose minimum row `tail_headroom` holds.
+
+The centre tap is held by `ct_feed`, a native follower whose gate is a copy of IREF in a
+res_high_po filtered at 3.3 kHz: 1.31 V at tt, 1.38 V at ss_cold, 1.39 V at ss_hot and 1.25 V
+at ff_hot (`ct_feed` bench, schematic), and about 1.2 V at the cold crossing, which is what
+brings the varactors inside 1.95 V there. Each shifter's pairs are driven through a MIM divider
+of about one half, with their gates on VBG from `shifter_bias`, and the direct units' trim
+switches sit on their tails' gates (pshift design note, section 1; design notes, section 20).
 
 Both planted circuit faults are caught: the Q-to-I shifter wired straight by
 `quadrature_typical`, and the Q-to-I shifter's trim bits swapped by `model_agreement`.
 `signoff run signoff/qvco_core.toml` passes DRC (KLayout and Magic), LVS, the extraction and
 row `core_quadrature` at its three corners, and catches its planted layout fault by LVS. The
-drawn core measures 231.4 by 115.8 um, 26798 um2 by signoff's area figure. The bias block's
-filter capacitor is about 4000 um2 of MOS gate (ten devices of 20 by 20 um). The bias is not
-drawn yet.
+drawn core measures 231.4 by 115.8 um, 26961 um2 by signoff's area figure. The bias, the
+centre-tap feed and the shifter bias are not drawn yet; the feed's filter and follower are
+about 1300 um2 of MOS gate, 4.8 Mohm of 0.35 um poly and 2000 um of native device.
 
 ![qvco_core layout](doc/plots/qvco_core_layout.png)
 
@@ -143,15 +151,13 @@ outputs at tt, VTUNE 0.9 V, on the extracted core (`make plots`).
 
 ![qvco outputs at tt](doc/plots/qvco_outputs.png)
 
-What is not met stands in `signoff/pending`, which CI prints: the varactor gate voltage at the
-cold crossing, with three recorded attempts in the design notes, and the shifter phase in the
-oscillator, for which the drawn shifters were not resized (three attempts on the shifter
-bench are recorded). The oscillator has no logic: EN, CPL_EN, TRIM1 and TRIM0 are static
-inputs driven by the user's logic, and nothing in the IP is clocked or stored, so there is no
-logic testbench, Verilog model or synthesis flow. The bias block's enable sequence is two RC
-delays and inverters, simulated on transistors with its gate-line load. Each level of each
-pin is simulated on transistors. IREF must be present at least 2 us before EN rises, so that
-the bias block's gate-line filter is charged.
+No row is pending: `signoff/pending` is empty. The oscillator has no logic: EN, CPL_EN, TRIM1
+and TRIM0 are static inputs driven by the user's logic, and nothing in the IP is clocked or
+stored, so there is no logic testbench, Verilog model or synthesis flow. The bias block's and
+the centre-tap feed's enable sequences are RC delays and inverters, simulated on transistors
+with their loads. Each level of each pin is simulated on transistors. IREF must be present at
+least 2 us before EN rises, so that the filters of the gate line and of the centre-tap feed are
+charged.
 
 ## 3 Set-up
 
