@@ -191,16 +191,18 @@ Phase-Noise and Signal Quadrature in Unilaterally Coupled Oscillators",
 equation 10, and a noise factor from ``.noise`` of each block at its operating
 point on the extracted core (the tank with its coil and route, the pair at
 balance, the shifters, and the tail near twice the frequency). The
-low-frequency part is the noise of every tail current, of the gate lines and
-of the centre tap, from ``.noise`` of the whole IP at its balanced DC point
-with flicker included, turned into frequency by static sensitivities from
-short whole-oscillator runs, and L(fm) = S_f(fm) / (2 fm^2). The same bench
-solves the two stages' node equations with the admittances taken from the
-first harmonic of each tank's own recorded waveform, and compares the I/Q phase
+low-frequency part is the noise of every tail current, of the gate line, of
+VBG, of the centre tap with its feed and of the pairs' own flicker, from
+``.noise`` of the whole IP at its balanced DC point and of device copies, with
+flicker included, turned into frequency by static sensitivities from short
+whole-oscillator runs, and L(fm) = S_f(fm) / (2 fm^2). The same bench solves
+the two stages' node equations with the admittances taken from the first
+harmonic of each tank's own recorded waveform, and compares the I/Q phase
 error that 0.5% more capacitance on one tank causes with that of the
 transistors. The figures at the four corners are listed in the table below
-(``make plot-noise``, ``build/plots/model``, extracted core, 2026-12-23). Rows
-``phase_noise`` and ``model_agreement`` are judged at tt alone.
+(``make plots``, ``build/plots/model``, extracted core of commit 432861e,
+2026-12-24). Rows ``phase_noise`` and ``model_agreement`` are judged at tt
+alone.
 
 .. list-table:: Model bench at the four corners
    :header-rows: 1
@@ -214,41 +216,39 @@ transistors. The figures at the four corners are listed in the table below
      - I/Q error, transistors / model (deg)
      - Model less transistors (deg)
    * - tt
-     - -114.1
-     - -122.8
-     - -114.7
-     - 8.0
-     - -3.60 / +3.71, -/+4.29
-     - -0.69 / +0.58
+     - -114.6
+     - -121.4
+     - -115.7
+     - 8.5
+     - -4.45 / +4.56, -/+4.31
+     - +0.13 / -0.25
    * - ss_cold
-     - -117.3
-     - -124.0
-     - -118.3
-     - 8.3
-     - -8.72 / +8.85, -/+6.31
-     - +2.40 / -2.54
+     - -113.8
+     - -123.1
+     - -114.3
+     - 9.0
+     - -5.12 / +5.20, -/+4.87
+     - +0.25 / -0.34
    * - ss_hot
-     - -115.1
-     - -117.3
-     - -119.0
-     - 6.6
-     - -5.11 / +4.99, -/+3.82
-     - +1.28 / -1.17
+     - -114.4
+     - -115.9
+     - -120.0
+     - 7.2
+     - -4.75 / +4.87, -/+4.43
+     - +0.32 / -0.44
    * - ff_hot
-     - -111.8
-     - -123.3
-     - -112.2
-     - 7.9
-     - -3.12 / +3.26, -/+3.23
-     - -0.11 / -0.02
+     - -113.9
+     - -121.1
+     - -114.8
+     - 8.6
+     - -4.18 / +4.28, -/+4.05
+     - +0.12 / -0.23
 
 The two figures of each I/Q column are for the capacitor on tank I and on
-tank Q. The sensitivity to IREF changes sign over the corners (+70.7 MHz per
-unit dI/I at tt, -4.4 at ss_cold, +50.5 at ss_hot, +119.4 at ff_hot), because
-the centre-tap path and the swing path nearly cancel at ss_cold. At tt the largest low-frequency sources at 1 MHz are the direct-path
-tails of the two shifters (-119.2 dBc/Hz each), the gate line with the
-reference, filter and switches (-121.8), the shifters' main tails (-130.5
-each), the centre tap's own feed (-131.6) and the stage tails (-132.5 each).
+tank Q. At tt the largest low-frequency sources at 1 MHz are VBG (-121.4
+dBc/Hz), each stage tail (-122.4), the gate line (-126.2), each shifter's
+direct tails (-126.9) and the centre tap with its feed (-127.8). The stage
+pairs' flicker gives -136.8 and the shifter pairs' less than -150.
 
 2.4 Sensitivities
 -----------------
