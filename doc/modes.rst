@@ -12,7 +12,7 @@ code advances the shifter phase, which raises the coupled frequency and
 the resonator phase.
 
 The figures of each code were taken from the psi bench at VTUNE 0.9 V on
-the extracted core, at the four corners, on 2026-12-23 (commit 2995358), by the command below.
+the extracted core, at the four corners, on 2026-12-24 (commit 432861e), by the command below.
 Its runs are in ``build/psi_codes``, one folder for each corner and code (for
 example ``tt_trim0_1.0_trim1_0.0_vtune_0.9`` for code 01). The command exits
 with status 1, because it also holds rows ``trim_range_low`` and
@@ -21,7 +21,7 @@ with status 1, because it also holds rows ``trim_range_low`` and
 ::
 
     signoff sim signoff/iriquad.toml psi --corner tt,ss_cold,ss_hot,ff_hot \
-        --at trim1=0,1 --at trim0=0,1 --at vtune=0.9 --samples 0 -j 3 --out build/psi_codes
+        --at trim1=0,1 --at trim0=0,1 --at vtune=0.9 --samples 0 -j 2 --out build/psi_codes
 
 The coupled frequency, the free-running frequency of each stage and the
 resonator phase of each stage are listed in the table below. The
@@ -43,136 +43,136 @@ equals that of stage I to the four places shown.
      - Resonator phase Q (deg)
    * - tt
      - 00
-     - 2.5250
-     - 2.5470
-     - 2.5470
-     - 1.0019
-     - -9.18
-     - -9.15
+     - 2.5753
+     - 2.5956
+     - 2.5955
+     - 0.9972
+     - -8.33
+     - -8.27
    * - tt
      - 01
-     - 2.5493
-     - 2.5605
-     - 2.5605
-     - 1.0019
-     - -4.70
-     - -4.68
+     - 2.5912
+     - 2.5960
+     - 2.5958
+     - 0.9968
+     - -1.95
+     - -1.90
    * - tt
      - 10
-     - 2.5734
-     - 2.5734
-     - 2.5733
-     - 1.0019
-     - 0.03
-     - 0.04
+     - 2.6059
+     - 2.5961
+     - 2.5960
+     - 0.9964
+     - 4.04
+     - 4.09
    * - tt
      - 11
-     - 2.5973
-     - 2.5855
-     - 2.5855
-     - 1.0018
-     - 4.92
-     - 4.91
+     - 2.6195
+     - 2.5961
+     - 2.5960
+     - 0.9962
+     - 9.56
+     - 9.61
    * - ss_cold
      - 00
-     - 2.5396
-     - 2.5670
-     - 2.5669
-     - 1.0005
-     - -11.69
-     - -11.64
+     - 2.5054
+     - 2.5302
+     - 2.5301
+     - 0.9976
+     - -10.78
+     - -10.72
    * - ss_cold
      - 01
-     - 2.5596
-     - 2.5763
-     - 2.5762
-     - 1.0004
-     - -7.18
-     - -7.14
+     - 2.5199
+     - 2.5299
+     - 2.5298
+     - 0.9971
+     - -4.41
+     - -4.35
    * - ss_cold
      - 10
-     - 2.5792
-     - 2.5851
-     - 2.5850
-     - 1.0004
-     - -2.50
-     - -2.47
+     - 2.5336
+     - 2.5293
+     - 2.5292
+     - 0.9966
+     - 1.89
+     - 1.94
    * - ss_cold
      - 11
-     - 2.5985
-     - 2.5928
-     - 2.5928
-     - 1.0004
-     - 2.44
-     - 2.44
+     - 2.5464
+     - 2.5282
+     - 2.5281
+     - 0.9963
+     - 7.94
+     - 7.98
    * - ss_hot
      - 00
-     - 2.4977
-     - 2.5355
-     - 2.5356
-     - 1.0018
-     - -10.45
-     - -10.47
+     - 2.4308
+     - 2.4594
+     - 2.4593
+     - 0.9993
+     - -7.88
+     - -7.85
    * - ss_hot
      - 01
-     - 2.5217
-     - 2.5436
-     - 2.5437
-     - 1.0018
-     - -6.09
-     - -6.12
+     - 2.4508
+     - 2.4627
+     - 2.4626
+     - 0.9993
+     - -3.30
+     - -3.26
    * - ss_hot
      - 10
-     - 2.5442
-     - 2.5503
-     - 2.5504
-     - 1.0017
-     - -1.69
-     - -1.72
+     - 2.4687
+     - 2.4658
+     - 2.4657
+     - 0.9994
+     - 0.78
+     - 0.82
    * - ss_hot
      - 11
-     - 2.5653
-     - 2.5558
-     - 2.5559
-     - 1.0016
-     - 2.66
-     - 2.63
+     - 2.4849
+     - 2.4688
+     - 2.4687
+     - 0.9996
+     - 4.45
+     - 4.48
    * - ff_hot
      - 00
-     - 2.4887
-     - 2.5053
-     - 2.5052
-     - 1.0013
-     - -7.68
-     - -7.66
+     - 2.6294
+     - 2.6432
+     - 2.6431
+     - 0.9959
+     - -6.24
+     - -6.18
    * - ff_hot
      - 01
-     - 2.5117
-     - 2.5185
-     - 2.5184
-     - 1.0016
-     - -3.17
-     - -3.14
+     - 2.6435
+     - 2.6446
+     - 2.6445
+     - 0.9956
+     - -0.49
+     - -0.44
    * - ff_hot
      - 10
-     - 2.5351
-     - 2.5318
-     - 2.5317
-     - 1.0018
-     - 1.56
-     - 1.58
+     - 2.6565
+     - 2.6458
+     - 2.6457
+     - 0.9956
+     - 4.84
+     - 4.88
    * - ff_hot
      - 11
-     - 2.5588
-     - 2.5450
-     - 2.5450
-     - 1.0021
-     - 6.40
-     - 6.41
+     - 2.6685
+     - 2.6469
+     - 2.6468
+     - 0.9957
+     - 9.69
+     - 9.74
 
-Each code step raises the resonator phase by 4.4 to 4.9 degrees at every
-corner, and the two stages agree within 0.05 degree. Code 00 lies below zero
-at every corner and code 11 above it (+2.44 degrees at ss_cold is the least),
-so the trim brackets zero resonator phase everywhere. In every free-running
-run the held tank swings less than 0.02% of the measured one, so no run locks
-to the other tank.
+Each code step raises the resonator phase by 3.7 to 6.4 degrees at every
+corner, and the two stages agree within 0.06 degree. Code 00 lies below zero
+at every corner (-6.24 degrees at ff_hot is the closest) and code 11 above it
+(+4.48 degrees at ss_hot is the least), so the trim brackets zero resonator
+phase everywhere. The free-running runs hold the other tank with a bench
+resistor and the centre tap at its coupled level.
