@@ -16,7 +16,7 @@ through capacitively degenerated phase shifters of about 90 degrees each, so
 both tanks run near zero resonator phase shift, where the coupled pair's
 effective Q is highest ("Analysis and Design of an Optimally Coupled 5-GHz
 Quadrature LC Oscillator", sections III and IV). The core (both stages and
-both shifters) is drawn as hard IP, 231.4 by 115.8 um. The coils are outside
+both shifters) is drawn as hard IP, 226.8 by 115.8 um. The coils are outside
 the core, and the bias block and the output buffers are delivered as
 schematics. The bias filters its reference's noise with a 27 kHz gate-line
 low-pass and keeps start-up fast through an enable sequence (section 4.3).
@@ -334,7 +334,7 @@ Each curve below is drawn by ``make plots`` from the runs it names, into
 
 .. figure:: plots/qvco_core_layout.png
 
-   The drawn core, 231.4 by 115.8 um, I stage on the left (``layout/plot.py``
+   The drawn core, 226.8 by 115.8 um, I stage on the left (``layout/plot.py``
    from ``build/gds/qvco_core.gds``).
 
 4 Modes

@@ -334,8 +334,8 @@ substrate ring, and there is one VSS net, joined in metal.
    * - direct-path units
      - one strip of three crossed lvt pairs (units 1, 0, 2), each drain with its own riser so that turned half a circle the strip maps OUTP onto OUTN; a column of tail, pass switch and pull-down for each
 
-The core measures 231.4 by 115.8 um, 26798 um2 (``signoff run
-signoff/qvco_core.toml`` gives the area). Zero DRC errors in KLayout and in
+The core measures 226.8 by 115.8 um, 26266 um2 with eight-finger main tails
+(``signoff run signoff/qvco_core.toml`` in the CI run of d281829 gives the area). Zero DRC errors in KLayout and in
 Magic's full rules and an LVS match are reported by the same run. On
 ``signoff extract`` the tank nodes IP, IN, QP and QN carry 134.93, 135.03,
 135.03 and 134.86 fF of wiring capacitance (every extracted capacitance on

@@ -138,7 +138,7 @@ Both planted circuit faults are caught: the Q-to-I shifter wired straight by
 `quadrature_typical`, and the Q-to-I shifter's trim bits swapped by `model_agreement`.
 `signoff run signoff/qvco_core.toml` passes DRC (KLayout and Magic), LVS, the extraction and
 row `core_quadrature` at its three corners, and catches its planted layout fault by LVS. The
-drawn core measures 231.4 by 115.8 um, 26961 um2 by signoff's area figure. The bias, the
+drawn core measures 226.8 by 115.8 um, 26266 um2 by signoff's area figure. The bias, the
 centre-tap feed and the shifter bias are not drawn yet; the feed's filter and follower are
 about 1300 um2 of MOS gate, 4.8 Mohm of 0.35 um poly and 2000 um of native device.
 
@@ -206,18 +206,22 @@ The model is a command bench of `signoff/iriquad.toml` (`iriquad/blocks.py` with
 corner's models and netlist and prints the phase noise with its parts and the agreement. The
 FM check (`iriquad/fmcheck.py`, bench `fm`) has no row and runs only from `make fm-check`.
 The shifter bench has no row any more, so the sign-off does not run it; its figures at 0.45 V
-come from `make bench BENCH=shifter`. In the CI run of commit 35197ca the last two sign-off
-lines were:
+come from `make bench BENCH=shifter`, and the centre-tap feed's bench (`ct_feed`: level, enable
+step, supply rejection) from `make bench BENCH=ct_feed`. In the CI run (`.ci/run` with CI=true
+and an empty HOME) of commit d281829 on a clean clone with a copy of the shared documents
+beside it, on 2026-12-24, the last two sign-off lines were:
 
 ```
-SIGNOFF OPEN iriquad (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS iriquad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS qvco_core: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-`signoff/iriquad.toml` is therefore open, not signed off, because of the two rows in
-`signoff/pending`; only SIGNOFF PASS is signed off. That run had a copy of the shared
-documents beside the clone, so the lock check compared the locked limits and passed; in a
-clone with nothing beside it the check is not applicable.
+Both configurations are signed off and `signoff/pending` is empty. That run took 38 min 3 s
+on 8 cores, while another simulation (the trim-code runs of the datasheet) held two of the
+cores for its first 24 minutes; the sign-off of `signoff/iriquad.toml` alone took 23 min 26 s
+with the machine to itself (`signoff run signoff/iriquad.toml -j 7` of commit 432861e). The
+lock check compared the locked limits and passed; in a clone with nothing beside it the
+check is not applicable.
 
 ## 5 Documents
 
