@@ -44,22 +44,24 @@ TAIL_BLOCKS = ("xcore", "xbi", "xbq", "xsb")
 
 STEP_COLUMNS = ("time", "v(xdut.ip)", "v(xdut.in)", "v(xdut.ct)", "v(xdut.vb)", "v(xdut.vbg)")
 
-# Pair devices that get a static offset in series with their gate: the flicker of
-# each pair kind, referred to its gate, moves the frequency through that offset.
-# Each is found in the core's netlist by its drain, gate and source.
-PAIR_DEVICES = {
-    "stage_pair":  ("IN", "IP", "xsi.tail"),
-    "main_pair":   ("QP", "xpiq.gp", "xpiq.s1"),
-    "direct_pair": ("QN", "xpiq.gp", "xpiq.sd1"),
+# One device of each pair kind: its schematic device, and its drain, gate and source
+# as nets of qvco_core. A copy of it, biased at the IP's balanced DC point, gives the
+# kind's gate-referred flicker, and a static offset in series with its gate in the
+# core's netlist gives the frequency's sensitivity to that flicker.
+PAIR_KINDS = {
+    "stage_pair":  ("netlist/lc_stage.spice", "XM1", ("in", "ip", "xsi.tail")),
+    "main_pair":   ("netlist/pshift.spice",   "XM1", ("qp", "xpiq.gp", "xpiq.s1")),
+    "direct_pair": ("netlist/pshift.spice",   "XM9", ("qn", "xpiq.gp", "xpiq.sd1")),
 }
 
-# schematic device, and its bias nodes at the balanced DC point (drain, gate, source),
-# of each pair kind's copy
-PAIR_KINDS = {
-    "stage_pair":  ("netlist/lc_stage.spice", "XM1", ("xdut.ip", "xdut.in", "xdut.xcore.xsi.tail")),
-    "main_pair":   ("netlist/pshift.spice",   "XM1", ("xdut.qp", "xdut.xcore.xpiq.gp", "xdut.xcore.xpiq.s1")),
-    "direct_pair": ("netlist/pshift.spice",   "XM9", ("xdut.qn", "xdut.xcore.xpiq.gp", "xdut.xcore.xpiq.sd1")),
-}
+# the core's pins, which the top level names without the core's instance
+CORE_PINS = ("ip", "in", "qp", "qn")
+
+
+def top_node(net):
+    """A qvco_core net as the decks name it inside the IP."""
+    return f"xdut.{net}" if net in CORE_PINS else f"xdut.xcore.{net}"
+
 
 # pair kind and the devices of that kind in the IP: two a stage, two main devices a
 # shifter, and four direct devices a shifter at the mid code
@@ -180,8 +182,8 @@ def noise_deck(environment):
         "let ct_v = v(xdut.ct)",
         "let vbg_v = v(xdut.vbg)",
         *[f"let {kind}_drain_v = v({node})" for kind, (_, _, _, node) in TAIL_KINDS.items()],
-        *[f"let {kind}_{terminal}_v = v({node})" for kind, (_, _, nodes) in PAIR_KINDS.items()
-          for terminal, node in zip("dgs", nodes)],
+        *[f"let {kind}_{terminal}_v = v({top_node(net)})" for kind, (_, _, nets) in PAIR_KINDS.items()
+          for terminal, net in zip("dgs", nets)],
         "print vb_v vbc_v ct_v vbg_v " + " ".join(f"{kind}_drain_v" for kind in TAIL_KINDS),
         "print " + " ".join(f"{kind}_{terminal}_v" for kind in PAIR_KINDS for terminal in "dgs"),
         f"ac lin 1 {FM_OFFSET:g} {FM_OFFSET:g}",
@@ -357,9 +359,9 @@ def all_steps(currents, folder, environment):
         "ct_down":     {"extra": f"ICT xdut.ct 0 DC {CT_STEP_A:g}"},
     }
     cells = Path(environment["SIGNOFF_NETLIST"]).read_text()
-    for kind, nodes in PAIR_DEVICES.items():
+    for kind, (_, _, nets) in PAIR_KINDS.items():
         netlist = folder / f"cells_{kind}.spice"
-        netlist.write_text(offset_netlist(cells, *nodes, OFFSET_V))
+        netlist.write_text(offset_netlist(cells, *nets, OFFSET_V))
         steps[kind] = {"netlist": netlist}
     injected = {}
     for source, kind, _ in TAIL_SOURCES:
@@ -404,7 +406,7 @@ def sensitivities(results, injected):
     }
     for source, current in injected.items():
         found[source] = (results[source]["hertz"] - nominal) / current
-    for kind in PAIR_DEVICES:
+    for kind in PAIR_KINDS:
         if kind in results:
             found[kind] = (results[kind]["hertz"] - nominal) / OFFSET_V
     return found
