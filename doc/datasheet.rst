@@ -18,8 +18,12 @@ effective Q is highest ("Analysis and Design of an Optimally Coupled 5-GHz
 Quadrature LC Oscillator", sections III and IV). The core (both stages and
 both shifters) is drawn as hard IP, 226.8 by 115.8 um. The coils are outside
 the core, and the bias block and the output buffers are delivered as
-schematics. The bias filters its reference's noise with a 27 kHz gate-line
-low-pass and keeps start-up fast through an enable sequence (section 4.3).
+schematics. The core's schematic netlists carry no layout capacitance and
+oscillate about 14% above the extracted core (2.97 GHz at tt, design notes,
+section 20.4, against 2.606 GHz at VTUNE 0.9 V, section 4.1), so the IP is
+simulated with the extracted core (``make layout``). The bias filters its
+reference's noise with a 27 kHz gate-line low-pass and keeps start-up fast
+through an enable sequence (section 4.3).
 
 The main figures are listed in the table below. Each names its source:
 ``extracted`` is the drawn core, extracted by Magic with capacitance only,
@@ -373,8 +377,15 @@ centre-tap feed, for about 2 us after EN rises). On EN rising the tail gates
 charge from the diode directly and settle within 1% within the figures of row
 ``bias_settling``. The filtered path takes over 45 to 59 ns after the edge and
 the direct path opens 18 to 32 ns later. A buffered copy of EN supplies the
-charge that the centre-tap follower's gate takes when the tails turn on, so
-the tap settles within 2 mV in 0.08 to 0.51 us (``ct_feed`` bench, schematic).
+charge that the centre-tap follower's gate takes when the tails turn on, so on
+the ``ct_feed`` bench, whose load is a static stand-in for the core's tails,
+the tap settles within 2 mV in 0.08 to 0.51 us (schematic). In the whole IP
+the tap settles more slowly, and after power-up the frequency stays further
+from its final value than the 0.05% of row ``frequency_drift`` for a few
+hundred nanoseconds after EN. Row ``frequency_drift`` compares the frequency
+over the second half of the 150 to 200 ns window of the qvco bench with that
+over its first half; it shows that the record has settled, not the drift from
+enable.
 The oscillator reaches 90% of its swing within the start-up figures of the
 electrical characteristics, and after EN has been low for 100 ns within the
 figures of row ``startup_after_toggle``. The supply current drawn while

@@ -611,3 +611,8 @@ below (``signoff run signoff/iriquad.toml`` of commit 432861e, extracted core).
        ``iriquad/post.py``; ``iriquad/waves.py`` imports no deck builder.
      - Module imports: waves has no project import, decks imports waves,
        copies imports decks and waves, post imports copies and waves.
+   * - L13
+     - The datasheet gave the centre tap's settling from the ``ct_feed`` bench's static
+       load as the IP's; it now says so. Row ``frequency_drift`` and the schematic core's
+       higher frequency are explained.
+     - Documents only, no run.

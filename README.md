@@ -39,6 +39,10 @@ Each block is one SPICE subcircuit in `netlist/`, listed below.
 | `coil`       | `netlist/coil.spice`      | lumped 2 x 1.5 nH model with kit met5 loss, not drawn             |
 | `iriquad`    | `netlist/iriquad.spice`   | top level                                                         |
 
+The core's schematic netlists carry no layout capacitance and oscillate about 14% above the
+extracted core (2.97 GHz at tt, design notes section 20.4, against 2.606 GHz at VTUNE 0.9 V,
+datasheet section 4.1), so the IP is simulated with the extracted core (`make layout`).
+
 The ports of the top level are listed below.
 
 | Port              | Direction | Function                                                        |
@@ -125,7 +129,9 @@ Row `shifter_phase` is the coupling phase in the oscillator, the first harmonic 
 shifters' current against the tank voltage from the model bench's replay at tt, mid code. The
 qvco bench also prints, unjudged, each shifter pair's peak current over its tail (0.57 for the
 main pairs at tt, VTUNE 0.9 V, up to 0.89 at ss_cold, VTUNE 1.6 V) and the least Vds - Vdsat of
-each tail group, whose minimum row `tail_headroom` holds.
+each tail group, whose minimum row `tail_headroom` holds. Row `frequency_drift` compares the
+frequency over the second half of the 150 to 200 ns window of the qvco bench with that over its
+first half; it shows that the record has settled, not the drift from enable.
 
 The centre tap is held by `ct_feed`, a native follower whose gate is a copy of IREF in a
 res_high_po filtered at 3.3 kHz: 1.31 V at tt, 1.38 V at ss_cold, 1.39 V at ss_hot and 1.25 V
